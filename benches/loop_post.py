@@ -1,0 +1,159 @@
+"""Figures of the loop decks (dc, startup, power) from the files each wrote in its run folder.
+
+signoff runs this after each run of the deck (`post = "python3 benches/loop_post.py BENCH"`),
+from the project's root, with SIGNOFF_DIR the run folder. It prints `name = number` lines
+(the figures) and one `simulated:` line saying what ran: the corner, the temperature
+ngspice reports, and the kit devices of the netlist signoff supplied.
+Any waveform it cannot measure (truncated, too few periods) exits non-zero.
+"""
+
+from __future__ import annotations
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from lufsd.measure import (  # noqa: E402
+    MeasureError,
+    first_edge,
+    polarity,
+    read_wrdata,
+    square,
+    whole_periods,
+)
+
+KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim", "rhigh", "rsil")
+IBIAS_A = 1.00e-6  # the bench's bias current, counted in the power figure
+
+
+def fig(name: str, value: float) -> None:
+    print(f"{name} = {value:.6g}")
+
+
+def read_pairs(path: Path) -> dict[str, float]:
+    """Lines 'key value' written by the deck's echo."""
+    out = {}
+    for line in path.read_text().splitlines():
+        key, value = line.split()
+        out[key] = float(value)
+    return out
+
+
+def devices(folder: Path) -> tuple[int, int]:
+    """Cells and kit device instances in the netlist signoff supplied (cells.spice)."""
+    cells = folder / "cells.spice"
+    files = re.findall(r'^\.include\s+"?([^"\s]+)"?', cells.read_text(), flags=re.M)
+    count = 0
+    for f in files:
+        for line in Path(f).read_text().splitlines():
+            tokens = line.split()
+            if tokens and tokens[0][0] in "xX" and any(t in KIT_DEVICES for t in tokens[1:]):
+                count += 1
+    return len(files), count
+
+
+def simulated(folder: Path) -> None:
+    log = (folder / "run.log").read_text(errors="replace")
+    temps = sorted(set(re.findall(r"Doing analysis at TEMP = ([-\d.]+)", log)))
+    if not temps:
+        raise MeasureError("run.log names no analysis temperature: the deck did not run")
+    ncells, ndev = devices(folder)
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    print(
+        f"simulated: corner {corner} ({os.environ.get('SIGNOFF_PROCESS', '?')}, "
+        f"{os.environ.get('SIGNOFF_VDD', '?')} V, {os.environ.get('SIGNOFF_TEMP', '?')} C; "
+        f"ngspice at {', '.join(temps)} C), {ncells} leaf cells, {ndev} kit device instances"
+    )
+
+
+def dc(folder: Path) -> None:
+    """Duty at the five inputs; INL against the line through the +-200 mV points."""
+    t, (v,) = read_wrdata(folder / "dc_out.txt")
+    lines = (folder / "dc_windows.txt").read_text().splitlines()
+    vdd = float(lines[0].split()[1])
+    vds, duties = [], []
+    for line in lines[1:]:
+        vd, seg_start, settle, seg_end = (float(x) for x in line.split())
+        s = square(t, v, vdd / 2, seg_start + settle, seg_end)
+        vds.append(vd)
+        duties.append(s.duty)
+        tag = ("m" if vd < 0 else "p") + f"{abs(vd) * 1e3:.0f}" if vd else "0"
+        fig(f"duty_{tag}", s.duty)
+        fig(f"freq_{tag}_mhz", s.freq_hz / 1e6)
+        fig(f"periods_{tag}", s.periods)
+    vds, duties = np.array(vds), np.array(duties)
+    lo, hi = np.argmin(vds), np.argmax(vds)
+    slope = (duties[hi] - duties[lo]) / (vds[hi] - vds[lo])
+    line = duties[lo] + slope * (vds - vds[lo])
+    fig("inl_pct", 100.0 * float(np.max(np.abs(duties - line))))
+    fig("gain_per_v", slope)
+    fig("polarity", polarity(vds[lo], duties[lo], vds[hi], duties[hi]))
+
+
+def startup(folder: Path) -> None:
+    """First OUT edge after EN's step; whole periods 5 to 35 us after it at +-200 mV."""
+    cond = read_pairs(folder / "su_conditions.txt")
+    vdd, ten = cond["vdd"], cond["ten"]
+    worst = 0.0
+    for vd, tag in ((-0.2, "m200"), (0.0, "0"), (0.2, "p200")):
+        name = {-0.2: "-0.2", 0.0: "0", 0.2: "0.2"}[vd]
+        t, (out, vib, vp, vn, ivdd) = read_wrdata(folder / f"su_{name}.txt", columns=5)
+        if t[-1] < cond["tend"] * (1 - 1e-9):
+            raise MeasureError(f"startup at {name} V: truncated at {t[-1]:g} s")
+        edge = first_edge(t, out, vdd / 2, ten) - ten
+        worst = max(worst, edge)
+        fig(f"first_edge_{tag}_us", edge * 1e6)
+        at_en = t <= ten
+        fig(f"vintp_at_en_{tag}_v", float(vp[at_en][-1]))
+        fig(f"vintn_at_en_{tag}_v", float(vn[at_en][-1]))
+        fig(f"vibias_at_en_{tag}_v", float(vib[at_en][-1]))
+        # EN low: what the pin takes (the source's 1 uA less its 10 MOhm) and VDD's leakage
+        fig(f"ibias_pin_en_low_{tag}_ua", (IBIAS_A - float(vib[at_en][-1]) / 10e6) * 1e6)
+        fig(f"ivdd_en_low_{tag}_na", -float(np.mean(ivdd[at_en])) * 1e9)
+        n = whole_periods(t, out, vdd / 2, ten + 5e-6, ten + 35e-6)
+        fig(f"periods_{tag}", n)
+    fig("first_edge_us", worst * 1e6)
+
+
+def power(folder: Path) -> None:
+    """VDD x (mean VDD current over whole periods after start-up + the 1.00 uA bias)."""
+    cond = read_pairs(folder / "pw_conditions.txt")
+    t, cols = read_wrdata(folder / "pw_out.txt", columns=9)
+    out, ivdd, blocks = cols[0], cols[1], cols[2:]
+    s = square(t, out, cond["vdd"] / 2, cond["ten"] + cond["tstart"], cond["tend"])
+    sel = (t >= s.t_first) & (t <= s.t_last)
+
+    def mean(i):  # time average over whole periods (trapezoid on the solver's steps)
+        return float(np.trapezoid(i[sel], t[sel]) / (t[sel][-1] - t[sel][0]))
+
+    i_total = -mean(ivdd)
+    fig("uw", cond["vdd"] * (i_total + IBIAS_A) * 1e6)
+    fig("ivdd_ua", i_total * 1e6)
+    fig("periods", s.periods)
+    fig("freq_mhz", s.freq_hz / 1e6)
+    for name, i in zip(("bias", "vi", "int", "cmp", "ftdac", "fbdac", "osdac"), blocks):
+        fig(f"i_{name}_ua", mean(i) * 1e6)
+
+
+def main(argv: list[str]) -> int:
+    benches = {"dc": dc, "startup": startup, "power": power}
+    if len(argv) != 2 or argv[1] not in benches:
+        print(f"usage: loop_post.py {'|'.join(benches)}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    try:
+        simulated(folder)
+        benches[argv[1]](folder)
+    except (MeasureError, OSError, ValueError, KeyError) as exc:
+        print(f"error: {argv[1]}: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

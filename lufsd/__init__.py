@@ -1,0 +1,1 @@
+"""lufsd: product code of the asynchronous sigma-delta converter macro (measure, trim)."""

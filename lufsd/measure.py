@@ -1,0 +1,169 @@
+"""Edges, duty, frequency and polarity of lufsd's OUT, as the specification defines them.
+
+Definitions (lufsd specification, section 4):
+
+    duty      = time OUT spends above VDD/2 over whole periods (rising edge to rising
+                edge), averaged over at least 10 periods after the loop has settled
+    frequency = whole periods between the first and last rising edge of the window,
+                over the time between them
+
+Every function refuses what it cannot measure: a waveform that stops before its window
+ends (a truncated run), or a window with fewer whole periods than asked for, raises
+MeasureError. Nothing here returns a default value in place of a measurement.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+MIN_PERIODS = 10
+
+
+class MeasureError(ValueError):
+    """A waveform that cannot give the figure asked for."""
+
+
+@dataclass(frozen=True)
+class Square:
+    """Duty and frequency of a square wave over whole periods of a window."""
+
+    duty: float
+    freq_hz: float
+    periods: int
+    t_first: float  # first rising edge used
+    t_last: float  # last rising edge used
+
+
+def read_wrdata(path: str | Path, columns: int = 1) -> tuple[np.ndarray, list[np.ndarray]]:
+    """Read an ngspice `wrdata` file of `columns` vectors against time.
+
+    wrdata writes a (time, value) pair for each vector; the times are the same.
+    Returns (t, [v1, v2, ...]). An empty or ragged file raises MeasureError.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no waveform file")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as exc:  # ragged or non-numeric lines
+        raise MeasureError(f"{path}: unreadable waveform ({exc})") from exc
+    if data.shape[0] < 2 or data.shape[1] != 2 * columns:
+        raise MeasureError(
+            f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, expected {2 * columns} columns"
+        )
+    t = data[:, 0]
+    if np.any(np.diff(t) < 0):
+        raise MeasureError(f"{path}: time is not monotonic")
+    return t, [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def crossings(t: np.ndarray, v: np.ndarray, level: float, rising: bool) -> np.ndarray:
+    """Times where v crosses level upward (rising) or downward, linearly interpolated."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    above = v > level
+    if rising:
+        idx = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        idx = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = v[idx], v[idx + 1]
+    t0, t1 = t[idx], t[idx + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def _check_covers(t: np.ndarray, t_start: float, t_stop: float) -> None:
+    if t_stop <= t_start:
+        raise MeasureError(f"empty window {t_start:g} to {t_stop:g} s")
+    if t[0] > t_start or t[-1] < t_stop:
+        raise MeasureError(
+            f"truncated waveform: it covers {t[0]:g} to {t[-1]:g} s, the window is "
+            f"{t_start:g} to {t_stop:g} s"
+        )
+
+
+def square(
+    t: np.ndarray,
+    v: np.ndarray,
+    level: float,
+    t_start: float,
+    t_stop: float,
+    min_periods: int = MIN_PERIODS,
+) -> Square:
+    """Duty and frequency over the whole periods (rising to rising) inside [t_start, t_stop].
+
+    level is VDD/2. Raises MeasureError for a truncated waveform or fewer than
+    min_periods whole periods.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    _check_covers(t, t_start, t_stop)
+    rise = crossings(t, v, level, rising=True)
+    fall = crossings(t, v, level, rising=False)
+    rise = rise[(rise >= t_start) & (rise <= t_stop)]
+    periods = len(rise) - 1
+    if periods < min_periods:
+        raise MeasureError(
+            f"{max(periods, 0)} whole periods between {t_start:g} and {t_stop:g} s, "
+            f"at least {min_periods} needed"
+        )
+    t_first, t_last = rise[0], rise[-1]
+    fall = fall[(fall > t_first) & (fall < t_last)]
+    if len(fall) != periods:
+        raise MeasureError(f"{periods} periods but {len(fall)} falling edges between them")
+    high = float(np.sum(fall - rise[:-1]))
+    span = float(t_last - t_first)
+    return Square(duty=high / span, freq_hz=periods / span, periods=periods,
+                  t_first=float(t_first), t_last=float(t_last))
+
+
+def first_edge(t: np.ndarray, v: np.ndarray, level: float, t_from: float) -> float:
+    """Time of OUT's first edge, either way, after t_from. Raises if there is none."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    edges = np.concatenate([crossings(t, v, level, True), crossings(t, v, level, False)])
+    edges = np.sort(edges[edges > t_from])
+    if len(edges) == 0:
+        raise MeasureError(f"no edge after {t_from:g} s (the run ends at {t[-1]:g} s)")
+    return float(edges[0])
+
+
+def whole_periods(t: np.ndarray, v: np.ndarray, level: float, t_start: float, t_stop: float) -> int:
+    """Whole periods (rising to rising) inside [t_start, t_stop]; 0 or more.
+
+    The window must be covered: a truncated waveform raises MeasureError rather than
+    reading as a loop that stopped.
+    """
+    t = np.asarray(t, dtype=float)
+    _check_covers(t, t_start, t_stop)
+    rise = crossings(t, np.asarray(v, dtype=float), level, rising=True)
+    n = int(np.count_nonzero((rise >= t_start) & (rise <= t_stop)))
+    return max(n - 1, 0)
+
+
+def polarity(vd_a: float, duty_a: float, vd_b: float, duty_b: float) -> int:
+    """+1 when the duty rises with VINP - VINN (the specified sense), -1 when it falls.
+
+    Equal inputs or equal duties cannot tell: MeasureError.
+    """
+    if vd_a == vd_b:
+        raise MeasureError("polarity needs two different inputs")
+    slope = (duty_b - duty_a) / (vd_b - vd_a)
+    if slope == 0:
+        raise MeasureError("the duty did not move between the two inputs")
+    return 1 if slope > 0 else -1
+
+
+def offset(duty_zero: float, duty_at: float, vd_at: float) -> tuple[float, float]:
+    """Input-referred offset and duty gain from the zero-input duty and one more point.
+
+    offset is the differential input at which the duty is 0.5 (specification, section 4),
+    taken on the line through (0, duty_zero) and (vd_at, duty_at). Returns
+    (offset_v, gain_per_v).
+    """
+    gain = (duty_at - duty_zero) / vd_at
+    if gain <= 0:
+        raise MeasureError(f"duty gain {gain:g} per volt: the duty does not rise with the input")
+    return (0.5 - duty_zero) / gain, gain

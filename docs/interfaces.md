@@ -1,0 +1,40 @@
+# lufsd internal interfaces
+
+The ports of each leaf block, the bias lines they share and the sign of every current.
+The top's ports and the budgets are those of the architecture (lufsd architecture, "Ports
+of `lufsd`" and "Blocks and budgets"); this page fixes what passes between the blocks.
+
+## Bias lines (made by `lufsd_bias`, one reference: the 1.00 uA into IBIAS)
+
+| line | what it is | EN low |
+|---|---|---|
+| IBIAS | gate and drain of the master NMOS diode: two NMOS units in parallel carrying the pin current. Its voltage (about 0.60 V at tt) is also the integrator's common-mode reference V_CMI and its parking voltage. | stays on: the pin current flows to VSS |
+| NBE | NMOS unit gate line: IBIAS through a switch. A unit on NBE sinks 0.5 uA (0.47 uA with the bench source's 10 MOhm loss). | pulled to VSS |
+| PBE | PMOS unit gate line: gate and drain of a PMOS diode of two PMOS units fed by 1 uA from NBE. A unit on PBE sources 0.5 uA. | pulled to VDD |
+| ENI, ENIB | buffered enable, CMOS levels: ENI = VDD when running | ENI = VSS, ENIB = VDD |
+
+Units (use exactly these, as separate instances where two must match; `m` copies share
+one mismatch draw and so act as one device):
+
+- NMOS unit: `sg13_lv_nmos w=0.3u l=8u` (strong inversion, Vgs about 0.60 V at 0.5 uA: low gm/I_D for
+  matching and noise). Several units for a larger current, series units for a smaller one.
+- PMOS unit: `sg13_lv_pmos w=1u l=4u` (Vsg about 0.54 V at 0.5 uA, leaving 0.5 V at 1.08 V).
+
+A block that needs a bias the units do not give (a low-Vdsat tail, a cascode) mirrors a unit
+current into a diode of its own.
+
+## Leaf blocks
+
+| subcircuit | ports (in this order) | contract |
+|---|---|---|
+| `lufsd_bias` | VDD VSS IBIAS EN ENI ENIB NBE PBE | makes the lines above; settles within 2 us of EN; no VDD current with EN low |
+| `lufsd_vi` | VDD VSS VINP VINN OUTP OUTN NBE PBE | current into OUTP minus current into OUTN = G·(VINP − VINN), G = 2.0 uS ± 10 % (2/gm included); each output also sources its common-mode current (about 0.5 uA, stated by its bench) |
+| `lufsd_int` | VDD VSS INTP INTN IBIAS NBE PBE ENI ENIB | cap_cmim of 2.5 pF from each node to VSS; common-mode loop sinks equal currents from both nodes so that their mean equals V(IBIAS); EN low: INTP and INTN shorted together and to IBIAS |
+| `lufsd_cmp` | VDD VSS INP INN IH Q QB OUT NBE PBE ENI ENIB | Q = OUT goes high when V(INP) − V(INN) rises through +ε, low when it falls through −ε; ε set by the current I_H into IH; Q, QB and OUT from one node at equal depth; EN low: Q and OUT low |
+| `lufsd_ftdac` | VDD VSS FT3 FT2 FT1 FT0 IH NBE PBE | I_H into IH; higher code = less I_H = smaller ε = higher frequency; geometric code map |
+| `lufsd_fbdac` | VDD VSS INTP INTN Q QB NBE | sinks I_fb = 0.5 uA from INTP while Q is high, from INTN while QB is high; one source both ways |
+| `lufsd_osdac` | VDD VSS OS5 OS4 OS3 OS2 OS1 OS0 INTP INTN NBE PBE | current into INTP minus current into INTN = (code − 32)·1 nA, code = OS[5:0] |
+| `lufsd` (top) | VDD VSS VINP VINN IBIAS EN OS5 OS4 OS3 OS2 OS1 OS0 FT3 FT2 FT1 FT0 OUT | the architecture's ports |
+
+Signs in the loop: with Q high, I_fb leaves INTP and V(INTP) − V(INTN) falls at K(1 − v);
+with Q low it leaves INTN and the difference rises at K(1 + v); K = I_fb/C, v = G·vd/I_fb.
