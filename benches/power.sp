@@ -24,7 +24,7 @@ XDUT VDD_BIAS VDD_VI VDD_INT VDD_CMP VDD_FT VDD_FB VDD_OS 0 VINP VINN IBIAS EN
 
 .save v(out) i(vdd) i(vbias) i(vvi) i(vint) i(vcmp) i(vft) i(vfb) i(vosd)
 .control
-tran 20n $&tend
+tran 5n $&tend
 wrdata pw_out.txt v(out) i(vdd) i(vbias) i(vvi) i(vint) i(vcmp) i(vft) i(vfb) i(vosd)
 echo "vdd $&vddp" > pw_conditions.txt
 echo "ten $&ten" >> pw_conditions.txt

@@ -22,7 +22,7 @@ echo "tend $&tend" >> su_conditions.txt
 foreach vdv -0.2 0 0.2
   alterparam vdset=$vdv
   reset
-  tran 20n $&tend
+  tran 5n $&tend
   wrdata su_{$vdv}.txt v(out) v(ibias) v(xdut.xcore.intp) v(xdut.xcore.intn) i(vdd)
 end
 .endc

@@ -39,8 +39,11 @@ VD_GAIN = 0.05  # second point for the duty gain, volts
 TEN = 1e-6  # EN's step
 TSTART = 6e-6  # EN to the first window
 TSETTLE = 3e-6  # input step to the second window
-PERIODS = 12  # whole periods a window is sized for (at least 10 are required)
-F_FLOOR = 0.6e6  # slowest zero-input frequency a first window is sized for
+PERIODS = 11  # whole periods a window is sized for (at least 10 are required)
+F_FIRST = 0.8e6  # zero-input frequency the first window is sized for
+MARGIN = 0.9  # a window is sized for 0.9 of the frequency expected
+# A window with fewer than 10 periods is run once more, twice as long; then it fails.
+HOT_SLOW = 0.8  # the 27 C frequency may fall by a fifth at another supply and temperature
 # VDD and temperature of the other corners, for step 5 at tt samples
 SAMPLE_CONDITIONS = ((1.08, 105.0), (1.08, 0.0), (1.32, 105.0), (1.32, 0.0))
 
@@ -128,7 +131,14 @@ class Bench:
 
     def measure(self, os_code: int, ft_code: int, vdd: float, temp: float, f_est: float) -> Point:
         """Chained transient: zero input, then +50 mV; windows sized from f_est."""
-        tw = PERIODS / max(f_est * 0.85, F_FLOOR * 0.85)
+        try:
+            return self._measure(os_code, ft_code, vdd, temp, PERIODS / (MARGIN * f_est))
+        except MeasureError as exc:
+            if "whole periods" not in str(exc):
+                raise
+            return self._measure(os_code, ft_code, vdd, temp, 2 * PERIODS / (MARGIN * f_est))
+
+    def _measure(self, os_code: int, ft_code: int, vdd: float, temp: float, tw: float) -> Point:
         tsw = TEN + TSTART + tw
         tend = tsw + TSETTLE + tw
         self.runs += 1
@@ -138,19 +148,18 @@ class Bench:
                      # after the reset: a reset restores the header's .temp
                      f"option temp={temp}"):
             self.sim.cmd(line)
-        out = self.sim.cmd(f"tran 20n {tend + 0.2e-6:.6g}")  # a little past the window
-        for text in out:
-            if "Doing analysis at TEMP" in text:
-                self.temps_seen.add(text.split("=")[1].split()[0])
+        # 5 ns maximum step: 20 ns read the frequency 3 % high (docs/design-notes.md)
+        out = self.sim.cmd(f"tran 5n {tend + 0.2e-6:.6g}")  # a little past the window
         analysed = [t for t in out if "Doing analysis at TEMP" in t]
         if not analysed or abs(float(analysed[-1].split("=")[1].split()[0]) - temp) > 1e-6:
             raise SimError(f"ngspice did not run at {temp} C: {analysed}")
+        self.temps_seen.add(analysed[-1].split("=")[1].split()[0])
         self.sim.cmd(f"wrdata {wave.name} v(out)")
         t, (v,) = read_wrdata(wave)
+        wave.unlink()  # waveforms are not kept
         zero = square(t, v, vdd / 2, TEN + TSTART, tsw)
         step = square(t, v, vdd / 2, tsw + TSETTLE, tend)
         vos, gain = offset(zero.duty, step.duty, VD_GAIN)
-        wave.unlink()  # waveforms are not kept
         return Point(os_code, ft_code, vdd, temp, zero.duty, zero.freq_hz, step.duty, vos, gain)
 
 
@@ -169,7 +178,7 @@ def run() -> int:
     bench = Bench(folder, header, netlist)
     try:
         # 1. untrimmed, mid codes, 27 C and 1.2 V
-        p0 = bench.measure(OS_MID, FT_MID, TRIM_VDD, TRIM_TEMP, F_FLOOR)
+        p0 = bench.measure(OS_MID, FT_MID, TRIM_VDD, TRIM_TEMP, F_FIRST)
         # 2. the product's trim, refined by a second measurement
         c1 = trim([Measurement(p0.os, p0.ft, p0.duty0, p0.freq_hz)])
         p1 = bench.measure(c1.os, c1.ft, TRIM_VDD, TRIM_TEMP, p0.freq_hz)
@@ -183,12 +192,12 @@ def run() -> int:
         if (vdd_c, temp_c) == (TRIM_VDD, TRIM_TEMP):
             at_corner = final
         else:
-            at_corner = bench.measure(final.os, final.ft, vdd_c, temp_c, final.freq_hz)
+            at_corner = bench.measure(final.os, final.ft, vdd_c, temp_c, HOT_SLOW * final.freq_hz)
         # 5. tt samples: the other corners' VDD and temperature, same draw and codes
         drifts = []
         if sample and corner == "tt":
             for vdd_x, temp_x in SAMPLE_CONDITIONS:
-                px = bench.measure(final.os, final.ft, vdd_x, temp_x, final.freq_hz)
+                px = bench.measure(final.os, final.ft, vdd_x, temp_x, HOT_SLOW * final.freq_hz)
                 drifts.append((px.offset_v - final.offset_v, vdd_x, temp_x))
     except (SimError, MeasureError, TrimError) as exc:
         print(f"error: trim bench at {corner}: {exc}", file=sys.stderr)

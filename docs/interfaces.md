@@ -8,7 +8,7 @@ of `lufsd`" and "Blocks and budgets"); this page fixes what passes between the b
 
 | line | what it is | EN low |
 |---|---|---|
-| IBIAS | gate and drain of the master NMOS diode: two NMOS units in parallel carrying the pin current. Its voltage (about 0.60 V at tt) is also the integrator's common-mode reference V_CMI and its parking voltage. | stays on: the pin current flows to VSS |
+| IBIAS | gate and drain of the master NMOS diode: two NMOS units in parallel carrying the pin current. Its voltage (0.57 V at tt, about 0.52 to 0.68 V over the corners) is also the integrator's common-mode reference V_CMI and its parking voltage. | stays on: the pin current flows to VSS |
 | NBE | NMOS unit gate line: IBIAS through a switch. A unit on NBE sinks 0.5 uA (0.47 uA with the bench source's 10 MOhm loss). | pulled to VSS |
 | PBE | PMOS unit gate line: gate and drain of a PMOS diode of two PMOS units fed by 1 uA from NBE. A unit on PBE sources 0.5 uA. | pulled to VDD |
 | ENI, ENIB | buffered enable, CMOS levels: ENI = VDD when running | ENI = VSS, ENIB = VDD |
@@ -16,8 +16,8 @@ of `lufsd`" and "Blocks and budgets"); this page fixes what passes between the b
 Units (use exactly these, as separate instances where two must match; `m` copies share
 one mismatch draw and so act as one device):
 
-- NMOS unit: `sg13_lv_nmos w=0.3u l=8u` (strong inversion, Vgs about 0.60 V at 0.5 uA: low gm/I_D for
-  matching and noise). Several units for a larger current, series units for a smaller one.
+- NMOS unit: `sg13_lv_nmos w=0.3u l=16u` (strong inversion, Vgs about 0.57 V at 0.47 uA: low gm/I_D for
+  matching and noise; l=16u, not 8u, puts V(IBIAS) in the integrator's 0.55 to 0.65 V range). Several units for a larger current, series units for a smaller one.
 - PMOS unit: `sg13_lv_pmos w=1u l=4u` (Vsg about 0.54 V at 0.5 uA, leaving 0.5 V at 1.08 V).
 
 A block that needs a bias the units do not give (a low-Vdsat tail, a cascode) mirrors a unit
