@@ -20,7 +20,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from lufsd.measure import (  # noqa: E402
     MeasureError,
-    first_edge,
+    edges_after,
     polarity,
     read_wrdata,
     square,
@@ -96,18 +96,21 @@ def dc(folder: Path) -> None:
 
 
 def startup(folder: Path) -> None:
-    """First OUT edge after EN's step; whole periods 5 to 35 us after it at +-200 mV."""
+    """First (and second) OUT edge after EN's step; whole periods 5 to 35 us after it at +-200 mV."""
     cond = read_pairs(folder / "su_conditions.txt")
     vdd, ten = cond["vdd"], cond["ten"]
-    worst = 0.0
+    worst = worst2 = 0.0
     for vd, tag in ((-0.2, "m200"), (0.0, "0"), (0.2, "p200")):
         name = {-0.2: "-0.2", 0.0: "0", 0.2: "0.2"}[vd]
         t, (out, vib, vp, vn, ivdd) = read_wrdata(folder / f"su_{name}.txt", columns=5)
         if t[-1] < cond["tend"] * (1 - 1e-9):
             raise MeasureError(f"startup at {name} V: truncated at {t[-1]:g} s")
-        edge = first_edge(t, out, vdd / 2, ten) - ten
-        worst = max(worst, edge)
+        # the first edge is the specification's figure; the second is the loop's own
+        # (the comparator may settle into its high state at EN, before any ramp)
+        edge, edge2 = (e - ten for e in edges_after(t, out, vdd / 2, ten, 2))
+        worst, worst2 = max(worst, edge), max(worst2, edge2)
         fig(f"first_edge_{tag}_us", edge * 1e6)
+        fig(f"second_edge_{tag}_us", edge2 * 1e6)
         at_en = t <= ten
         fig(f"vintp_at_en_{tag}_v", float(vp[at_en][-1]))
         fig(f"vintn_at_en_{tag}_v", float(vn[at_en][-1]))
@@ -118,6 +121,7 @@ def startup(folder: Path) -> None:
         n = whole_periods(t, out, vdd / 2, ten + 5e-6, ten + 35e-6)
         fig(f"periods_{tag}", n)
     fig("first_edge_us", worst * 1e6)
+    fig("second_edge_us", worst2 * 1e6)
 
 
 def power(folder: Path) -> None:

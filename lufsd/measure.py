@@ -119,15 +119,22 @@ def square(
                   t_first=float(t_first), t_last=float(t_last))
 
 
-def first_edge(t: np.ndarray, v: np.ndarray, level: float, t_from: float) -> float:
-    """Time of OUT's first edge, either way, after t_from. Raises if there is none."""
+def edges_after(t: np.ndarray, v: np.ndarray, level: float, t_from: float, count: int) -> list[float]:
+    """Times of OUT's first `count` edges, either way, after t_from. Raises if fewer."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     edges = np.concatenate([crossings(t, v, level, True), crossings(t, v, level, False)])
     edges = np.sort(edges[edges > t_from])
-    if len(edges) == 0:
-        raise MeasureError(f"no edge after {t_from:g} s (the run ends at {t[-1]:g} s)")
-    return float(edges[0])
+    if len(edges) < count:
+        raise MeasureError(
+            f"{len(edges)} edges after {t_from:g} s, {count} asked for (the run ends at {t[-1]:g} s)"
+        )
+    return [float(e) for e in edges[:count]]
+
+
+def first_edge(t: np.ndarray, v: np.ndarray, level: float, t_from: float) -> float:
+    """Time of OUT's first edge, either way, after t_from. Raises if there is none."""
+    return edges_after(t, v, level, t_from, 1)[0]
 
 
 def whole_periods(t: np.ndarray, v: np.ndarray, level: float, t_start: float, t_stop: float) -> int:

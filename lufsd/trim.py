@@ -13,9 +13,11 @@ The procedure a tester runs (lufsd architecture, "Error budgets"; design review 
 
        FT = 8 + round(ln(f_target / f0) / ln r),   f_target = 1.05 MHz.
 
-3. Given a second measurement at other codes, the step s (and the ratio r, where the
-   FT codes differ) are taken from the two points instead of the nominal values, and
-   the codes are computed again from the point nearer the target.
+3. Given a second measurement at other codes, the step s (where the OS codes differ by
+   at least 4) and the ratio r (where the FT codes differ by at least 2) are taken from
+   the two points instead of the nominal values, and the codes are computed again from
+   the point nearer the target. Closer codes keep the nominal value: FT moves the duty
+   by a few 1e-4 (the comparator's edge skew times f), as much as one OS code does.
 
 Codes are clamped to their ranges (OS 0..63, FT 0..15); a clamped code is reported.
 """
@@ -33,6 +35,8 @@ DUTY_PER_OS_CODE = 0.001  # 1 nA / (2 x 0.5 uA)
 FT_RATIO = 1.055  # frequency ratio of one FT code
 TARGET_HZ = 1.05e6  # trim aim: the middle of 0.7..1.3 MHz after drift (architecture)
 
+MIN_OS_SPAN = 4  # OS codes apart before two points give the step
+MIN_FT_SPAN = 2  # FT codes apart before two points give the ratio
 # A measured step or ratio outside these bounds means a wrong measurement, not a DAC.
 STEP_BOUNDS = (0.25 * DUTY_PER_OS_CODE, 4.0 * DUTY_PER_OS_CODE)
 RATIO_BOUNDS = (1.01, 1.15)
@@ -99,8 +103,9 @@ def trim(
     """OS and FT codes from one or two zero-input measurements.
 
     With one measurement the nominal step and ratio are used. With two (in any order),
-    the step comes from them where their OS codes differ and the ratio where their FT
-    codes differ; the codes are then computed from the measurement nearer its target.
+    the step comes from them where their OS codes differ by MIN_OS_SPAN or more and the
+    ratio where their FT codes differ by MIN_FT_SPAN or more; the codes are then computed
+    from the measurement nearer its target.
     """
     if not 1 <= len(measurements) <= 2:
         raise TrimError(f"{len(measurements)} measurements; the procedure takes one or two")
@@ -108,9 +113,9 @@ def trim(
         _check(m)
     if len(measurements) == 2:
         a, b = measurements
-        if a.os != b.os:
+        if abs(a.os - b.os) >= MIN_OS_SPAN:
             step = duty_step(a, b)
-        if a.ft != b.ft:
+        if abs(a.ft - b.ft) >= MIN_FT_SPAN:
             ratio = ft_ratio(a, b)
         os_ref = min(measurements, key=lambda m: abs(m.duty - 0.5))
         ft_ref = min(measurements, key=lambda m: abs(math.log(m.freq_hz / target_hz)))

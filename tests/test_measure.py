@@ -59,7 +59,7 @@ def test_too_few_periods_fail():
 def test_flat_output_has_no_edge():
     t = np.linspace(0, 10e-6, 1000)
     v = np.zeros_like(t)
-    with pytest.raises(MeasureError, match="no edge"):
+    with pytest.raises(MeasureError, match="0 edges after"):
         first_edge(t, v, VDD / 2, 1e-6)
     assert whole_periods(t, v, VDD / 2, 1e-6, 9e-6) == 0
 

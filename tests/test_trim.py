@@ -100,3 +100,13 @@ def test_tester_command(capsys):
     assert out[0] == "os = 42" and out[1].startswith("ft = ")
     assert main(["0.49", "0.93e6", "42", "10", "0.5005", "1.03e6"]) == 0
     assert main(["1.5", "0.93e6"]) == 1
+
+
+def test_close_codes_keep_the_nominal_step():
+    """One OS code apart, FT's own small duty shift must not set the step (a bench case:
+    OS 32 -> 33 with FT 8 -> 11 read a negative step)."""
+    a = Measurement(os=32, ft=8, duty=0.4992, freq_hz=0.94e6)
+    b = Measurement(os=33, ft=11, duty=0.4987, freq_hz=1.10e6)
+    c = trim([a, b])
+    assert c.duty_step == DUTY_PER_OS_CODE
+    assert c.ft_ratio == pytest.approx((1.10 / 0.94) ** (1 / 3))

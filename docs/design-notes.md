@@ -52,6 +52,53 @@ each part.
   reduced it, by a corner-dependent amount. Open; the loop's start-up figure is what the
   specification judges.
 
+## Loop start-up (design review R3)
+
+- **The integrator's common mode fell from 0.575 to 0.29 V after EN and came back only
+  7.5 us later** (startup bench, tt, first cut of every block). The V-I's tail gate line
+  (1100 um2 of gate) was fed by 0.27 uA and came up some 6 us after EN, while the fbdac's
+  uncontrolled 0.5 uA pulled the common mode down at 0.1 V/us. The comparator toggled
+  three times in that dip. Fixes, in lufsd_vi, lufsd_int and lufsd_bias:
+  - the tail line is fed by 6 PBE units (2.8 uA) into a diode of 9 tail units, at the
+    tails' own current density, so it goes straight to its final voltage (about 0.25 us);
+    tails of 4 x 2/30 um a side (half the gate area; their share of the offset sigma
+    went from 2.0 to 1.4 mV in a 30-sample run of the tails alone). Tails of 1.4/21 um
+    were tried and rejected: offset sigma 2.66 mV, noise 52.1 uV;
+  - a hold in lufsd_int keeps both integrator nodes at V(IBIAS), through transmission
+    gates, for about 1.5-1.9 us after EN, from a small amplifier that senses the nodes
+    themselves (NMOS-only switches had 50 kOhm at ss_hot, a 30 mV error); its window is
+    a quarter PBE unit charging 0.3 pF of cap_cmim (an ENI-gated stack varied 1.7x from
+    tt to ss_hot); it draws 6-15 uA during the window only;
+  - a one-shot in lufsd_bias first drives NBE from a follower of IBIAS, then closes the
+    IBIAS-NBE switch: connected straight, NBE's gates took a tenth of the reference
+    node's charge, IBIAS dipped 60-70 mV and every unit current took 1.5-2.5 us to
+    recover. IBIAS now moves 3 mV; NBE and PBE settle to 2 mV in 0.5-0.6 us at tt. Each
+    side effect met on the way was fixed: a follower tail on IBIAS kicked it 4-16 mV;
+    NBE units discharging the timer dipped IBIAS 3-5 mV for 1 us; the follower's floating
+    mirror kept 3 uA flowing for 1 us after the one-shot; a held-off mirror leaked 15 nA
+    at ff_hot.
+  After the fixes: V-I current within 5 % 1.25-1.67 us after EN, common mode within
+  20 mV by 1.75 us at worst, at every corner and at vd = -200, 0, +200 mV.
+- **MOS-gate timer capacitors leaked 4-10 nA with EN low** (gate tunnelling at VDD). Fix:
+  cap_cmim.
+- **The CM loop was centred at 0.27 uA a sink; the loop needs about 0.40 uA** (the V-I's
+  0.65 uA a node, the osdac's 16 nA, half of I_fb), which put V_CMI 38 mV above V(IBIAS).
+  Fix: sinks 1.44 x the diode. The sense pair, 4/4 um, put its reference half into triode
+  at ff_hot (30 mV on V_CMI): now 0.5/8 um. With a half-size CM tail the sinks could not
+  turn off at low common mode: the tail current now equals I_P.
+- **The int bench's first phase margin (85 deg) read high**: voltage injection alone at
+  the diode node, where the sink gates load it. It now takes the return ratio of the two
+  sinks' transconductance, checked against voltage-plus-current injection on the old
+  circuit (182 kHz / 64.4 deg against 177 kHz / 63.9 deg): 78.6 deg at tt. The ideal 0 V
+  source that broke the loop inside lufsd_int is gone from the product netlist.
+- **EN low: 10 nA from VDD at tt**, 8 nA of it the V-I's low-threshold weak-inversion
+  tails. The new tails brought the macro to 5.3 nA (ff_hot 258 nA, was 351).
+- **The integrator bench showed a false 52 mV dip without IBIAS's 1 pF, and a false
+  0.13 uA EN-low current with PBE not parked.** Both were the bench's; fixed there.
+- **The comparator settles into its high state about 0.25 us after EN**, with Vd held at 0
+  by the hold; the loop's own first threshold crossing comes 1.8-3.5 us after EN. The
+  specification's first edge is the first of these. The startup bench prints both.
+
 ## Comparator and frequency DAC
 
 - **t_d was 230 ns at first** (budget 50 ns): large devices on the latch nodes (about

@@ -9,7 +9,7 @@ of `lufsd`" and "Blocks and budgets"); this page fixes what passes between the b
 | line | what it is | EN low |
 |---|---|---|
 | IBIAS | gate and drain of the master NMOS diode: two NMOS units in parallel carrying the pin current. Its voltage (0.57 V at tt, about 0.52 to 0.68 V over the corners) is also the integrator's common-mode reference V_CMI and its parking voltage. | stays on: the pin current flows to VSS |
-| NBE | NMOS unit gate line: IBIAS through a switch. A unit on NBE sinks 0.5 uA (0.47 uA with the bench source's 10 MOhm loss). | pulled to VSS |
+| NBE | NMOS unit gate line: IBIAS through a switch. A unit on NBE sinks 0.5 uA (0.47 uA with the bench source's 10 MOhm loss). For the first 0.3-0.8 us after EN a one-shot drives it from a follower of IBIAS; then the switch closes. | pulled to VSS |
 | PBE | PMOS unit gate line: gate and drain of a PMOS diode of two PMOS units fed by 1 uA from NBE. A unit on PBE sources 0.5 uA. | pulled to VDD |
 | ENI, ENIB | buffered enable, CMOS levels: ENI = VDD when running | ENI = VSS, ENIB = VDD |
 
@@ -28,8 +28,8 @@ current into a diode of its own.
 | subcircuit | ports (in this order) | contract |
 |---|---|---|
 | `lufsd_bias` | VDD VSS IBIAS EN ENI ENIB NBE PBE | makes the lines above; settles within 2 us of EN; no VDD current with EN low |
-| `lufsd_vi` | VDD VSS VINP VINN OUTP OUTN NBE PBE | current into OUTP minus current into OUTN = G·(VINP − VINN), G = 2.0 uS ± 10 % (2/gm included); each output also sources its common-mode current (about 0.5 uA, stated by its bench) |
-| `lufsd_int` | VDD VSS INTP INTN IBIAS NBE PBE ENI ENIB | cap_cmim of 2.5 pF from each node to VSS; common-mode loop sinks equal currents from both nodes so that their mean equals V(IBIAS); EN low: INTP and INTN shorted together and to IBIAS |
+| `lufsd_vi` | VDD VSS VINP VINN OUTP OUTN NBE PBE | current into OUTP minus current into OUTN = G·(VINP − VINN), G = 2.0 uS ± 10 % (2/gm included); each output also sources its common-mode current (0.65 uA in the loop, stated by its bench) |
+| `lufsd_int` | VDD VSS INTP INTN IBIAS NBE PBE ENI ENIB | cap_cmim of 2.5 pF from each node to VSS; common-mode loop sinks equal currents from both nodes (about 0.40 uA each in the loop) so that their mean equals V(IBIAS); EN low: INTP and INTN shorted together and to IBIAS; for about 1.5-1.9 us after EN an amplifier holds both at V(IBIAS) (the start-up hold), then releases them |
 | `lufsd_cmp` | VDD VSS INP INN IH Q QB OUT NBE PBE ENI ENIB | Q = OUT goes high when V(INP) − V(INN) rises through +ε, low when it falls through −ε; ε set by the current I_H into IH; Q, QB and OUT from one node at equal depth; EN low: Q and OUT low |
 | `lufsd_ftdac` | VDD VSS FT3 FT2 FT1 FT0 IH NBE PBE | I_H into IH; higher code = less I_H = smaller ε = higher frequency; geometric code map |
 | `lufsd_fbdac` | VDD VSS INTP INTN Q QB NBE | sinks I_fb = 0.5 uA from INTP while Q is high, from INTN while QB is high; one source both ways |
