@@ -1,14 +1,14 @@
 lufsd dc: duty at vd = -200, -100, 0, +100, +200 mV, chained in one transient, mid codes
 * Rows: inl (dc.inl_pct) at vcm 0.70 and 0.80 V. Also prints each duty, the duty gain,
-* the polarity and the zero-input frequency. benches/loop_post.py dc measures OUT.
-.param vcm=0.75 os=32 ft=8 ten=1u
-* Windows of whole periods: at least 10 periods at the slowest corner's f(v) (ss_hot:
-* f0 about 0.68 MHz at mid codes, so 4.1 us a period at +-200 mV).
+* the polarity and the zero-input frequency. benches/loop_bench.py dc runs this deck and measures OUT.
+.param vcm=0.75 os=32 ft=8 ten=1u tmax=5n
+* Windows of whole periods: 11 periods at the slowest corner's f(v) (ss_hot: f0 about
+* 0.61 MHz at mid codes, duty gain 2.09 per volt: 5.5 us a period at +-200 mV).
 * tstart: EN to the first window; tsettle: input step to the next window.
-.param tstart=6u tsettle=3u tw2=50u tw1=22u tw0=18u
+.param tstart=6u tsettle=3u tw2=64u tw1=24u tw0=20u
 .param s1={ten+tstart+tw2} s2={s1+tsettle+tw1} s3={s2+tsettle+tw0}
 .param s4={s3+tsettle+tw1} tend={s4+tsettle+tw2}
-.csparam vddp={vdd} ten={ten} tstart={tstart} tsettle={tsettle} s1={s1} s2={s2} s3={s3} s4={s4} tend={tend}
+.csparam tmaxv={tmax} vddp={vdd} ten={ten} tstart={tstart} tsettle={tsettle} s1={s1} s2={s2} s3={s3} s4={s4} tend={tend}
 
 .include benches/conditions.inc
 .include spice/lufsd.spice
@@ -20,7 +20,7 @@ XDUT VDD 0 VINP VINN IBIAS EN OS5 OS4 OS3 OS2 OS1 OS0 FT3 FT2 FT1 FT0 OUT lufsd
 
 .save v(out)
 .control
-tran 5n $&tend
+tran $&tmaxv $&tend
 wrdata dc_out.txt v(out)
 echo "vdd $&vddp" > dc_windows.txt
 echo "-0.2 $&ten $&tstart $&s1" >> dc_windows.txt

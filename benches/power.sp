@@ -1,11 +1,11 @@
 lufsd power: analog supply power at zero input, mid codes, after start-up
 * Row: power (power.uw) at tt. The macro is lufsd_core, the top with one supply pin a
 * block, so that the current of each block is read from its own source; all sit at
-* {vdd}. benches/loop_post.py power averages over whole periods.
-.param vcm=0.75 os=32 ft=8 ten=1u
+* {vdd}. benches/loop_bench.py power runs this deck and averages over whole periods.
+.param vcm=0.75 os=32 ft=8 ten=1u tmax=5n
 * start-up, then at least 10 whole periods at the slowest corner's zero-input f
 .param tstart=6u tw0=16u tend={ten+tstart+tw0}
-.csparam vddp={vdd} ten={ten} tstart={tstart} tend={tend}
+.csparam tmaxv={tmax} vddp={vdd} ten={ten} tstart={tstart} tend={tend}
 
 .include benches/conditions.inc
 .include spice/lufsd.spice
@@ -24,7 +24,7 @@ XDUT VDD_BIAS VDD_VI VDD_INT VDD_CMP VDD_FT VDD_FB VDD_OS 0 VINP VINN IBIAS EN
 
 .save v(out) i(vdd) i(vbias) i(vvi) i(vint) i(vcmp) i(vft) i(vfb) i(vosd)
 .control
-tran 5n $&tend
+tran $&tmaxv $&tend
 wrdata pw_out.txt v(out) i(vdd) i(vbias) i(vvi) i(vint) i(vcmp) i(vft) i(vfb) i(vosd)
 echo "vdd $&vddp" > pw_conditions.txt
 echo "ten $&ten" >> pw_conditions.txt

@@ -43,6 +43,7 @@ PERIODS = 11  # whole periods a window is sized for (at least 10 are required)
 F_FIRST = 0.8e6  # zero-input frequency the first window is sized for
 MARGIN = 0.9  # a window is sized for 0.9 of the frequency expected
 # A window with fewer than 10 periods is run once more, twice as long; then it fails.
+TMAX = ("5n", "4.5n", "5.5n")  # maximum step of each attempt at one transient
 HOT_SLOW = 0.8  # the 27 C frequency may fall by a fifth at another supply and temperature
 # VDD and temperature of the other corners, for step 5 at tt samples
 SAMPLE_CONDITIONS = ((1.08, 105.0), (1.08, 0.0), (1.32, 105.0), (1.32, 0.0))
@@ -127,6 +128,7 @@ class Bench:
         )
         self.sim = Ngspice(deck, folder / "trim_ngspice.log")
         self.runs = 0
+        self.retries = 0
         self.temps_seen: set[str] = set()
 
     def measure(self, os_code: int, ft_code: int, vdd: float, temp: float, f_est: float) -> Point:
@@ -148,8 +150,18 @@ class Bench:
                      # after the reset: a reset restores the header's .temp
                      f"option temp={temp}"):
             self.sim.cmd(line)
-        # 5 ns maximum step: 20 ns read the frequency 3 % high (docs/design-notes.md)
-        out = self.sim.cmd(f"tran 5n {tend + 0.2e-6:.6g}")  # a little past the window
+        # 5 ns maximum step: 20 ns read the frequency 3 % high (docs/design-notes.md).
+        # ngspice stops now and then with "timestep too small" at a comparator decision
+        # (docs/design-notes.md): such a run is run again with the step 10 % shorter,
+        # then 10 % longer; a third stop fails the bench.
+        for attempt, tmax in enumerate(TMAX, start=1):
+            try:
+                out = self.sim.cmd(f"tran {tmax} {tend + 0.2e-6:.6g}")  # a little past the window
+                break
+            except SimError as exc:
+                if "timestep too small" not in str(exc).lower() or attempt == len(TMAX):
+                    raise
+                self.retries += 1
         analysed = [t for t in out if "Doing analysis at TEMP" in t]
         if not analysed or abs(float(analysed[-1].split("=")[1].split()[0]) - temp) > 1e-6:
             raise SimError(f"ngspice did not run at {temp} C: {analysed}")
@@ -206,7 +218,8 @@ def run() -> int:
         bench.sim.close()
 
     print(f"simulated: corner {corner}, sample {'seed ' + os.environ['SIGNOFF_SEED'] if sample else 'nominal'}, "
-          f"netlist {netlist.name}, {bench.runs} transients in one ngspice process, "
+          f"netlist {netlist.name}, {bench.runs} transients in one ngspice process "
+          f"({bench.retries} rerun after a 'timestep too small' stop), "
           f"ngspice at {', '.join(sorted(bench.temps_seen))} C")
     fig("freq_mhz", at_corner.freq_hz / 1e6)
     fig("offset_mv", final.offset_v * 1e3)

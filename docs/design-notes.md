@@ -142,16 +142,19 @@ each part.
 
 ## Benches
 
-- **The dc bench stopped at tt, vcm 0.8 V, with "timestep too small" at node ibias**
-  (126 us into the run, gear integration). The same deck ran through with the default
-  trapezoidal method and gave the same duties as the vcm 0.7 V run to 0.0003. Then the trim
-  bench stopped the same way with the trapezoidal method at tt, 18 us into its first
-  transient: node Q rang by +-0.2 mV from step to step (trapezoidal ringing) up to the
-  comparator's switching, where the step collapsed. The same deck ran with
-  `rshunt=1e12`, with `gmin=1e-14`, with gear, or with `trtol=1`; gear with `rshunt`
-  stopped without a message in the dc deck. Fix: `reltol=1e-4 rshunt=1e12` (trapezoidal),
-  which ran both failing decks through; 1 pA at 1 V is 0.2 % of the osdac's smallest unit.
-  A failed transient still fails its bench.
+- **ngspice stops now and then with "timestep too small, trouble with node ibias".** First
+  seen in the dc bench at tt, vcm 0.8 V (gear), then in the trim bench at tt
+  (trapezoidal), in 7 of 26 mismatch samples of a trim run and in the startup bench at
+  ss_cold. Every stop read so far falls at a comparator decision: the latch nodes move,
+  the step collapses to 6e-21 s. ibias is the first node of the deck, so the name says
+  little. Tried, each on one or more failing decks: gear, gear with maxord=2,
+  trapezoidal with xmu=0.49, rshunt=1e12, gmin=1e-14, trtol=1, itl4=60, the KLU solver,
+  ideal resistors in place of the comparator's rppd. Each ran some failing decks through
+  and stopped on another; none is a fix. The stops move with any change to the step
+  sequence, so a stopped transient is run again with a maximum step 10 % shorter, then
+  10 % longer (benches/loop_bench.py for dc, startup and power, benches/trim_bench.py);
+  a third stop, or any other ngspice error, fails the bench, and each attempt's log is
+  kept. The options stay `reltol=1e-4 rshunt=1e12` (trapezoidal). Open: the cause.
 - **The loop's frequency depended on the transient's maximum step**: 1.008 MHz at 100 ns,
   0.970 at 20 ns, 0.948 at 5 ns, 0.942 at 2 ns (power bench, tt). The integrator ramps are
   straight lines, so the truncation-error control takes long steps up to the threshold and
