@@ -13,9 +13,9 @@ Per run (lufsd specification, section 4; architecture, "Verification"):
   4. At the corner's VDD and temperature with the 27 C codes: trim.freq_mhz and the
      offset there, trim.drift_mv = that offset - trim.offset_mv. At tt the corner is
      the trim condition, so steps 3 and 4 are one measurement and the drift is 0.
-  5. At tt mismatch samples also (issue "Cases from a second review", case 1): the same
-     sample and codes at the four VDD and temperature pairs of the other corners;
-     trim.drift_mismatch_mv is the largest of those drifts in magnitude.
+  5. At tt mismatch samples also (second review of the plan, case 1): the same sample and
+     codes at 1.08 V and 105 C and at 1.32 V and 0 C; trim.drift_mismatch_mv is the
+     larger of the two drifts in magnitude.
 
 Prints `name = number` lines; any simulation or measurement that fails exits non-zero.
 """
@@ -45,8 +45,11 @@ MARGIN = 0.9  # a window is sized for 0.9 of the frequency expected
 # A window with fewer than 10 periods is run once more, twice as long; then it fails.
 TMAX = ("5n", "4.5n", "5.5n")  # maximum step of each attempt at one transient
 HOT_SLOW = 0.8  # the 27 C frequency may fall by a fifth at another supply and temperature
-# VDD and temperature of the other corners, for step 5 at tt samples
-SAMPLE_CONDITIONS = ((1.08, 105.0), (1.08, 0.0), (1.32, 105.0), (1.32, 0.0))
+# VDD and temperature for step 5 at tt samples: 0 and 105 C, 1.08 and 1.32 V, paired hot
+# with the low supply and cold with the high one. A full run with all four pairs
+# (docs/design-notes.md) found the supply moving a sample's drift by 0.27 mV at most and
+# the temperature by up to 1.45 mV, so the other two pairs were dropped for CI time.
+SAMPLE_CONDITIONS = ((1.08, 105.0), (1.32, 0.0))
 
 
 class SimError(RuntimeError):

@@ -23,7 +23,11 @@ condition).
 
 **What the project runs.** The trim bench (``benches/trim_bench.py``) re-measures every
 tt mismatch sample, in the same ngspice process (same draw) and with its own 27 C codes,
-at the other corners' supply and temperature pairs: 1.08 V and 105 C, 1.08 V and 0 C,
-1.32 V and 105 C, 1.32 V and 0 C. It prints each drift and ``trim.drift_mismatch_mv``,
-the largest in magnitude, which the project's own row ``offset_drift_mismatch`` in
-``signoff/lufsd.toml`` holds to +-3 mV at every one of the 30 samples.
+at 1.08 V and 105 C and at 1.32 V and 0 C. It prints each drift and
+``trim.drift_mismatch_mv``, the larger in magnitude, which the project's own row
+``offset_drift_mismatch`` in ``signoff/lufsd.toml`` holds to +-3 mV at every one of the
+30 samples. A first full run measured all four pairs of 0/105 C and 1.08/1.32 V: the
+drifts lay from -1.45 to +1.17 mV over the 30 samples, the supply moved a sample's drift
+by 0.27 mV at most, and the two pairs kept give every sample's worst drift to within
+0.2 mV, so the other two were dropped for CI time. The case held for the plan; the
+design as built meets it with half the limit to spare.

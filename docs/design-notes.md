@@ -174,3 +174,17 @@ each part.
   window.
 - **`$&v(vdd)[0]` is not an echo argument in ngspice, and v(vdd) is not saved** when only
   OUT is. Fix: the supply reaches the control section as `.csparam vddp={vdd}`.
+
+## Offset and drift (full run of the first cut)
+
+- **No failure; a cost.** The first full sign-off run (all rows met but the model's,
+  33 minutes for the rows on 8 cores) measured each tt mismatch sample's drift at all four
+  pairs of 0/105 C and 1.08/1.32 V: -1.45 to +1.17 mV. The supply moved a sample's drift
+  by 0.27 mV at most; the temperature carries it (weak-inversion gm/I_D against the
+  osdac's fixed correction, as the second review's case 1 expected). The trim bench now
+  measures 1.08 V with 105 C and 1.32 V with 0 C only, which gave every sample's worst
+  drift to within 0.2 mV, and saves two of seven transients a sample.
+- **The trim's two-point step read negative** in one sample of a scratch run (OS 32 to 33
+  while FT went 8 to 11): FT itself moves the duty by a few 1e-4 (edge skew times f), as
+  much as one OS code. Fix: lufsd.trim takes the step from two points only 4 or more OS
+  codes apart, and the FT ratio only 2 or more FT codes apart (tests/test_trim.py).
