@@ -17,5 +17,5 @@ are in `doc/design_review.rst`; its case 1 is the last row here.
 | R6 | frequency DAC lever and sign | block bench cmp: eps_mv and the loop frequency at every FT code (freq_code_N_mhz, fstep_max_pct, fspan_lo, fspan_hi) at every corner | met at tt except span. Monotonic; steps 2.5-4.9 % at tt. Open: the span is 0.78-1.34 of f(8), against 0.65-1.45. Full run: freq_trimmed 0.85-1.30 MHz at every corner |
 | R7 | offset budget left out the tails; load sizes broke INL headroom | block bench vi at ss_cold with `--at vcm=0.8`: vds_in_min_v; `--samples 10` at tt: sigma of offset_mv; trim bench: sigma of trim.offset_untrimmed_mv over 30 samples; dc bench: inl at vcm 0.70 and 0.80 V | met. At ss_cold, vcm 0.80 V, the input Vds is 0.176 V (asked >= 0.1 V); at vcm 0.70 V the tail Vds is 0.240 V. Offset sigma of the macro is 3.39 mV over 30 samples (budget 3.4; stretch row <= 5.3). Full run: INL <= 0.121 % at every corner and both vcm |
 | R8 | noise budget did not add up | block bench vi: noise_uv (input-referred, 20 Hz-10 kHz, .noise) at every corner; block bench int: noise_uv of the CM sinks | at the limit at tt, open elsewhere. V-I noise 50.1 uV at tt (budget 50), 59.1 uV at ss_hot. The int sinks give 13.2 uV. Open: no bench yet takes the fbdac and osdac noise into the 30 uV figure |
-| R9 | CI time unbudgeted | `.ci/run` prints its wall time; the README records it | R9_STATE |
-| 2nd review, case 1 | drift measured only on matched devices | trim bench: every tt mismatch sample re-measured at 1.08/1.32 V and 0/105 C with its own draw and 27 C codes; project row offset_drift_mismatch (+-3 mV, 30 samples) | C1_STATE |
+| R9 | CI time unbudgeted | `.ci/run` prints its wall time; the README records it | met on 8 cores: `.ci/run` on a clean clone of commit a6b13e9 took 1653 s (27.6 min) for pytest and the whole sign-off, against 60 min. Open: a 2-core machine would need about four times as long, more than CI's 120 minutes |
+| 2nd review, case 1 | drift measured only on matched devices | trim bench: every tt mismatch sample re-measured at 1.08/1.32 V and 0/105 C with its own draw and 27 C codes; project row offset_drift_mismatch (+-3 mV, 30 samples) | met: the case held for the plan (doc/design_review.rst). CI run of a6b13e9: the worst drift of each of the 30 samples lies between -1.45 and +1.17 mV |
