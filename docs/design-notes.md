@@ -136,6 +136,12 @@ each part.
 - **The first code sweep (a control loop of alter and op) lost its loop vectors**, as each
   op opens a new plot. Fix: one `.dc` sweep of a code source, behavioural sources setting
   the OS pins in the block bench.
+- **ss_cold: codes 8 and 25 came out 16-20 nA low** in the block bench's `.dc` sweep of
+  2026-12-22 (not monotonic, DNL 22 LSB); ngspice needed gmin stepping at several codes
+  there. Cause not settled: a steering switch with little overdrive at the highest
+  thresholds, or a wrong operating point of the sweep. Open (signoff/pending,
+  budget.osdac.ss_cold); the loop's trim at the ss corners used codes near 32 and trimmed
+  to 0.01 mV.
 - **ff_hot: largest step 1.54 nA (budget 1.4) and 0.33 uA (budget 0.3).** The feed (two
   series PMOS units) passes more current with its drain far below VDD; bit 5 is also
   0.25 nA heavy there, cause not found. Open: a feed less sensitive to its drain voltage.
@@ -154,7 +160,14 @@ each part.
   sequence, so a stopped transient is run again with a maximum step 10 % shorter, then
   10 % longer (benches/loop_bench.py for dc, startup and power, benches/trim_bench.py);
   a third stop, or any other ngspice error, fails the bench, and each attempt's log is
-  kept. The options stay `reltol=1e-4 rshunt=1e12` (trapezoidal). Open: the cause.
+  kept. The options stay `reltol=1e-4 rshunt=1e12` (trapezoidal). Open: the cause. The
+  block benches are plain decks run once: the comparator bench stopped this way at
+  ff_cold on 2026-12-22 and gave no figure there (signoff/pending, budget.cmp.ff_cold).
+- **Two mismatch samples of a scratch trim run measured 9 whole periods** where the
+  window asked for 10: the first window was sized for 0.6 MHz at 12 periods with a fixed
+  margin. Fix: windows sized from the frequency just measured (11 periods at 0.9 of it,
+  0.8 of it at another supply and temperature), and a window that still holds fewer than
+  10 periods is run once more, twice as long; then the bench fails.
 - **The loop's frequency depended on the transient's maximum step**: 1.008 MHz at 100 ns,
   0.970 at 20 ns, 0.948 at 5 ns, 0.942 at 2 ns (power bench, tt). The integrator ramps are
   straight lines, so the truncation-error control takes long steps up to the threshold and
