@@ -4,7 +4,7 @@ Second review of the plan: cases that held
 Cases of the issue "Cases from a second review of the plan", found by reading the plan
 and the specification. Each entry says, in the project's words, what the case is, the run
 that shows it and where it stands. The first review (findings R1 to R9) is mapped in
-``docs/review.md``.
+``doc/review.md``.
 
 Case 1: drift is only measured on matched devices
 -------------------------------------------------

@@ -27,7 +27,7 @@ tail Vds is 0.240 V (vds_tail_min_v; asked 0.12 V). Offset sigma with `--samples
 loop's own mismatch run (trim bench, 30 samples) gives 3.39 mV for the whole macro.
 
 Over budget: supply current (7.1 uA against 3.0: I0 = 1.3 uA for HD3, and the tail line's
-2.8 uA feed for start-up; docs/design-notes.md), noise at ss_hot (59 uV), G at ss_hot and
+2.8 uA feed for start-up; doc/design-notes.md), noise at ss_hot (59 uV), G at ss_hot and
 ff_cold (rppd's corners and 2/gm).
 
 ## Integrator and CM loop (bench int)
@@ -60,7 +60,7 @@ budget's fbdac and osdac parts are not yet in this bench's figure.
 | static current, uA (i_static_ua) | <= 2.0 with ftdac | 1.27 | 1.14 | 1.14 | 1.35 | no figure |
 
 At ff_cold the bench's transient stopped with ngspice's "timestep too small" (the block
-bench is a plain deck, run once; the loop benches rerun such stops, docs/design-notes.md):
+bench is a plain deck, run once; the loop benches rerun such stops, doc/design-notes.md):
 no figure there this run. The frequency DAC at tt, from the bench's mini loop (ideal
 integrator, K = 2e5 V/s): 0.762 MHz at code 0, 0.973 at code 8, 1.307 at code 15;
 monotonic; steps 2.5 to 4.9 % (fstep_min_pct, fstep_max_pct; budget <= 6 %); span 0.78 to
