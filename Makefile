@@ -7,7 +7,15 @@ CORNER  ?= tt
 PYTHON  ?= python3
 BLOCKS  := vi int cmp bias osdac fbdac
 
-.PHONY: loop sim blocks signoff pytest test deps clean
+.PHONY: loop sim blocks signoff pytest test deps clean layout layout-png signoff-drawn
+
+# Drawn cells: layout/CELL.py (klayout.db, the kit's PCells) writes build/gds/CELL.gds.
+# signoff/lufsd.toml simulates their extraction, so every simulation target needs them.
+# lufsd_cmp joins this list once layout/lufsd_cmp.py exists.
+DRAWN   := lufsd_fbdac
+GDS     := $(DRAWN:%=build/gds/%.gds)
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 # Python packages the benches and tests import (numpy, scipy, pytest), installed once.
 DEPS := build/.deps
@@ -16,20 +24,33 @@ $(DEPS): requirements.txt
 	@mkdir -p build && touch $@
 deps: $(DEPS)
 
+# The drawn cells' GDS (never committed).
+layout: $(GDS)
+build/gds/%.gds: layout/%.py
+	$(KLAYOUT) -r $<
+
+# The layout pictures in doc/ (committed): make layout-png after a layout change.
+layout-png: $(GDS)
+	@for c in $(DRAWN); do $(KLAYOUT) -rd cell=$$c -r layout/png.py || exit 1; done
+
+# Each drawn cell's own sign-off (signoff/CELL.toml): drc, lvs, pex and its row.
+signoff-drawn: $(GDS)
+	@for c in $(DRAWN); do signoff run signoff/$$c.toml || exit 1; done
+
 # The main job: the loop at typical, duty and frequency at five inputs.
-loop: $(DEPS)
+loop: $(DEPS) $(GDS)
 	signoff sim $(CONFIG) dc --corner tt
 
 # One bench at one corner while working: make sim BENCH=startup CORNER=ss_hot
-sim: $(DEPS)
+sim: $(DEPS) $(GDS)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # The block benches at one corner.
-blocks: $(DEPS)
+blocks: $(DEPS) $(GDS)
 	@for b in $(BLOCKS); do signoff sim $(CONFIG) $$b --corner $(CORNER) || exit 1; done
 
 # The whole sign-off: every row at every corner and the mismatch run.
-signoff: $(DEPS)
+signoff: $(DEPS) $(GDS)
 	signoff run $(CONFIG)
 
 pytest: $(DEPS)
