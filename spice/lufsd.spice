@@ -10,12 +10,13 @@
 Xbias VDD_BIAS VSS IBIAS EN ENI ENIB NBE PBE lufsd_bias
 * V-I: current G (VINP - VINN) into INTP against INTN
 Xvi VDD_VI VSS VINP VINN INTP INTN NBE PBE lufsd_vi
-* integrator: 2 x 2.5 pF, common mode held at V(IBIAS); parked at it with EN low
-Xint VDD_INT VSS INTP INTN IBIAS NBE PBE ENI ENIB lufsd_int
-* comparator: +-epsilon set by I_H; Q, QB to the fbdac and OUT from one node
-Xcmp VDD_CMP VSS INTP INTN IH Q QB OUT NBE PBE ENI ENIB lufsd_cmp
+* integrator: 2 x 2.5 pF, common mode held at V(IBIAS); parked at it with EN low;
+* HLD (EN low or start-up hold) parks the comparator
+Xint VDD_INT VSS INTP INTN IBIAS NBE PBE ENI ENIB HLD lufsd_int
+* comparator: +-epsilon = I_H * R; Q, QB to the fbdac and OUT from one node; OUT low while HLD
+Xcmp VDD_CMP VSS INTP INTN IH Q QB OUT NBE HLD lufsd_cmp
 * ftdac: I_H from FT[3:0]
-Xft VDD_FT VSS FT3 FT2 FT1 FT0 IH NBE PBE lufsd_ftdac
+Xft VDD_FT VSS FT3 FT2 FT1 FT0 IH PBE lufsd_ftdac
 * fbdac: I_fb out of INTP while Q is high, out of INTN while QB is high
 Xfb VDD_FB VSS INTP INTN Q QB NBE lufsd_fbdac
 * osdac: (code - 32) x 1 nA into INTP against INTN

@@ -1,47 +1,71 @@
-* lufsd_cmp: hysteretic comparator. NMOS pair with diode + cross-coupled PMOS load;
-* the cross-coupled pair's common source is fed by the hysteresis current I_H at IH
-* (from lufsd_ftdac), so the pair must steer more than I_H before the latch flips:
-* thresholds at +-epsilon, epsilon set by I_H (40 mV at about 0.36 uA, FT = 8).
-* Second stage compares the two diode currents; X -> three inverters -> node N, which
-* drives Q, QB and OUT at equal depth (two stages each) so the DAC-to-OUT skew is small.
-* EN low: tail and I_H are off with the bias lines, X is pulled low: Q, OUT low, QB high.
-.subckt lufsd_cmp VDD VSS INP INN IH Q QB OUT NBE PBE ENI ENIB
-* tail: one NMOS unit on NBE, 0.5 uA; needs Vds >= 0.22 V, the pair leaves ~0.27 V
-XMT t NBE VSS VSS sg13_lv_nmos w=0.3u l=16u
-* input pair: short-ish, low Vgs (~0.33 V at 0.25 uA) for headroom at V_CMI
-XM1 A INP s1 VSS sg13_lv_nmos w=0.3u l=1u
-XM2 B INN s2 VSS sg13_lv_nmos w=0.3u l=1u
-* source degeneration, 100 kOhm each: widens the pair's linear range so epsilon keeps
-* growing with I_H up to ~68 mV (code 0); without it the fed node rises to VDD and
-* epsilon saturates near 40 mV
-XRS1 s1 t VSS rppd w=0.5u l=190u
-XRS2 s2 t VSS rppd w=0.5u l=190u
-* diode loads: small (low node capacitance, keeps t_d < 50 ns), strong inversion
-XD1 A A VDD VDD sg13_lv_pmos w=0.15u l=0.75u
-XD2 B B VDD VDD sg13_lv_pmos w=0.15u l=0.75u
-* cross-coupled pair fed by I_H: wide enough to steer I_H fully, small for speed
-XX1 A B IH VDD sg13_lv_pmos w=0.5u l=0.25u
-XX2 B A IH VDD sg13_lv_pmos w=0.5u l=0.25u
-* second stage: replicas of the diodes; X high when I(D1) > I(D2), i.e. latched high
-XM6 X A VDD VDD sg13_lv_pmos w=0.15u l=0.75u
-XM7 Y B VDD VDD sg13_lv_pmos w=0.15u l=0.75u
-XM8 Y Y VSS VSS sg13_lv_nmos w=0.3u l=1u
-XM9 X Y VSS VSS sg13_lv_nmos w=0.3u l=1u
-* EN low: park X low
-XMR X ENIB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-* inverter chain; first one long to bound crowbar current while X crosses mid-rail
-XI1N N1 X VSS VSS sg13_lv_nmos w=0.15u l=0.5u
-XI1P N1 X VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+* lufsd_cmp: hysteretic comparator with resistor-set thresholds (design review F1).
+* Ports: VDD VSS INP INN IH Q QB OUT NBE HLD.
+*   IH   the hysteresis current I_H from lufsd_ftdac (sourced into this node).
+*   HLD  high: parked (OUT, Q low, QB high). lufsd_int's start-up hold OR EN low (F3).
+*
+* Stage 1: NMOS pair with a rppd resistor R from each source to the common tail node. I_H
+* is steered by a PMOS pair on Q/QB into the source of one side: with I_H into s1 (Q low)
+* the two drain currents are equal where V(INP) - V(INN) = +I_H*R; with I_H into s2 (Q high)
+* at -I_H*R. The thresholds are +-eps, eps = I_H*R, independent of gm and of the tail
+* current; I_H is a share of a PBE unit current, so eps moves only with rppd (+-10 %,
+* +170 ppm/K) and the bias. The steering after each decision is the regenerative switch.
+* Loads: PMOS diode plus a smaller cross-coupled PMOS (W ratio 0.75 < 1, no latch, no
+* hysteresis of its own): the differential load conductance is gm_d*(1 - 0.75), which
+* boosts the drains' difference about four times at no extra current.
+* Stage 2: current comparator; X high when I(M1) > I(M2).
+* Chain: X -> three inverters -> N; N -> inverter -> NB and N -> transmission gate -> ND
+* (same delay); Q, OUT from ND and QB from NB: Q, QB and OUT at equal depth from N.
+* HLD high pulls X low; with EN low the bias lines are off (NBE at VSS, PBE at VDD), so the
+* tail, the loads and I_H carry no current.
+.subckt lufsd_cmp VDD VSS INP INN IH Q QB OUT NBE HLD
+
+* --- tail: two NMOS units on NBE (0.94 uA), separate instances. I_T must exceed I_H at
+* --- code 0 (0.32 uA) with room: at the threshold each side carries (I_T - I_H)/2.
+XT1 T NBE VSS VSS sg13_lv_nmos w=0.3u l=16u
+XT2 T NBE VSS VSS sg13_lv_nmos w=0.3u l=16u
+* --- input pair: wide, l=1u: weak inversion, low Vgs (headroom for the tail at
+* --- V_CMI = 0.515 V, ff_cold) and 1/gm (~100 kOhm) small beside R
+XM1 A INP S1 VSS sg13_lv_nmos w=2u l=1u
+XM2 B INN S2 VSS sg13_lv_nmos w=2u l=1u
+* --- degeneration R: rppd 0.5 x 398 um, 207 kOhm each: eps = I_H * R = 40 mV at
+* --- I_H = 0.193 uA (FT = 8). Two instances, one each side, matched (layout: interleaved)
+XR1 S1 T VSS rppd w=0.5u l=333u
+XR2 S2 T VSS rppd w=0.5u l=333u
+* --- I_H steering: Q low -> into S1 (threshold +eps), QB low -> into S2 (threshold -eps).
+* --- Minimum size: the channel and overlap charge each switch dumps into S1/S2 as it turns
+* --- off opposes the decision just made (Q rising lifts S1); at 0.5/0.5 um it was ~1 fC,
+* --- tens of mV on S1, and OUT chattered at the loop's slowest slope (-200 mV, 4e4 V/s)
+XS1 S1 Q  IH VDD sg13_lv_pmos w=0.15u l=0.13u
+XS2 S2 QB IH VDD sg13_lv_pmos w=0.15u l=0.13u
+* --- loads: diode 1/1 um, cross-coupled 0.75/1 um (ratio 0.75: gain x4, stays below 1
+* --- with mismatch and corners)
+XD1 A A VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+XD2 B B VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+XX1 A B VDD VDD sg13_lv_pmos w=0.35u l=0.5u
+XX2 B A VDD VDD sg13_lv_pmos w=0.35u l=0.5u
+
+* --- stage 2: replicas of the diodes (same W/L: same current as each diode, ~0.21 uA);
+* --- NMOS mirror 0.5/1 um. X high when I(M6) > I(M9), i.e. I(M1) > I(M2)
+XM6 X A VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+XM7 Y B VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+XM8 Y Y VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XM9 X Y VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+* --- park: HLD high holds X low (Q, OUT low, QB high); l=0.5u: little leakage out of X
+XMH X HLD VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+
+* --- inverter chain; the first one l=0.5u bounds the crowbar current while X crosses
+XI1N N1 X VSS VSS sg13_lv_nmos w=0.15u l=0.3u
+XI1P N1 X VDD VDD sg13_lv_pmos w=0.15u l=0.3u
 XI2N N2 N1 VSS VSS sg13_lv_nmos w=0.3u l=0.3u
 XI2P N2 N1 VDD VDD sg13_lv_pmos w=0.6u l=0.3u
 XI3N N N2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XI3P N N2 VDD VDD sg13_lv_pmos w=1u l=0.13u
-* split at N: inverter to NB, always-on transmission gate to ND (same delay)
+* --- split at N: inverter to NB, always-on transmission gate to ND (same delay)
 XSN NB N VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XSP NB N VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XTN N VDD ND VSS sg13_lv_nmos w=0.3u l=0.13u
 XTP N VSS ND VDD sg13_lv_pmos w=0.6u l=0.13u
-* final drivers: Q and QB for the fbdac steering gates, OUT sized for 50 fF
+* --- final drivers: Q and QB for the fbdac and the I_H steering, OUT sized for 50 fF
 XQN Q ND VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XQP Q ND VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XQBN QB NB VSS VSS sg13_lv_nmos w=0.3u l=0.13u

@@ -34,7 +34,7 @@
 * The window: TM is held at VSS while EN is low and charged after EN by a quarter of a PBE
 * unit on 0.3 pF of cap_cmim; PRE = ENI AND (TM below the inverter's threshold).
 
-.subckt lufsd_int VDD VSS INTP INTN IBIAS NBE PBE ENI ENIB
+.subckt lufsd_int VDD VSS INTP INTN IBIAS NBE PBE ENI ENIB HLD
 
 * --- integrating capacitors: 40.8 x 40.8 um cap_cmim = 2.50 pF (1665 um2) each
 XCP INTP VSS cap_cmim w=40.8u l=40.8u
@@ -103,6 +103,12 @@ XP1P PX  ENIB VDD VDD sg13_lv_pmos w=1u l=0.5u
 XP2P PRE AB   PX  VDD sg13_lv_pmos w=1u l=0.5u
 XP3N PREB PRE VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 XP3P PREB PRE VDD VDD sg13_lv_pmos w=1u l=0.5u
+* HLD = ENIB OR PRE = NAND(ENI, AB): high with EN low and through the hold; it parks
+* lufsd_cmp (OUT low) so that OUT's first edge is the loop's first decision (review F3)
+XHD1 HLD ENI HDN VSS sg13_lv_nmos w=0.3u l=0.5u
+XHD2 HDN AB  VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XHD3 HLD ENI VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XHD4 HLD AB  VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 
 * --- hold amplifier: NMOS pair, the reference side on IBIAS (2/2 um), the sensing side split
 * --- between INTP and INTN (1/2 um each), PMOS mirror output HK, which the transmission gates

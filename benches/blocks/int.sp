@@ -48,7 +48,7 @@ RNREF nref 0 1k
 
 * supply of the block alone, read through VDDI
 VDDI vdd vddi 0
-XDUT vddi 0 intp intn ibias ibias pbe eni enib lufsd_int
+XDUT vddi 0 intp intn ibias ibias pbe eni enib hld lufsd_int
 
 .control
 set noaskquit
