@@ -11,8 +11,7 @@ BLOCKS  := vi int cmp bias osdac fbdac
 
 # Drawn cells: layout/CELL.py (klayout.db, the kit's PCells) writes build/gds/CELL.gds.
 # signoff/lufsd.toml simulates their extraction, so every simulation target needs them.
-# lufsd_cmp joins this list once layout/lufsd_cmp.py exists.
-DRAWN   := lufsd_fbdac
+DRAWN   := lufsd_fbdac lufsd_cmp
 GDS     := $(DRAWN:%=build/gds/%.gds)
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz

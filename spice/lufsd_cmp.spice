@@ -27,8 +27,9 @@ XT2 T NBE VSS VSS sg13_lv_nmos w=0.3u l=16u
 * --- V_CMI = 0.515 V, ff_cold) and 1/gm (~100 kOhm) small beside R
 XM1 A INP S1 VSS sg13_lv_nmos w=2u l=1u
 XM2 B INN S2 VSS sg13_lv_nmos w=2u l=1u
-* --- degeneration R: rppd 0.5 x 398 um, 207 kOhm each: eps = I_H * R = 40 mV at
-* --- I_H = 0.193 uA (FT = 8). Two instances, one each side, matched (layout: interleaved)
+* --- degeneration R: rppd 0.5 x 333 um, about 171 kOhm each: eps = n * I_H * R = 40 mV at
+* --- I_H = 0.21 uA (FT = 8), n about 1.14 (the pair's body effect). Two instances, one each
+* --- side, drawn as 9 segments each, common-centroid with a dummy segment at each end
 XR1 S1 T VSS rppd w=0.5u l=333u
 XR2 S2 T VSS rppd w=0.5u l=333u
 * --- I_H steering: Q low -> into S1 (threshold +eps), QB low -> into S2 (threshold -eps).

@@ -37,6 +37,14 @@ each part.
   +-10 %: rppd's corners (+-10 %) plus 2/gm. Open; it moves the duty gain and full scale,
   not the INL.
 
+- **Full scale was 239 mV at tt and 214 mV at ff_cold** (release 0.1 CI run: duty gain 2.09 and
+  2.34 per volt; design review of release 0.1, F5). Cause: G was centred at 2.0 uS in the block
+  bench, but the loop's I_fb is 0.47-0.48 uA (the bench source's 10 MOhm takes a few per cent),
+  so I_fb/G came out below 250 mV. Fix: R_S from 1368 to 1460 squares: G 1.906 uS at tt, 1.623
+  (ss_hot) to 2.146 uS (ff_cold) in the vi block bench; the dc bench at ff_cold then gave a duty
+  gain of 2.234 per volt, a full scale of 224 mV, above the 220 mV floor. The longer R_S adds
+  noise: 52.5 uV at tt in the vi bench (50.1 before), against the 50 uV budget (open).
+
 ## Integrator
 
 - **Slow start with a PMOS mirror into the CM loop's diode node:** the mirror's gate took
@@ -99,6 +107,13 @@ each part.
   by the hold; the loop's own first threshold crossing comes 1.8-3.5 us after EN. The
   specification's first edge is the first of these. The startup bench prints both.
 
+- **The start-up row could not fail** (design review of release 0.1, F3): OUT's first edge,
+  0.22-0.28 us after EN, was the comparator settling high while the hold kept Vd at zero. Fix:
+  lufsd_int makes HLD = NAND(ENI, AB) (EN low or the hold running), and the comparator holds X,
+  hence Q and OUT, low while HLD is high: OUT's first edge is now the loop's first threshold
+  crossing, 2.05-3.12 us after EN at tt. A planted fault (tests/faults/startup_hold_late.patch,
+  the hold's timer nine times too slow) must fail startup_edge.
+
 ## Comparator and frequency DAC
 
 - **t_d was 230 ns at first** (budget 50 ns): large devices on the latch nodes (about
@@ -125,6 +140,32 @@ each part.
   runs 0.68 to 1.66 MHz. The 27 C trim takes out the process part; what it leaves is read
   by the trim bench at each corner. Open: a temperature-flat I_H against the tail.
 
+### Release 0.2: thresholds at +-I_H*R (design review of release 0.1, F1)
+
+- **Redesign.** In release 0.1 the hysteresis current fed the cross-coupled pair's common
+  source; I_H exceeded half the tail, the fed latch node and IH sat near VDD and the ftdac's
+  output mirror ran in triode: epsilon spread 22-66 mV over the corners. Now a
+  source-degenerated NMOS pair has a rppd R from each source to the tail, and I_H is steered by
+  a PMOS pair on Q/QB into one source: the drain currents are equal where
+  V(INP) - V(INN) = +-n*I_H*R, whatever gm and the tail current. The ftdac's current comes from
+  a PBE unit, so epsilon moves only with rppd and the bias, and f ~ I_fb/(n*I_H*R*C).
+- **t_d about 50 ns with 1/1 um loads.** The diode and cross loads put about 41 fF on A and B, a
+  node time constant of about 26 ns. Fix: 0.5/0.5 um loads, a 0.3/0.5 um NMOS mirror and a small
+  first inverter: t_d 21-26 ns over the corners (block bench cmp).
+- **epsilon 20 % above I_H*R.** The pair's bulk is at VSS: the body effect makes the threshold
+  n*I_H*R, n about 1.14. Fix: R shortened to 333 um (about 171 kOhm a side).
+- **OUT chattered at -200 mV in the loop** (2.4 ns runt pulses at the slowest slope, 4e4 V/s).
+  Each 0.5/0.5 um steering switch dumped about 1 fC into S1 or S2 as it turned off, against the
+  decision just made. Fix: 0.15/0.13 um steering switches.
+- **The comparator bench's own artefacts:** an F-source common-mode loop rang under the
+  trapezoidal rule in the ammeter currents (replaced by B-sources); gear integration stopped
+  with "timestep too small" at nbe (back to trapezoidal, with a 1 ns filter on the fbdac's
+  branch-current difference, which delays both edges alike); the mini loop started in an
+  undefined state (a 0.3 us clamp at t = 0).
+- **The FT map was dead at bit 0 at ff_hot** (bit 0 moved f by about 2 %, bit 3 by about 14 %)
+  with the first PMOS current-divider ftdac, whose units carry about 6 nA. 0.3/2 um switches in
+  place of 0.3/0.5 um changed little.
+
 ## Offset DAC
 
 - **DNL 1.35 LSB at tt, bit 5 4.6 % heavy, code 32 at +0.75 nA.** The ladder legs' top
@@ -145,6 +186,19 @@ each part.
 - **ff_hot: largest step 1.54 nA (budget 1.4) and 0.33 uA (budget 0.3).** The feed (two
   series PMOS units) passes more current with its drain far below VDD; bit 5 is also
   0.25 nA heavy there, cause not found. Open: a feed less sensitive to its drain voltage.
+
+## Layout
+
+- **DRC M1.d at INTP and INTN of lufsd_fbdac:** the PCell's contact metal plus the via_stack's
+  Metal1 came to less than the 0.09 um2 minimum area. Fix: a 0.32 x 0.30 um Metal1 pad over both.
+- **A `layout` key alone left the loop on the schematic.** In a configuration of kind models the
+  `[library] netlist` key is included as it is and wins over the layout. Fix: the drawn cell
+  gets a `[[cell]]` with `layout`, `schematic`, `netlist = ""` and `parasitics = "c"`; signoff
+  then writes Magic's extraction inline into the cells netlist that every bench includes.
+- **`--schematic` was refused** ("lufsd_bias has no schematic") for cells given only `netlist`.
+  Fix: a `[library] schematic` key.
+- **The layout picture came out almost empty** (757 bytes): the last argument of KLayout's
+  `save_image_with_options` is monochrome. Fix: False.
 
 ## Benches
 
