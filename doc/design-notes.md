@@ -200,6 +200,23 @@ each part.
 - **The layout picture came out almost empty** (757 bytes): the last argument of KLayout's
   `save_image_with_options` is monochrome. Fix: False.
 
+- **DRC pSD.b and EXTB.b between the comparator's rppd segments** at 0.9 um pitch: each
+  PCell's pSD and EXTBlock left gaps of 0.04 and 0 um. Fix: one pSD box and one EXTBlock box
+  over the whole resistor array.
+- **DRC NBL.a at the comparator's logic ntap1s:** the deck generates an nBuLay in any NWell over
+  3 um across, which with ntap1's own left slivers under 1 um. Fix: that n-well kept under
+  3 um tall.
+- **Metal area (M1.d, M2.d) and same-net notches (M1.b, V1.b)** at via stacks and gate contacts.
+  Fix: Metal1 pads of at least 0.29 x 0.32 um, Metal2 pads of 0.29 x 0.53 um, one pSD box a
+  PMOS row, and the cross pair's gate drops landed on the pair's drain via.
+- **The comparator's X node set the extracted delay:** its 1.4 fF of wire took t_d at tt from
+  about 23 to 30 ns, 0.08 fF of Miller coupling to N1 alone about 4 ns. Fix: the first
+  inverter's input straight over X (1.43 to 1.19 fF) and the A and B tracks 0.45 um apart
+  (coupling 1.40 to 1.07 fF). Extracted t_d is 28.5-33.0 ns over the corners (cmp_x).
+- **The delays read up to 2.2 ns off at a 5 ns maximum step** (cmp_x, tt schematic: 21.9
+  against 24.1 ns at 0.5 ns). Fix: cmp_x runs at a 1 ns maximum step (within 0.1 ns), its
+  slow ramps only near the thresholds.
+
 ## Benches
 
 - **ngspice stops now and then with "timestep too small, trouble with node ibias".** First
