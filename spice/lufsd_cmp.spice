@@ -54,7 +54,8 @@ XM9 X Y VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 * --- park: HLD high holds X low (Q, OUT low, QB high); l=0.5u: little leakage out of X
 XMH X HLD VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 
-* --- inverter chain; the first one l=0.5u bounds the crowbar current while X crosses
+* --- inverter chain; the first one small (0.15/0.3 um: little load on X, the delay-critical
+* --- node) and longer than minimum to bound the crowbar current while X crosses
 XI1N N1 X VSS VSS sg13_lv_nmos w=0.15u l=0.3u
 XI1P N1 X VDD VDD sg13_lv_pmos w=0.15u l=0.3u
 XI2N N2 N1 VSS VSS sg13_lv_nmos w=0.3u l=0.3u
