@@ -165,6 +165,22 @@ each part.
 - **The FT map was dead at bit 0 at ff_hot** (bit 0 moved f by about 2 %, bit 3 by about 14 %)
   with the first PMOS current-divider ftdac, whose units carry about 6 nA. 0.3/2 um switches in
   place of 0.3/0.5 um changed little.
+- **The FT map was not monotonic at ff_hot** (bit 0 moved I_H by 3.1 %, code 7 to 8 by 16.5 %;
+  16 nA flowed out of IH with EN low). Cause, found with a DC bench of the divider at every code
+  and single-device runs: an sg13_lv_nmos switch with Vgs = 0 leaks 5.8 nA drain to source at
+  ff, 105 C (57 pA at tt), whatever its length (7.1 nA at l = 0.5 um, 9.0 nA at 0.15/1 um):
+  about one leg unit's current. Each off dump switch drained an open leg and stole current from
+  the legs on their way to IH. The legs' drain-voltage dependence was ruled out (1.2 % between
+  0 and 0.45 V at ff_hot). Fix: every dump switch goes to a node DMP lifted 0.19-0.51 V above
+  VSS by an NMOS diode, so an off switch sees Vgs < 0 and leaks picoamperes: I_H then follows
+  the unit-count formula within 0.26 % at every corner and code, and IH leaks 0.85 nA with EN
+  low. Counts I_H = I_ref (77 - 2c)/(85 + 3c), chosen by a search over integer counts for the
+  smallest largest step with f(0) <= 0.65 f(8) and f(15) >= 1.45 f(8): steps 5.24-5.96 % over
+  the corners (block bench cmp).
+- **The comparator bench's t_d failed on a mismatch sample** whose threshold sat at +67.6 mV
+  (comparator offset +26 mV), outside the +-80 mV triangle. Fix: +-100 mV and +-120 mV ramps.
+- **The crowbar figure subtracted two states at different FT codes.** Fix: the same copy at FT 8,
+  oscillating and then clamped.
 
 ## Offset DAC
 
