@@ -1,14 +1,17 @@
 """The loop benches dc, startup and power: run the plain deck benches/BENCH.sp, then measure.
 
 signoff runs this once for each corner (`command = "python3 benches/loop_bench.py BENCH"`),
-from the project's root, with SIGNOFF_DIR the run folder. The deck gets the corner's
-header ($SIGNOFF_HEADER: models, .temp, vdd) and the leaf cells ($SIGNOFF_NETLIST) in
-front, and the corner's own parameters (SIGNOFF_VCM for the dc bench's `at`) behind.
+from the project's root, with SIGNOFF_DIR the run folder. ngspice is run through
+benches/ngspice_runner.py: the deck gets the corner's header ($SIGNOFF_HEADER: models,
+.temp, vdd) and the leaf cells ($SIGNOFF_NETLIST) in front, `.param tmax=...` and the
+corner's own parameters (SIGNOFF_VCM for the dc bench's `at`) behind.
 
 ngspice stops now and then with "timestep too small" at a comparator decision, whatever
-the integration method, solver or shunt options (docs/design-notes.md, "Benches"). Such a
-run is run again with the maximum step 10 % shorter, then 10 % longer; a third stop, or
-any other ngspice error, fails the bench. Every attempt's log stays in the run folder.
+the integration method, solver or shunt options (design notes, "Benches"). Such a run is
+run again with the maximum step (the deck's `.param tmax=5n`) 10 % shorter, then 10 %
+longer; a third stop, or any other
+ngspice error, fails the bench. Every attempt's log stays in the run folder (run.log is
+the last, run_attemptN.log each).
 
 It prints `name = number` lines (the figures) and one `simulated:` line saying what ran:
 the corner, the temperature ngspice reports, the attempt that gave the figures and the kit
@@ -19,8 +22,6 @@ few periods) exits non-zero.
 from __future__ import annotations
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -38,14 +39,19 @@ from lufsd.measure import (  # noqa: E402
 )
 
 ROOT = Path(__file__).resolve().parents[1]
-TMAX = ("5n", "4.5n", "5.5n")  # the maximum step of each attempt
-PARAMS = ("vcm",)  # corner parameters a deck may take from signoff (SIGNOFF_VCM ...)
-KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim", "rhigh", "rsil")
+sys.path.insert(0, str(ROOT / "benches"))
+
+from ngspice_runner import (  # noqa: E402
+    SimError,
+    analysis_temps,
+    deck_steps,
+    fig,
+    run_batch,
+    simulated,
+    write_deck,
+)
+
 IBIAS_A = 1.00e-6  # the bench's bias current, counted in the power figure
-
-
-def fig(name: str, value: float) -> None:
-    print(f"{name} = {value:.6g}")
 
 
 def read_pairs(path: Path) -> dict[str, float]:
@@ -55,79 +61,6 @@ def read_pairs(path: Path) -> dict[str, float]:
         key, value = line.split()
         out[key] = float(value)
     return out
-
-
-def devices(folder: Path) -> tuple[int, int]:
-    """Cells and kit device instances in the netlist signoff supplied (cells.spice)."""
-    cells = Path(os.environ["SIGNOFF_NETLIST"])
-    files = re.findall(r'^\.include\s+"?([^"\s]+)"?', cells.read_text(), flags=re.M)
-    count = 0
-    for f in files:
-        for line in Path(f).read_text().splitlines():
-            tokens = line.split()
-            if tokens and tokens[0][0] in "xX" and any(t in KIT_DEVICES for t in tokens[1:]):
-                count += 1
-    return len(files), count
-
-
-class SimError(RuntimeError):
-    """ngspice failed in a way no retry addresses, or on every attempt."""
-
-
-def write_deck(bench: str, folder: Path, tmax: str) -> Path:
-    """benches/BENCH.sp with the corner's header and cells in front, parameters behind."""
-    lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
-    end = max(i for i, line in enumerate(lines) if line.strip().lower() == ".end")
-    body = [re.sub(r"^\.include\s+(benches|spice)/", f".include {ROOT}/\\1/", line)
-            for line in lines[1:end]]
-    tail = [f".param tmax={tmax}"]
-    for name in PARAMS:
-        value = os.environ.get(f"SIGNOFF_{name.upper()}")
-        if value:
-            tail.append(f".param {name}={float(value)}")
-    deck = folder / "run.sp"
-    deck.write_text("\n".join(
-        [lines[0], f".include {os.environ['SIGNOFF_HEADER']}",
-         f".include {os.environ['SIGNOFF_NETLIST']}", *body, *tail, ".end", ""]))
-    return deck
-
-
-def simulate(bench: str, folder: Path) -> str:
-    """Run the deck; rerun a 'timestep too small' stop with another maximum step."""
-    for attempt, tmax in enumerate(TMAX, start=1):
-        deck = write_deck(bench, folder, tmax)
-        with (folder / "run.log").open("w") as log:
-            proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
-                                  stderr=subprocess.STDOUT, check=False)
-        text = (folder / "run.log").read_text(errors="replace")
-        (folder / f"run_attempt{attempt}.log").write_text(text)
-        stopped = "timestep too small" in text.lower()
-        errors = [line for line in text.splitlines()
-                  if line.lower().lstrip().startswith(("error", "fatal"))
-                  and "no simulations run" not in line.lower()
-                  and "incomplete or empty netlist" not in line.lower()]
-        if not stopped and errors:
-            raise SimError(f"ngspice: {errors[0].strip()}")
-        if not stopped and proc.returncode != 0:
-            raise SimError(f"ngspice exited {proc.returncode}")
-        if not stopped:
-            return f"attempt {attempt} of {len(TMAX)}, maximum step {tmax}"
-    raise SimError(f"ngspice stopped with 'timestep too small' on all {len(TMAX)} attempts")
-
-
-def simulated(folder: Path, how: str) -> None:
-    log = (folder / "run.log").read_text(errors="replace")
-    temps = sorted(set(re.findall(r"Doing analysis at TEMP = ([-\d.]+)", log)))
-    if not temps:
-        raise MeasureError("run.log names no analysis temperature: the deck did not run")
-    ncells, ndev = devices(folder)
-    corner = os.environ.get("SIGNOFF_CORNER", "?")
-    print(
-        f"simulated: corner {corner} ({os.environ.get('SIGNOFF_PROCESS', '?')}, "
-        f"{os.environ.get('SIGNOFF_VDD', '?')} V, {os.environ.get('SIGNOFF_TEMP', '?')} C; "
-        f"ngspice at {', '.join(temps)} C), {how}, {ncells} leaf cells, "
-        f"{ndev} kit device instances"
-    )
 
 
 def dc(folder: Path) -> None:
@@ -210,8 +143,10 @@ def main(argv: list[str]) -> int:
         return 2
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
-        how = simulate(argv[1], folder)
-        simulated(folder, how)
+        deck = ROOT / "benches" / f"{argv[1]}.sp"
+        text, how = run_batch(lambda tmax: write_deck(deck, folder, "run", tmax), folder, "run",
+                              deck_steps(deck))
+        simulated(how, analysis_temps(text), f"deck benches/{argv[1]}.sp")
         benches[argv[1]](folder)
     except (SimError, MeasureError, OSError, ValueError, KeyError) as exc:
         print(f"error: {argv[1]}: {exc}", file=sys.stderr)

@@ -1,113 +1,173 @@
 """lufsd trim bench: the product's trim at 27 C and 1.2 V, then the figures at the corner.
 
 signoff runs this once for each corner and mismatch sample (a command bench). All the
-simulations of one run happen in one ngspice process, driven through its pipe mode, so
-the mismatch draw of the sample stays the same from the trim to the last figure.
+simulations of one run happen in one ngspice process, driven through its pipe mode
+(benches/ngspice_runner.py), so the mismatch draw of the sample stays the same from the
+trim to the last figure.
 
 Per run (lufsd specification, section 4; architecture, "Verification"):
-  1. 27 C, 1.2 V, mid codes: zero-input duty and frequency, then the duty at +50 mV
+  1. 27 C, 1.2 V, mid codes, one transient: the zero-input window, then +50 mV
      -> trim.offset_untrimmed_mv, the duty gain, the untrimmed frequency.
-  2. lufsd.trim from that measurement -> codes; measure at them; lufsd.trim from both
-     measurements -> final codes (a third measurement where they moved).
-  3. At the final codes, 27 C, 1.2 V: trim.offset_mv.
-  4. At the corner's VDD and temperature with the 27 C codes: trim.freq_mhz and the
-     offset there, trim.drift_mv = that offset - trim.offset_mv. At tt the corner is
-     the trim condition, so steps 3 and 4 are one measurement and the drift is 0.
+  2. In the same transient, the product's procedure (lufsd.trim.search): at each code pair
+     it asks for, the codes change on their pins (the sources are altered while the
+     transient is paused, as a tester sets pins on a running die) and the zero-input duty
+     and frequency are read; it returns the trimmed codes, FT first, then OS at the final FT.
+  3. trim.offset_mv: the zero-input duty at the trimmed codes (measured in step 2) over the
+     duty gain of step 1 (the same run and conditions; the codes move the duty, not the
+     gain), and trim.freq_27c_mhz.
+  4. At the corner's VDD and temperature with the 27 C codes, a new transient: trim.freq_mhz
+     and the offset there with its own gain; trim.drift_mv = that offset - trim.offset_mv.
+     At tt the corner is the trim condition, so step 3 gives the figures and the drift is 0.
   5. At tt mismatch samples also (second review of the plan, case 1): the same sample and
      codes at 1.08 V and 105 C and at 1.32 V and 0 C; trim.drift_mismatch_mv is the
      larger of the two drifts in magnitude.
 
-Prints `name = number` lines; any simulation or measurement that fails exits non-zero.
+Windows are read as the transient runs: the transient is paused, its OUT read, and resumed
+until the window holds exactly 10 whole periods (the specification's least). The window
+begins after the loop has settled: at EN, at the first rising edge 8 us or more after it
+and after at least two earlier rising edges (one whole loop period); after a change of
+codes or input, at the second rising edge after it (one whole period skipped). A stop
+("timestep too small") runs that transient's whole job again with another maximum step
+(at most twice more). Prints `name = number` lines; any simulation or measurement that
+fails exits non-zero.
 """
 
 from __future__ import annotations
 
+import math
 import os
-import subprocess
 import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from lufsd.measure import MeasureError, offset, read_wrdata, square  # noqa: E402
-from lufsd.trim import FT_MID, OS_MID, Measurement, TrimError, trim  # noqa: E402
+from lufsd.measure import MeasureError, crossings, offset, read_wrdata, square  # noqa: E402
+from lufsd.trim import (  # noqa: E402
+    FT_MID,
+    FT_RATIO,
+    OS_MID,
+    Measurement,
+    Step,
+    TrimError,
+    best_record,
+    search,
+)
+from ngspice_runner import Pipe, SimError, fig, simulated, with_reruns  # noqa: E402
 
 TRIM_VDD, TRIM_TEMP = 1.2, 27.0
 VD_GAIN = 0.05  # second point for the duty gain, volts
-TEN = 1e-6  # EN's step
-TSTART = 6e-6  # EN to the first window
-TSETTLE = 3e-6  # input step to the second window
-PERIODS = 11  # whole periods a window is sized for (at least 10 are required)
-F_FIRST = 0.8e6  # zero-input frequency the first window is sized for
-MARGIN = 0.9  # a window is sized for 0.9 of the frequency expected
-# A window with fewer than 10 periods is run once more, twice as long; then it fails.
-TMAX = ("5n", "4.5n", "5.5n")  # maximum step of each attempt at one transient
+TEN = 1e-6  # EN's step (specification, section 3)
+# EN to the earliest window start: the offset DAC sized for matching at its carries (F2)
+# settles slowly: at code 32 the duty starts about 4e-3 high and is within 2e-4 about
+# 8 us after EN (its netlist says why); the loop itself has settled 3.5 us after EN
+TSTART = 8e-6
+EDGES_BEFORE = 2  # rising edges after EN before the first window (one whole loop period)
+SKIP = 2  # after a change, the window starts at this rising edge after it
+PERIODS = 10  # whole periods a window holds (the specification's least)
+F_FIRST = 1.3e6  # frequency the first window is first run for (it is then extended)
 HOT_SLOW = 0.8  # the 27 C frequency may fall by a fifth at another supply and temperature
+STRETCHES = 12  # at most this many resumes to fill one window
+TSTOP = 1e-3  # the transient's end; windows pause it long before
 # VDD and temperature for step 5 at tt samples: 0 and 105 C, 1.08 and 1.32 V, paired hot
 # with the low supply and cold with the high one. A full run with all four pairs
-# (docs/design-notes.md) found the supply moving a sample's drift by 0.27 mV at most and
-# the temperature by up to 1.45 mV, so the other two pairs were dropped for CI time.
+# (design notes) found the supply moving a sample's drift by 0.27 mV at most and the
+# temperature by up to 1.45 mV, so the other two pairs were dropped for CI time.
 SAMPLE_CONDITIONS = ((1.08, 105.0), (1.32, 0.0))
+OS_PINS = ("vos5", "vos4", "vos3", "vos2", "vos1", "vos0")
+FT_PINS = ("vft3", "vft2", "vft1", "vft0")
 
 
-class SimError(RuntimeError):
-    """ngspice failed or said something other than what was asked."""
+@dataclass
+class Window:
+    duty: float
+    freq_hz: float
 
 
-class Ngspice:
-    """One ngspice process in pipe mode; one command at a time, echo-fenced."""
+class Transient:
+    """One paused-and-resumed transient at one supply and temperature."""
 
-    def __init__(self, deck: Path, log: Path):
-        self.log = log.open("w")
-        self.proc = subprocess.Popen(
-            ["ngspice", "-p", str(deck)], cwd=deck.parent, text=True, bufsize=1,
-            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-        )
-        self.count = 0
-        self.cmd("echo loaded")
+    def __init__(self, sim: Pipe, folder: Path, tmax: str, vdd: float, temp: float,
+                 os_code: int, ft_code: int, f_est: float):
+        self.sim, self.folder, self.vdd, self.temp = sim, folder, vdd, temp
+        for line in (f"alterparam os={os_code}", f"alterparam ft={ft_code}",
+                     f"alterparam vdd={vdd}", "reset",
+                     # after the reset: a reset restores the header's .temp
+                     f"option temp={temp}"):
+            sim.cmd(line)
+        first_stop = TEN + TSTART + (PERIODS + 1.3) / f_est
+        out = sim.tran(tmax, TSTOP, first_stop)
+        analysed = [t for t in out if "Doing analysis at TEMP" in t]
+        if not analysed or abs(float(analysed[-1].split("=")[1].split()[0]) - temp) > 1e-6:
+            raise SimError(f"ngspice did not run at {temp} C: {analysed}")
+        self.temp_seen = analysed[-1].split("=")[1].split()[0]
+        self.t_change = None  # None: the start (EN); else the time of the last change
+        self.t_now = first_stop
+        self.reads = 0
 
-    def cmd(self, line: str) -> list[str]:
-        self.count += 1
-        fence = f"__lufsd_done_{self.count}__"
-        self.proc.stdin.write(f"{line}\necho {fence}\n")
-        self.proc.stdin.flush()
-        out = []
-        while True:
-            text = self.proc.stdout.readline()
-            if not text:
-                raise SimError(f"ngspice ended during '{line}'")
-            self.log.write(text)
-            if text.strip() == fence:
-                break
-            out.append(text)
-        errors = [t for t in out if t.lower().lstrip().startswith(("error", "fatal"))
-                  or "timestep too small" in t.lower()]
-        if errors:
-            raise SimError(f"'{line}': {errors[0].strip()}")
-        return out
+    def wave(self) -> tuple[np.ndarray, np.ndarray]:
+        self.reads += 1
+        path = self.folder / "trim_out.txt"
+        self.sim.cmd(f"wrdata {path.name} v(out)")
+        t, (v,) = read_wrdata(path)
+        path.unlink()  # waveforms are not kept
+        return t, v
 
-    def close(self) -> None:
-        try:
-            self.proc.stdin.write("quit\n")
-            self.proc.stdin.flush()
-            self.proc.wait(timeout=60)
-        finally:
-            self.log.close()
+    def window(self, f_est: float) -> Window:
+        """Run on until the window holds PERIODS whole periods; their duty and frequency."""
+        level = self.vdd / 2
+        for _ in range(STRETCHES + 1):
+            t, v = self.wave()
+            self.t_now = float(t[-1])
+            rise = crossings(t, v, level, rising=True)
+            if self.t_change is None:
+                after_en = rise[rise > TEN]
+                starts = after_en[EDGES_BEFORE:]
+                starts = starts[starts >= TEN + TSTART]
+            else:
+                starts = rise[rise > self.t_change][SKIP - 1:]
+            need = PERIODS + 1
+            if len(starts) >= need:
+                t0, t1 = float(starts[0]), float(starts[PERIODS])
+                s = square(t, v, level, t0 - 1e-12, t1 + 1e-12)
+                if s.periods != PERIODS:
+                    raise MeasureError(f"window of {s.periods} periods, {PERIODS} asked for")
+                return Window(s.duty, s.freq_hz)
+            if self.t_change is None:
+                missing = max(need - len(starts), 1)
+            else:
+                missing = need + SKIP - 1 - int(np.count_nonzero(rise > self.t_change))
+            self.sim.run_until(self.t_now + (missing + 0.3) / f_est)
+        raise MeasureError(f"fewer than {PERIODS} whole periods after {STRETCHES} stretches "
+                           f"of the transient (to {self.t_now:g} s): the loop is not running")
+
+    def change(self, os_code: int | None = None, ft_code: int | None = None,
+               vd: float | None = None) -> None:
+        """Set pins (the transient is paused); the next window starts after the change."""
+        if os_code is not None:
+            for k, pin in enumerate(OS_PINS):
+                self.sim.cmd(f"alter {pin} dc={self.vdd * ((os_code >> (5 - k)) & 1)}")
+        if ft_code is not None:
+            for k, pin in enumerate(FT_PINS):
+                self.sim.cmd(f"alter {pin} dc={self.vdd * ((ft_code >> (3 - k)) & 1)}")
+        if vd is not None:
+            self.sim.cmd(f"alter vvd dc={vd}")
+        self.t_change = self.t_now
 
 
 @dataclass
 class Point:
-    """One zero-input window and one +50 mV window at given codes and conditions."""
+    """Zero-input and +50 mV windows at given codes and conditions."""
 
     os: int
     ft: int
-    vdd: float
-    temp: float
     duty0: float
     freq_hz: float
-    duty_gain_pt: float
     offset_v: float
     gain: float
 
@@ -120,66 +180,72 @@ class Bench:
             "lufsd trim bench: deck driven by benches/trim_bench.py in one ngspice process\n"
             f".include {header}\n"
             f".include {netlist}\n"
-            f".param vcm=0.75 os={OS_MID} ft={FT_MID} ten={TEN} tsw=20u vdstep={VD_GAIN}\n"
+            f".param vcm=0.75 os={OS_MID} ft={FT_MID} ten={TEN}\n"
             f".include {ROOT}/benches/conditions.inc\n"
             f".include {ROOT}/spice/lufsd.spice\n"
-            "VVD VDN 0 PWL(0 0 {tsw} 0 {tsw+1n} {vdstep})\n"
+            "VVD VDN 0 0\n"
             "VDD VDD 0 {vdd}\n"
             "XDUT VDD 0 VINP VINN IBIAS EN OS5 OS4 OS3 OS2 OS1 OS0 FT3 FT2 FT1 FT0 OUT lufsd\n"
             ".save v(out)\n"
             ".end\n"
         )
-        self.sim = Ngspice(deck, folder / "trim_ngspice.log")
-        self.runs = 0
-        self.retries = 0
+        self.sim = Pipe(deck, folder / "trim_ngspice.log")
+        self.transients = 0
+        self.windows = 0
+        self.reruns = 0
         self.temps_seen: set[str] = set()
+        self.sim_time = 0.0  # simulated seconds
 
-    def measure(self, os_code: int, ft_code: int, vdd: float, temp: float, f_est: float) -> Point:
-        """Chained transient: zero input, then +50 mV; windows sized from f_est."""
-        try:
-            return self._measure(os_code, ft_code, vdd, temp, PERIODS / (MARGIN * f_est))
-        except MeasureError as exc:
-            if "whole periods" not in str(exc):
-                raise
-            return self._measure(os_code, ft_code, vdd, temp, 2 * PERIODS / (MARGIN * f_est))
+    def _start(self, tmax, vdd, temp, os_code, ft_code, f_est) -> Transient:
+        self.transients += 1
+        tr = Transient(self.sim, self.folder, tmax, vdd, temp, os_code, ft_code, f_est)
+        self.temps_seen.add(tr.temp_seen)
+        return tr
 
-    def _measure(self, os_code: int, ft_code: int, vdd: float, temp: float, tw: float) -> Point:
-        tsw = TEN + TSTART + tw
-        tend = tsw + TSETTLE + tw
-        self.runs += 1
-        wave = self.folder / f"trim_{self.runs}.txt"
-        for line in (f"alterparam os={os_code}", f"alterparam ft={ft_code}",
-                     f"alterparam vdd={vdd}", f"alterparam tsw={tsw:.6g}", "reset",
-                     # after the reset: a reset restores the header's .temp
-                     f"option temp={temp}"):
-            self.sim.cmd(line)
-        # 5 ns maximum step: 20 ns read the frequency 3 % high (docs/design-notes.md).
-        # ngspice stops now and then with "timestep too small" at a comparator decision
-        # (docs/design-notes.md): such a run is run again with the step 10 % shorter,
-        # then 10 % longer; a third stop fails the bench.
-        for attempt, tmax in enumerate(TMAX, start=1):
-            try:
-                out = self.sim.cmd(f"tran {tmax} {tend + 0.2e-6:.6g}")  # a little past the window
-                break
-            except SimError as exc:
-                if "timestep too small" not in str(exc).lower() or attempt == len(TMAX):
-                    raise
-                self.retries += 1
-        analysed = [t for t in out if "Doing analysis at TEMP" in t]
-        if not analysed or abs(float(analysed[-1].split("=")[1].split()[0]) - temp) > 1e-6:
-            raise SimError(f"ngspice did not run at {temp} C: {analysed}")
-        self.temps_seen.add(analysed[-1].split("=")[1].split()[0])
-        self.sim.cmd(f"wrdata {wave.name} v(out)")
-        t, (v,) = read_wrdata(wave)
-        wave.unlink()  # waveforms are not kept
-        zero = square(t, v, vdd / 2, TEN + TSTART, tsw)
-        step = square(t, v, vdd / 2, tsw + TSETTLE, tend)
-        vos, gain = offset(zero.duty, step.duty, VD_GAIN)
-        return Point(os_code, ft_code, vdd, temp, zero.duty, zero.freq_hz, step.duty, vos, gain)
+    def _window(self, tr: Transient, f_est: float) -> Window:
+        self.windows += 1
+        return tr.window(f_est)
 
+    def point(self, os_code, ft_code, vdd, temp, f_est) -> Point:
+        """A new transient at (vdd, temp): zero input, then +50 mV."""
+        def job(tmax, attempt):
+            self.reruns += attempt > 1
+            tr = self._start(tmax, vdd, temp, os_code, ft_code, f_est)
+            zero = self._window(tr, f_est)
+            tr.change(vd=VD_GAIN)
+            step = self._window(tr, zero.freq_hz)
+            self.sim_time += tr.t_now
+            vos, gain = offset(zero.duty, step.duty, VD_GAIN)
+            return Point(os_code, ft_code, zero.duty, zero.freq_hz, vos, gain)
+        return with_reruns(job)[0]
 
-def fig(name: str, value: float) -> None:
-    print(f"{name} = {value:.6g}")
+    def trim27(self) -> tuple[Point, Step, list[Measurement]]:
+        """One transient at 27 C, 1.2 V: mid codes with the gain, then the product's search."""
+        def job(tmax, attempt):
+            self.reruns += attempt > 1
+            tr = self._start(tmax, TRIM_VDD, TRIM_TEMP, OS_MID, FT_MID, F_FIRST)
+            zero = self._window(tr, F_FIRST)
+            tr.change(vd=VD_GAIN)
+            step = self._window(tr, zero.freq_hz)
+            vos, gain = offset(zero.duty, step.duty, VD_GAIN)
+            p0 = Point(OS_MID, FT_MID, zero.duty, zero.freq_hz, vos, gain)
+            codes = {"os": OS_MID, "ft": FT_MID, "first": True}
+
+            def measure(os_code: int, ft_code: int) -> tuple[float, float]:
+                if codes["first"] and (os_code, ft_code) == (OS_MID, FT_MID):
+                    codes["first"] = False
+                    return zero.duty, zero.freq_hz  # the first window, already read
+                tr.change(os_code=os_code if os_code != codes["os"] else None,
+                          ft_code=ft_code if ft_code != codes["ft"] else None,
+                          vd=0.0 if codes["first"] is not None else None)
+                codes.update(os=os_code, ft=ft_code, first=None)
+                w = self._window(tr, zero.freq_hz * FT_RATIO ** (ft_code - FT_MID))
+                return w.duty, w.freq_hz
+
+            final, records = search(measure)
+            self.sim_time += tr.t_now
+            return p0, final, records
+        return with_reruns(job)[0]
 
 
 def run() -> int:
@@ -190,55 +256,59 @@ def run() -> int:
     temp_c = float(os.environ["SIGNOFF_TEMP"])
     corner = os.environ["SIGNOFF_CORNER"]
     sample = os.environ.get("SIGNOFF_SEED", "") != ""
+    cpu0 = time.process_time(), os.times()
     bench = Bench(folder, header, netlist)
     try:
-        # 1. untrimmed, mid codes, 27 C and 1.2 V
-        p0 = bench.measure(OS_MID, FT_MID, TRIM_VDD, TRIM_TEMP, F_FIRST)
-        # 2. the product's trim, refined by a second measurement
-        c1 = trim([Measurement(p0.os, p0.ft, p0.duty0, p0.freq_hz)])
-        p1 = bench.measure(c1.os, c1.ft, TRIM_VDD, TRIM_TEMP, p0.freq_hz)
-        final = p1
-        if (c1.os, c1.ft) != (p0.os, p0.ft):
-            c2 = trim([Measurement(p0.os, p0.ft, p0.duty0, p0.freq_hz),
-                       Measurement(p1.os, p1.ft, p1.duty0, p1.freq_hz)])
-            if (c2.os, c2.ft) != (c1.os, c1.ft):
-                final = bench.measure(c2.os, c2.ft, TRIM_VDD, TRIM_TEMP, p1.freq_hz)
+        # 1-3. untrimmed at mid codes, then the product's trim, at 27 C and 1.2 V
+        p0, final, records = bench.trim27()
+        best = best_record(records, final)
+        offset27 = (0.5 - best.duty) / p0.gain
         # 4. the corner, with the 27 C codes
         if (vdd_c, temp_c) == (TRIM_VDD, TRIM_TEMP):
-            at_corner = final
+            freq_c, offset_c = best.freq_hz, offset27
         else:
-            at_corner = bench.measure(final.os, final.ft, vdd_c, temp_c, HOT_SLOW * final.freq_hz)
+            pc = bench.point(final.os, final.ft, vdd_c, temp_c, HOT_SLOW * best.freq_hz)
+            freq_c, offset_c = pc.freq_hz, pc.offset_v
         # 5. tt samples: the other corners' VDD and temperature, same draw and codes
         drifts = []
         if sample and corner == "tt":
             for vdd_x, temp_x in SAMPLE_CONDITIONS:
-                px = bench.measure(final.os, final.ft, vdd_x, temp_x, HOT_SLOW * final.freq_hz)
-                drifts.append((px.offset_v - final.offset_v, vdd_x, temp_x))
+                px = bench.point(final.os, final.ft, vdd_x, temp_x, HOT_SLOW * best.freq_hz)
+                drifts.append((px.offset_v - offset27, vdd_x, temp_x))
     except (SimError, MeasureError, TrimError) as exc:
         print(f"error: trim bench at {corner}: {exc}", file=sys.stderr)
         return 1
     finally:
         bench.sim.close()
-
-    print(f"simulated: corner {corner}, sample {'seed ' + os.environ['SIGNOFF_SEED'] if sample else 'nominal'}, "
-          f"netlist {netlist.name}, {bench.runs} transients in one ngspice process "
-          f"({bench.retries} rerun after a 'timestep too small' stop), "
-          f"ngspice at {', '.join(sorted(bench.temps_seen))} C")
-    fig("freq_mhz", at_corner.freq_hz / 1e6)
-    fig("offset_mv", final.offset_v * 1e3)
-    fig("offset_untrimmed_mv", p0.offset_v * 1e3)
-    fig("drift_mv", (at_corner.offset_v - final.offset_v) * 1e3)
-    fig("os_code", final.os)
-    fig("ft_code", final.ft)
-    fig("freq_untrimmed_mhz", p0.freq_hz / 1e6)
-    fig("freq_27c_mhz", final.freq_hz / 1e6)
-    fig("gain_per_v", p0.gain)
-    fig("duty_untrimmed", p0.duty0)
-    fig("duty_trimmed", final.duty0)
-    if drifts:
-        for d, vdd_x, temp_x in drifts:
-            fig(f"drift_{vdd_x:.2f}_{temp_x:.0f}c_mv".replace(".", "v"), d * 1e3)
-        fig("drift_mismatch_mv", max((d for d, _, _ in drifts), key=abs) * 1e3)
+    children = os.times()
+    cpu_s = children.children_user + children.children_system - (
+        cpu0[1].children_user + cpu0[1].children_system)
+    try:
+        simulated(f"{bench.transients} transients ({bench.sim_time * 1e6:.0f} us simulated, "
+                  f"{bench.windows} windows) in one ngspice process, {bench.reruns} rerun "
+                  f"after a 'timestep too small' stop",
+                  bench.temps_seen,
+                  f"trim measured codes {', '.join(f'{m.os}/{m.ft}' for m in records)} (OS/FT)")
+        fig("freq_mhz", freq_c / 1e6)
+        fig("offset_mv", offset27 * 1e3)
+        fig("offset_untrimmed_mv", p0.offset_v * 1e3)
+        fig("drift_mv", (offset_c - offset27) * 1e3)
+        fig("os_code", final.os)
+        fig("ft_code", final.ft)
+        fig("trim_measurements", len(records))
+        fig("freq_untrimmed_mhz", p0.freq_hz / 1e6)
+        fig("freq_27c_mhz", best.freq_hz / 1e6)
+        fig("gain_per_v", p0.gain)
+        fig("duty_untrimmed", p0.duty0)
+        fig("duty_trimmed", best.duty)
+        fig("cpu_s", cpu_s)
+        if drifts:
+            for d, vdd_x, temp_x in drifts:
+                fig(f"drift_{vdd_x:.2f}_{temp_x:.0f}c_mv".replace(".", "v"), d * 1e3)
+            fig("drift_mismatch_mv", max((d for d, _, _ in drifts), key=abs) * 1e3)
+    except SimError as exc:
+        print(f"error: trim bench at {corner}: {exc}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -1,25 +1,41 @@
 """lufsd production trim: OS and FT codes from zero-input duty and frequency.
 
-The procedure a tester runs (lufsd architecture, "Error budgets"; design review R1):
+The procedure a tester runs at 27 C and 1.2 V, zero input (lufsd architecture, "Product
+code" and "Error budgets"; design reviews R1 and F2). Each measurement is the duty and
+frequency of OUT at codes (OS, FT), over at least 10 whole periods, taken once the macro
+has settled (10 us after EN; after a change of codes, one whole period after it). The procedure asks for one measurement at a time and
+decides from all the measurements made so far (in any order):
 
-1. At 27 C and 1.2 V, zero input, mid codes (OS = 32, FT = 8): measure duty d0 and
-   frequency f0.
-2. OS works in duty units. Each OS code adds 1 nA to I_d, which moves the duty by
-   s = 1 nA / (2 I_fb) = 0.001 nominally, so
+1. Mid codes first: OS = 32, FT = 8.
+2. FT first. FT is geometric, f(FT) = f(8) r^(FT - 8), r = 1.055 nominally (measured from
+   the records where their FT codes are MIN_FT_SPAN or more apart). The code predicted
+   from the measurement nearest the target frequency is measured next, with the OS code
+   predicted from the duty nearest 0.5, until the prediction is a measured FT code or
+   MAX_FT_CODES codes have been measured. The final FT is the measured one nearest the
+   target (1.05 MHz).
+3. Then OS, at the final FT only: FT moves the duty by a few 1e-4 a code (the comparator's
+   edge skew times f), as much as an OS code does, so a step is never taken across FT
+   codes. Each OS code adds 1 nA to I_d and moves the duty by s = 1 nA / (2 I_fb) = 0.001
+   nominally; s is taken from two measurements at the final FT where there are two. From
+   the measurement nearest 0.5, the predicted code is measured next; where the predicted
+   residual is UNCERTAIN of a step or more (near half a step, the step's own spread
+   decides), the neighbouring code toward 0.5 is measured. The search ends when the best
+   measurement has a measured neighbour on the other side of 0.5, or the prediction is
+   its own code with a certain residual, or is measured already, or the end of the range
+   or MAX_MEASUREMENTS is reached.
+4. The codes returned are those of the measurement nearest duty 0.5 at the final FT: no
+   code whose measured duty is farther from 0.5 than another's at that FT is returned.
 
-       OS = 32 - round((d0 - 0.5) / s)
+A die typically takes 2 to 4 measurements. Codes stay in their ranges (OS 0..63, FT
+0..15); a code held at its range's end is reported. Bad data (codes out of range, a duty
+outside 0..1, a frequency that is not one, the same codes measured twice, a step or
+ratio no DAC gives) raise TrimError.
 
-   FT is geometric: f(FT) = f(8) r^(FT - 8), r = 1.055 nominally, so
+The tester's command takes the records made so far and prints the next codes to
+measure, or the trimmed codes:
 
-       FT = 8 + round(ln(f_target / f0) / ln r),   f_target = 1.05 MHz.
-
-3. Given a second measurement at other codes, the step s (where the OS codes differ by
-   at least 4) and the ratio r (where the FT codes differ by at least 2) are taken from
-   the two points instead of the nominal values, and the codes are computed again from
-   the point nearer the target. Closer codes keep the nominal value: FT moves the duty
-   by a few 1e-4 (the comparator's edge skew times f), as much as one OS code does.
-
-Codes are clamped to their ranges (OS 0..63, FT 0..15); a clamped code is reported.
+    python3 -m lufsd.trim DUTY FREQ_HZ [OS FT DUTY FREQ_HZ ...]
+    python3 -m lufsd.trim --records FILE        (lines: OS FT DUTY FREQ_HZ)
 """
 
 from __future__ import annotations
@@ -27,7 +43,7 @@ from __future__ import annotations
 import math
 import sys
 from dataclasses import dataclass
-from typing import Sequence
+from typing import Callable, Iterable, Sequence
 
 OS_MID, OS_MAX = 32, 63
 FT_MID, FT_MAX = 8, 15
@@ -35,8 +51,13 @@ DUTY_PER_OS_CODE = 0.001  # 1 nA / (2 x 0.5 uA)
 FT_RATIO = 1.055  # frequency ratio of one FT code
 TARGET_HZ = 1.05e6  # trim aim: the middle of 0.7..1.3 MHz after drift (architecture)
 
-MIN_OS_SPAN = 4  # OS codes apart before two points give the step
-MIN_FT_SPAN = 2  # FT codes apart before two points give the ratio
+MIN_FT_SPAN = 2  # FT codes apart before two records give the ratio
+MAX_FT_CODES = 3  # FT codes measured at most (the first and two corrections)
+# A predicted OS residual of this much of a step or more is uncertain: the step spreads
+# 0.35-0.7 mV against 0.5 mV over the corners (0.7-1.4 of nominal) and more at a carry,
+# so the neighbour may be the better code; it is measured.
+UNCERTAIN = 0.3
+MAX_MEASUREMENTS = 7  # a bound on the search; a die needs 2-4
 # A measured step or ratio outside these bounds means a wrong measurement, not a DAC.
 STEP_BOUNDS = (0.25 * DUTY_PER_OS_CODE, 4.0 * DUTY_PER_OS_CODE)
 RATIO_BOUNDS = (1.01, 1.15)
@@ -57,109 +78,217 @@ class Measurement:
 
 
 @dataclass(frozen=True)
-class Codes:
+class Step:
+    """The procedure's answer: measure at (os, ft) next, or these are the trimmed codes."""
+
     os: int
     ft: int
-    duty_step: float  # duty per OS code used
-    ft_ratio: float  # frequency ratio per FT code used
-    clamped: bool  # a code hit its range's end
+    done: bool
+    duty_step: float  # duty per OS code used for the decision
+    ft_ratio: float  # frequency ratio per FT code used for the decision
+    clamped: bool  # a predicted code was held at its range's end
 
 
 def _check(m: Measurement) -> None:
+    if not (isinstance(m.os, int) and isinstance(m.ft, int)):
+        raise TrimError(f"codes must be whole numbers: OS={m.os!r}, FT={m.ft!r}")
     if not (0 <= m.os <= OS_MAX and 0 <= m.ft <= FT_MAX):
         raise TrimError(f"codes out of range: OS={m.os}, FT={m.ft}")
     if not (0.0 < m.duty < 1.0):
-        raise TrimError(f"duty {m.duty!r} is not a duty")
+        raise TrimError(f"duty {m.duty!r} at OS={m.os}, FT={m.ft} is not a duty")
     if not (m.freq_hz > 0.0 and math.isfinite(m.freq_hz)):
-        raise TrimError(f"frequency {m.freq_hz!r} is not a frequency")
+        raise TrimError(f"frequency {m.freq_hz!r} at OS={m.os}, FT={m.ft} is not a frequency")
+
+
+def _clamp(code: int, top: int) -> int:
+    return min(max(code, 0), top)
 
 
 def duty_step(a: Measurement, b: Measurement) -> float:
-    """Duty per OS code from two measurements at unequal OS codes (either order)."""
+    """Duty per OS code from two measurements at one FT and unequal OS codes (either order)."""
+    if a.ft != b.ft:
+        raise TrimError("the step is taken at one FT code only (FT moves the duty)")
     if a.os == b.os:
         raise TrimError("the step needs two unequal OS codes")
     step = (b.duty - a.duty) / (b.os - a.os)
     if not (STEP_BOUNDS[0] <= step <= STEP_BOUNDS[1]):
-        raise TrimError(f"measured duty step {step:g} a code is outside {STEP_BOUNDS}")
+        raise TrimError(f"measured duty step {step:g} a code between OS {a.os} and {b.os} "
+                        f"at FT {a.ft} is outside {STEP_BOUNDS}")
     return step
 
 
-def ft_ratio(a: Measurement, b: Measurement) -> float:
-    """Frequency ratio per FT code from two measurements at unequal FT codes (either order)."""
-    if a.ft == b.ft:
-        raise TrimError("the ratio needs two unequal FT codes")
-    ratio = (b.freq_hz / a.freq_hz) ** (1.0 / (b.ft - a.ft))
+def ft_ratio(records: Sequence[Measurement]) -> float | None:
+    """Frequency ratio per FT code, a least-squares fit of ln f on FT over all records;
+    None where their FT codes span less than MIN_FT_SPAN."""
+    fts = [m.ft for m in records]
+    if max(fts) - min(fts) < MIN_FT_SPAN:
+        return None
+    mx = sum(fts) / len(fts)
+    my = sum(math.log(m.freq_hz) for m in records) / len(records)
+    sxx = sum((m.ft - mx) ** 2 for m in records)
+    sxy = sum((m.ft - mx) * (math.log(m.freq_hz) - my) for m in records)
+    ratio = math.exp(sxy / sxx)
     if not (RATIO_BOUNDS[0] <= ratio <= RATIO_BOUNDS[1]):
         raise TrimError(f"measured FT ratio {ratio:g} a code is outside {RATIO_BOUNDS}")
     return ratio
 
 
-def trim(
-    measurements: Sequence[Measurement],
+def _os_guess(ref: Measurement, step: float) -> tuple[int, bool]:
+    raw = ref.os - round((ref.duty - 0.5) / step)
+    return _clamp(raw, OS_MAX), _clamp(raw, OS_MAX) != raw
+
+
+def next_step(
+    records: Iterable[Measurement],
     target_hz: float = TARGET_HZ,
     step: float = DUTY_PER_OS_CODE,
     ratio: float = FT_RATIO,
-) -> Codes:
-    """OS and FT codes from one or two zero-input measurements.
-
-    With one measurement the nominal step and ratio are used. With two (in any order),
-    the step comes from them where their OS codes differ by MIN_OS_SPAN or more and the
-    ratio where their FT codes differ by MIN_FT_SPAN or more; the codes are then computed
-    from the measurement nearer its target.
-    """
-    if not 1 <= len(measurements) <= 2:
-        raise TrimError(f"{len(measurements)} measurements; the procedure takes one or two")
-    for m in measurements:
+) -> Step:
+    """The codes to measure next, or the trimmed codes, from the records so far (any order)."""
+    ms = list(records)
+    for m in ms:
         _check(m)
-    if len(measurements) == 2:
-        a, b = measurements
-        if abs(a.os - b.os) >= MIN_OS_SPAN:
-            step = duty_step(a, b)
-        if abs(a.ft - b.ft) >= MIN_FT_SPAN:
-            ratio = ft_ratio(a, b)
-        os_ref = min(measurements, key=lambda m: abs(m.duty - 0.5))
-        ft_ref = min(measurements, key=lambda m: abs(math.log(m.freq_hz / target_hz)))
-    else:
-        os_ref = ft_ref = measurements[0]
-    os_raw = os_ref.os - round((os_ref.duty - 0.5) / step)
-    ft_raw = ft_ref.ft + round(math.log(target_hz / ft_ref.freq_hz) / math.log(ratio))
-    os_code = min(max(os_raw, 0), OS_MAX)
-    ft_code = min(max(ft_raw, 0), FT_MAX)
-    return Codes(os=os_code, ft=ft_code, duty_step=step, ft_ratio=ratio,
-                 clamped=(os_code != os_raw or ft_code != ft_raw))
+    if not ms:
+        return Step(OS_MID, FT_MID, False, step, ratio, False)
+    seen = {(m.os, m.ft) for m in ms}
+    if len(seen) != len(ms):
+        raise TrimError("the same codes were measured twice; give one record a code pair")
+    if not (target_hz > 0 and math.isfinite(target_hz)):
+        raise TrimError(f"target frequency {target_hz!r} is not a frequency")
+
+    # FT first: the measured code nearest the target, or the next one to measure.
+    measured_ratio = ft_ratio(ms)
+    r = ratio if measured_ratio is None else measured_ratio
+
+    def miss(m: Measurement) -> float:
+        return abs(math.log(m.freq_hz / target_hz))
+
+    ft_best = min(ms, key=lambda m: (miss(m), m.ft))
+    ft_raw = ft_best.ft + round(math.log(target_hz / ft_best.freq_hz) / math.log(r))
+    ft_next = _clamp(ft_raw, FT_MAX)
+    ft_codes = {m.ft for m in ms}
+    clamped = ft_next != ft_raw
+    if ft_next not in ft_codes and len(ft_codes) < MAX_FT_CODES and len(ms) < MAX_MEASUREMENTS:
+        # OS for that measurement from the duty nearest 0.5 (any FT, nominal step)
+        os_next, os_clamped = _os_guess(min(ms, key=lambda m: (abs(m.duty - 0.5), m.os)), step)
+        if (os_next, ft_next) not in seen:
+            return Step(os_next, ft_next, False, step, r, clamped or os_clamped)
+    ft = ft_best.ft
+
+    # then OS, at the final FT only
+    at = sorted((m for m in ms if m.ft == ft), key=lambda m: m.os)
+    best = min(at, key=lambda m: (abs(m.duty - 0.5), m.os))
+    s = step
+    if len(at) >= 2:
+        # the step nearest the best point: from it to its nearest measured OS code
+        other = min((m for m in at if m is not best), key=lambda m: (abs(m.os - best.os), m.os))
+        s = duty_step(best, other)
+    for a, b in zip(at, at[1:]):  # every measured step at this FT must be a DAC's
+        duty_step(a, b)
+    resid = (best.duty - 0.5) / s  # in codes; duty rises with OS
+    sign = 1 if resid > 0 else -1
+
+    def done(clamp: bool = False) -> Step:
+        return Step(best.os, ft, True, s, r, clamped or clamp)
+
+    if resid == 0.0:
+        return done()
+    if any(m.os == best.os - sign and (m.duty - 0.5) * sign <= 0 for m in at):
+        return done()  # bracketed: the neighbour toward 0.5 is measured and lies beyond it
+    os_raw = best.os - round(resid)
+    if os_raw == best.os:
+        if abs(resid) < UNCERTAIN:
+            return done()
+        os_raw = best.os - sign  # near half a step: the neighbour decides
+    os_next = _clamp(os_raw, OS_MAX)
+    if os_next == best.os:
+        return done(clamp=True)
+    if (os_next, ft) in seen or len(ms) >= MAX_MEASUREMENTS:
+        return done()
+    return Step(os_next, ft, False, s, r, clamped or os_next != os_raw)
+
+
+def search(
+    measure: Callable[[int, int], tuple[float, float]],
+    target_hz: float = TARGET_HZ,
+) -> tuple[Step, list[Measurement]]:
+    """Run the procedure against a die: measure(os, ft) -> (duty, freq_hz).
+
+    Returns the trimmed codes and every measurement made, in order.
+    """
+    records: list[Measurement] = []
+    for _ in range(MAX_MEASUREMENTS + 1):
+        st = next_step(records, target_hz=target_hz)
+        if st.done:
+            return st, records
+        duty, freq = measure(st.os, st.ft)
+        records.append(Measurement(st.os, st.ft, float(duty), float(freq)))
+    raise TrimError(f"no trimmed codes after {MAX_MEASUREMENTS} measurements")  # not reached
+
+
+def best_record(records: Sequence[Measurement], step: Step) -> Measurement:
+    """The measurement at the trimmed codes."""
+    for m in records:
+        if (m.os, m.ft) == (step.os, step.ft):
+            return m
+    raise TrimError(f"codes OS={step.os}, FT={step.ft} were not measured")
+
+
+def _parse_records(numbers: Sequence[str], where: str) -> list[Measurement]:
+    out = []
+    if len(numbers) % 4:
+        raise TrimError(f"{where}: a record is OS FT DUTY FREQ_HZ, four numbers")
+    for i in range(0, len(numbers), 4):
+        os_s, ft_s, duty_s, freq_s = numbers[i:i + 4]
+        try:
+            os_f, ft_f, duty, freq = float(os_s), float(ft_s), float(duty_s), float(freq_s)
+        except ValueError as exc:
+            raise TrimError(f"{where}: not a number in {' '.join(numbers[i:i + 4])}") from exc
+        if os_f != int(os_f) or ft_f != int(ft_f):
+            raise TrimError(f"{where}: codes are whole numbers, got OS={os_s} FT={ft_s}")
+        out.append(Measurement(int(os_f), int(ft_f), duty, freq))
+    return out
 
 
 def main(argv: Sequence[str] | None = None) -> int:
-    """The tester's procedure: python3 -m lufsd.trim DUTY FREQ_HZ [OS FT DUTY FREQ_HZ].
+    """The tester's procedure at 27 C, 1.2 V, zero input.
 
-    The first pair is measured at mid codes (OS 32, FT 8), zero input, 27 C, 1.2 V; an
-    optional second measurement gives its codes first. Prints `os = N` and `ft = N`.
+    python3 -m lufsd.trim DUTY FREQ_HZ [OS FT DUTY FREQ_HZ ...]: the first pair is measured
+    at mid codes (OS 32, FT 8), the records after it at their codes; or --records FILE,
+    one record 'OS FT DUTY FREQ_HZ' a line ('#' starts a comment). With no record it names
+    the mid codes. Prints `os = N`, `ft = N` and `status = measure` (measure there and run
+    again with every record) or `status = trimmed`.
     """
     import argparse
 
     p = argparse.ArgumentParser(prog="python3 -m lufsd.trim", description=main.__doc__)
-    p.add_argument("duty", type=float, help="zero-input duty at mid codes")
-    p.add_argument("freq_hz", type=float, help="zero-input frequency at mid codes, Hz")
-    p.add_argument("second", nargs="*", type=float, metavar="OS FT DUTY FREQ_HZ",
-                   help="a second measurement at codes OS, FT")
+    p.add_argument("values", nargs="*", help="DUTY FREQ_HZ [OS FT DUTY FREQ_HZ ...]")
+    p.add_argument("--records", help="file of records, one 'OS FT DUTY FREQ_HZ' a line")
     p.add_argument("--target-hz", type=float, default=TARGET_HZ)
     args = p.parse_args(argv)
-    ms = [Measurement(OS_MID, FT_MID, args.duty, args.freq_hz)]
-    if args.second:
-        if len(args.second) != 4:
-            p.error("the second measurement is OS FT DUTY FREQ_HZ")
-        os_code, ft_code, duty, freq = args.second
-        if os_code != int(os_code) or ft_code != int(ft_code):
-            p.error("codes are whole numbers")
-        ms.append(Measurement(int(os_code), int(ft_code), duty, freq))
     try:
-        codes = trim(ms, target_hz=args.target_hz)
-    except TrimError as exc:
+        records: list[Measurement] = []
+        if args.records:
+            if args.values:
+                raise TrimError("give the records either in a file or on the line, not both")
+            with open(args.records) as fh:
+                for n, line in enumerate(fh, start=1):
+                    words = line.split("#", 1)[0].split()
+                    if words:
+                        records += _parse_records(words, f"{args.records}:{n}")
+        elif args.values:
+            if len(args.values) < 2:
+                raise TrimError("the first record is DUTY FREQ_HZ at mid codes")
+            records = _parse_records([str(OS_MID), str(FT_MID), *args.values[:2]], "mid codes")
+            records += _parse_records(args.values[2:], "records")
+        st = next_step(records, target_hz=args.target_hz)
+    except (TrimError, OSError) as exc:
         print(f"trim: {exc}", file=sys.stderr)
         return 1
-    print(f"os = {codes.os}")
-    print(f"ft = {codes.ft}")
-    if codes.clamped:
+    print(f"os = {st.os}")
+    print(f"ft = {st.ft}")
+    print(f"status = {'trimmed' if st.done else 'measure'}")
+    if st.clamped:
         print("note: a code reached the end of its range", file=sys.stderr)
     return 0
 

@@ -1,112 +1,256 @@
-"""trim.py: codes from measured duty and frequency (design review R1)."""
+"""trim.py: codes from measured duty and frequency (design reviews R1 and F2)."""
 
 import math
 
+import numpy as np
 import pytest
 
-from lufsd.trim import DUTY_PER_OS_CODE, FT_RATIO, Measurement, TrimError, trim
+from lufsd.trim import (
+    DUTY_PER_OS_CODE,
+    FT_RATIO,
+    MAX_MEASUREMENTS,
+    Measurement,
+    TrimError,
+    best_record,
+    main,
+    next_step,
+    search,
+)
 
 
 class Die:
-    """A synthetic die: duty = 0.5 + gain (vos + (os - 32) step_v), f = f8 r^(ft - 8)."""
+    """A synthetic die at 27 C, 1.2 V, zero input.
 
-    def __init__(self, vos, step_v=0.5e-3, gain=2.0, f8=0.93e6, r=FT_RATIO):
-        self.vos, self.step_v, self.gain, self.f8, self.r = vos, step_v, gain, f8, r
+    duty = 0.5 + gain (vos + dac(os)) + skew (ft - 8), dac(os) the sum of the OS steps from
+    code 32 (step_v each, the 31/32 carry carry_v), f = f8 r^(ft - 8). skew is the duty an
+    FT code moves (the comparator's edge skew times the frequency change).
+    """
+
+    def __init__(self, vos, step_v=0.5e-3, gain=2.0, f8=0.93e6, r=FT_RATIO, skew=0.0,
+                 carry_v=None, steps_v=None):
+        self.vos, self.gain, self.f8, self.r, self.skew = vos, gain, f8, r, skew
+        steps = np.full(63, step_v) if steps_v is None else np.asarray(steps_v, float)
+        if carry_v is not None:
+            steps[31] = carry_v  # the step from code 31 to 32
+        self.level = np.concatenate([[0.0], np.cumsum(steps)])
+        self.level -= self.level[32]
+        self.log: list[tuple[int, int]] = []
+
+    def offset_v(self, os):
+        return self.vos + self.level[os]
+
+    def duty(self, os, ft):
+        return 0.5 + self.gain * self.offset_v(os) + self.skew * (ft - 8)
+
+    def freq(self, ft):
+        return self.f8 * self.r ** (ft - 8)
 
     def measure(self, os, ft):
-        duty = 0.5 + self.gain * (self.vos + (os - 32) * self.step_v)
-        return Measurement(os=os, ft=ft, duty=duty, freq_hz=self.f8 * self.r ** (ft - 8))
+        assert 0 <= os <= 63 and 0 <= ft <= 15, "the procedure asked for a code out of range"
+        self.log.append((os, ft))
+        return self.duty(os, ft), self.freq(ft)
 
-    def residual_mv(self, codes):
-        return 1e3 * (self.vos + (codes.os - 32) * self.step_v)
-
-
-def two_point(die):
-    m0 = die.measure(32, 8)
-    c1 = trim([m0])
-    m1 = die.measure(c1.os, c1.ft)
-    return trim([m0, m1]) if (m1.os != m0.os or m1.ft != m0.ft) else c1
+    def record(self, os, ft):
+        return Measurement(os, ft, *self.measure(os, ft))
 
 
-@pytest.mark.parametrize("vos_mv", [-16.0, -15.5, -5.0, 0.0, 5.0, 15.5, 16.0])
-def test_16mv_sample_trims_within_1mv(vos_mv):
+def trimmed(die):
+    st, records = search(die.measure)
+    return st, records
+
+
+def assert_best_at_final_ft(st, records):
+    """No measured code at the final FT has its duty nearer 0.5 than the one returned."""
+    got = best_record(records, st)
+    for m in records:
+        if m.ft == st.ft:
+            assert abs(got.duty - 0.5) <= abs(m.duty - 0.5), (got, m)
+
+
+@pytest.mark.parametrize("vos_mv", [-16.0, -15.5, -5.0, -0.2, 0.0, 0.3, 5.0, 15.5, 16.0])
+def test_16mv_sample_trims_within_half_a_step(vos_mv):
+    """The range is -16 to +15.5 mV of correction: -16 mV ends at code 63, 0.5 mV short."""
     die = Die(vos_mv * 1e-3)
-    codes = trim([die.measure(32, 8)])
-    assert abs(die.residual_mv(codes)) <= 1.0
+    st, records = trimmed(die)
+    assert st.done and 0 <= st.os <= 63 and 0 <= st.ft <= 15
+    assert abs(die.offset_v(st.os)) <= (0.5e-3 if vos_mv == -16.0 else 0.25e-3) + 1e-12
+    assert st.clamped == (vos_mv == -16.0)
+    assert_best_at_final_ft(st, records)
 
 
-@pytest.mark.parametrize("vos_mv", [-12.0, 7.0, 12.0])
-@pytest.mark.parametrize("step_mv", [0.40, 0.65])
-def test_second_measurement_refines_the_step(vos_mv, step_mv):
-    """A DAC step 20-30 % off nominal: one point misses by more than a step, two do not."""
+def test_ci_sample_2_the_worse_second_measurement_is_not_returned():
+    """Release 0.1, CI sample 2: OS 32 read -0.43 mV (duty 0.500884); OS 31 at FT 9 read
+    +0.58 mV (duty 0.498804), a 1 mV carry. The worse code must not come back."""
+    gain = 2.06
+    die = Die((0.500884 - 0.5) / gain, gain=gain, carry_v=1.01e-3, f8=0.99e6)  # 0.500884 at 32
+    st, records = trimmed(die)
+    assert (31, 9) in die.log  # the first move, as in release 0.1
+    assert st.os == 32 and st.ft == 9  # measured better than OS 31 at FT 9
+    assert_best_at_final_ft(st, records)
+    assert abs(die.offset_v(st.os)) < abs(die.offset_v(31))
+
+
+@pytest.mark.parametrize("second_worse", [0.8, 1.0, 1.6, 2.5])
+def test_a_second_measurement_worse_than_the_first_is_not_returned(second_worse):
+    """FT already right: the first move lands farther from 0.5 than mid code was."""
+    vos = 0.3e-3
+    die = Die(vos, carry_v=vos + second_worse * 0.5e-3, f8=1.05e6)
+    st, records = trimmed(die)
+    assert records[1].os == 31 and abs(records[1].duty - 0.5) > abs(records[0].duty - 0.5)
+    assert st.os == 32 and st.ft == 8
+    assert_best_at_final_ft(st, records)
+
+
+@pytest.mark.parametrize("skew", [-5e-4, -2e-4, 2e-4, 5e-4])
+@pytest.mark.parametrize("f8", [0.70e6, 1.45e6])
+@pytest.mark.parametrize("vos_mv", [-9.0, 0.2, 7.3])
+def test_ft_moving_the_duty_does_not_corrupt_the_os_step(skew, f8, vos_mv):
+    """FT moves 5-7 codes, and the duty by up to 3.5 OS codes: the step is taken at the
+    final FT only, so the trim still lands within half a step at that FT."""
+    die = Die(vos_mv * 1e-3, step_v=0.45e-3, f8=f8, skew=skew)
+    st, records = trimmed(die)
+    assert abs(st.ft - 8) >= 5
+    resid = die.duty(st.os, st.ft) - 0.5
+    assert abs(resid) <= 0.5 * die.gain * 0.45e-3 + 1e-12
+    assert st.duty_step == DUTY_PER_OS_CODE or st.duty_step == pytest.approx(
+        die.gain * 0.45e-3, rel=1e-9)
+    assert_best_at_final_ft(st, records)
+
+
+@pytest.mark.parametrize("step_mv", [0.35, 0.40, 0.65, 0.70])
+@pytest.mark.parametrize("vos_mv", [-10.5, 3.1, 7.0, 10.5])
+def test_step_off_nominal_still_trims_within_half_a_step(step_mv, vos_mv):
     die = Die(vos_mv * 1e-3, step_v=step_mv * 1e-3)
-    one = trim([die.measure(32, 8)])
-    two = two_point(die)
-    assert abs(die.residual_mv(two)) <= step_mv / 2 + 1e-9
-    assert abs(die.residual_mv(two)) <= abs(die.residual_mv(one))
-    assert two.duty_step == pytest.approx(die.gain * step_mv * 1e-3, rel=1e-6)
+    st, records = trimmed(die)
+    assert abs(die.offset_v(st.os)) <= step_mv / 2 * 1e-3 + 1e-12
+    assert_best_at_final_ft(st, records)
+
+
+def population(rng, n, harsh):
+    """Synthetic dies inside the codes' reach. Realistic: step 0.45-0.55 mV, FT ratio
+    1.05-1.06. Harsh: step 0.35-0.7 mV (the corners' spread), ratio 1.05-1.065. Both: a
+    5 % unit spread, +-40 % (at least half a step) at the 15/16, 31/32 and 47/48 carries,
+    duty gain 1.8-2.3 per volt, FT skew +-4e-4 a code, f(8) 0.76-1.4 MHz."""
+    for _ in range(n):
+        step = rng.uniform(0.35e-3, 0.7e-3) if harsh else rng.uniform(0.45e-3, 0.55e-3)
+        steps = step * (1 + 0.05 * rng.standard_normal(63))
+        for k in (15, 31, 47):
+            steps[k] = step * (1 + 0.4 * rng.standard_normal())
+        steps = np.maximum(steps, 0.5 * step)
+        yield Die(rng.uniform(-0.9, 0.9) * 31 * step, gain=rng.uniform(1.8, 2.3),
+                  f8=rng.uniform(0.76e6, 1.4e6),
+                  r=rng.uniform(1.05, 1.065 if harsh else 1.06),
+                  skew=rng.uniform(-4e-4, 4e-4), steps_v=steps)
+
+
+@pytest.mark.parametrize("harsh", [False, True])
+def test_measurements_a_die_needs(harsh):
+    """Every die: the best measured code at the final FT comes back, the frequency within
+    about half an FT step of 1.05 MHz, the search bound never reached. Realistic dies
+    take 3-4 measurements or fewer (mean at most 3.5, nine in ten at most 4)."""
+    counts = []
+    for die in population(np.random.default_rng(7), 400, harsh):
+        st, records = trimmed(die)
+        counts.append(len(records))
+        assert_best_at_final_ft(st, records)
+        assert abs(math.log(die.freq(st.ft) / 1.05e6)) <= 0.5 * math.log(die.r) + 0.01
+    assert max(counts) < MAX_MEASUREMENTS
+    if not harsh:
+        assert np.mean(counts) <= 3.5
+        assert np.percentile(counts, 90) <= 4
 
 
 def test_unequal_codes_offered_in_both_orders():
+    """Records in either order give the same decision, each code in its own place."""
     die = Die(-7e-3, step_v=0.6e-3, f8=0.8e6, r=1.06)
-    a = die.measure(32, 8)
-    b = die.measure(45, 13)
-    ab, ba = trim([a, b]), trim([b, a])
-    assert (ab.os, ab.ft) == (ba.os, ba.ft)
-    assert ab.duty_step == pytest.approx(ba.duty_step)
-    assert ab.ft_ratio == pytest.approx(ba.ft_ratio)
-    assert ab.ft_ratio == pytest.approx(1.06, rel=1e-9)
+    a = die.record(32, 8)
+    b = die.record(45, 13)
+    c = die.record(44, 13)
+    for recs in ([a, b], [b, a], [a, b, c], [c, b, a], [b, c, a]):
+        st = next_step(recs)
+        assert (st.os, st.ft) == (next_step([a, b] if len(recs) == 2 else [a, b, c]).os,
+                                  next_step([a, b] if len(recs) == 2 else [a, b, c]).ft)
+    st2 = next_step([b, a])
+    assert st2.ft_ratio == pytest.approx(1.06, rel=1e-9)
+    assert st2.os != st2.ft  # a swap of the two codes would show
+    # FT stays; OS moves at the final FT from the record there, with the nominal step
+    assert st2.ft == 13 and st2.os == 45 - round((b.duty - 0.5) / DUTY_PER_OS_CODE) != 45
 
 
 def test_codes_come_back_in_their_places():
     """OS and FT differ, so a swap of the two would show."""
     die = Die(+6e-3, f8=0.80e6)  # OS must go down, FT up
-    c = trim([die.measure(32, 8)])
-    assert c.os == 32 - round(2.0 * 6e-3 / DUTY_PER_OS_CODE)
-    assert c.ft == 8 + round(math.log(1.05e6 / 0.80e6) / math.log(FT_RATIO))
-    assert c.os != c.ft
+    st, _ = trimmed(die)
+    assert st.os == 32 - round(2.0 * 6e-3 / DUTY_PER_OS_CODE)
+    assert st.ft == 8 + round(math.log(1.05e6 / 0.80e6) / math.log(FT_RATIO))
     die2 = Die(-6e-3, f8=1.40e6)  # OS up, FT down
-    c2 = trim([die2.measure(32, 8)])
-    assert c2.os > 32 and c2.ft < 8
+    st2, _ = trimmed(die2)
+    assert st2.os > 32 and st2.ft < 8
 
 
-def test_clamped_codes_are_reported():
-    c = trim([Die(40e-3).measure(32, 8)])
-    assert c.os == 0 and c.clamped
+def test_codes_stay_in_range_and_clamping_is_reported():
+    die = Die(40e-3, f8=0.3e6)
+    st, records = trimmed(die)
+    assert st.os == 0 and st.ft == 15 and st.clamped
+    assert all(0 <= m.os <= 63 and 0 <= m.ft <= 15 for m in records)
 
 
 @pytest.mark.parametrize("bad", [
     Measurement(os=32, ft=8, duty=1.2, freq_hz=1e6),
     Measurement(os=64, ft=8, duty=0.5, freq_hz=1e6),
+    Measurement(os=32, ft=-1, duty=0.5, freq_hz=1e6),
     Measurement(os=32, ft=8, duty=0.5, freq_hz=0.0),
+    Measurement(os=32, ft=8, duty=float("nan"), freq_hz=1e6),
+    Measurement(os=32, ft=8, duty=0.5, freq_hz=float("inf")),
 ])
 def test_bad_measurement_refused(bad):
     with pytest.raises(TrimError):
-        trim([bad])
+        next_step([bad])
 
 
 def test_implausible_step_refused():
-    a = Measurement(os=32, ft=8, duty=0.50, freq_hz=1e6)
-    b = Measurement(os=40, ft=8, duty=0.40, freq_hz=1e6)  # duty fell as OS rose
+    a = Measurement(os=32, ft=8, duty=0.50, freq_hz=1.05e6)
+    b = Measurement(os=40, ft=8, duty=0.40, freq_hz=1.05e6)  # duty fell as OS rose
     with pytest.raises(TrimError, match="step"):
-        trim([a, b])
+        next_step([a, b])
 
 
-def test_tester_command(capsys):
-    from lufsd.trim import main
+def test_implausible_ratio_refused():
+    a = Measurement(os=32, ft=8, duty=0.50, freq_hz=1.0e6)
+    b = Measurement(os=32, ft=12, duty=0.50, freq_hz=0.8e6)  # f fell as FT rose
+    with pytest.raises(TrimError, match="ratio"):
+        next_step([a, b])
 
-    assert main(["0.49", "0.93e6"]) == 0
+
+def test_the_same_codes_twice_refused():
+    a = Measurement(os=32, ft=8, duty=0.50, freq_hz=1.0e6)
+    with pytest.raises(TrimError, match="twice"):
+        next_step([a, Measurement(32, 8, 0.501, 1.0e6)])
+
+
+def test_tester_command(capsys, tmp_path):
+    die = Die(-5e-3, f8=0.93e6)
+    assert main([]) == 0
+    assert capsys.readouterr().out.split("\n")[:3] == ["os = 32", "ft = 8", "status = measure"]
+    d0, f0 = die.measure(32, 8)
+    assert main([str(float(d0)), str(float(f0))]) == 0
     out = capsys.readouterr().out.split("\n")
-    assert out[0] == "os = 42" and out[1].startswith("ft = ")
-    assert main(["0.49", "0.93e6", "42", "10", "0.5005", "1.03e6"]) == 0
+    assert out[0] == "os = 42" and out[1] == "ft = 10" and out[2] == "status = measure"
+    # the whole procedure through the command, records in a file
+    path = tmp_path / "records.txt"
+    lines = ["# OS FT DUTY FREQ_HZ"]
+    for _ in range(MAX_MEASUREMENTS):
+        path.write_text("\n".join(lines) + "\n")
+        assert main(["--records", str(path)]) == 0
+        out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+        if out["status"] == "trimmed":
+            break
+        os_code, ft_code = int(out["os"]), int(out["ft"])
+        lines.append(f"{os_code} {ft_code} {float(die.duty(os_code, ft_code))!r} {die.freq(ft_code)!r}")
+    assert out["status"] == "trimmed"
+    st, _ = search(die.measure)
+    assert (int(out["os"]), int(out["ft"])) == (st.os, st.ft)
     assert main(["1.5", "0.93e6"]) == 1
-
-
-def test_close_codes_keep_the_nominal_step():
-    """One OS code apart, FT's own small duty shift must not set the step (a bench case:
-    OS 32 -> 33 with FT 8 -> 11 read a negative step)."""
-    a = Measurement(os=32, ft=8, duty=0.4992, freq_hz=0.94e6)
-    b = Measurement(os=33, ft=11, duty=0.4987, freq_hz=1.10e6)
-    c = trim([a, b])
-    assert c.duty_step == DUTY_PER_OS_CODE
-    assert c.ft_ratio == pytest.approx((1.10 / 0.94) ** (1 / 3))
+    assert main(["0.49", "0.93e6", "42", "10.5", "0.5", "1e6"]) == 1
+    assert main(["0.49", "0.93e6", "42", "10"]) == 1
+    assert "trim:" in capsys.readouterr().err

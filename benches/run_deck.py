@@ -1,0 +1,73 @@
+"""Run a plain block deck as a command bench: python3 benches/run_deck.py benches/blocks/vi.sp
+
+signoff runs it once for each corner (and sample). It writes the deck into $SIGNOFF_DIR with
+the corner's header and cells in front and `.param tmax=...` behind the body, runs ngspice
+with the rerun rule of benches/ngspice_runner.py (a "timestep too small" stop runs again
+with another maximum step, at most twice more, every attempt's log kept), and passes the
+deck's `name = number` lines through after a `simulated:` line. The steps are the deck's
+own `.param tmax=X` (X, 0.9 X, 1.1 X).
+
+A deck with transients takes its maximum step from the parameter: `.param tmax=5n` in the
+deck (its value, and its default when run alone), `.csparam tmaxv={tmax}` and `tran 2n 10u 0 $&tmaxv` in
+its .control section, or `.tran 2n 10u 0 {tmax}` in the netlist part; the `.param tmax`
+written behind the body overrides the deck's own. A deck that never names tmax is run
+once: a stop fails it (a rerun would repeat the same run).
+
+Exits non-zero on any ngspice error, a third stop, an operating point ngspice solved by its
+transient fallback, a figure line it cannot parse, or a deck that printed no figure.
+"""
+
+from __future__ import annotations
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from ngspice_runner import (  # noqa: E402
+    ROOT,
+    SimError,
+    analysis_temps,
+    deck_steps,
+    figures,
+    op_fallbacks,
+    run_batch,
+    simulated,
+    write_deck,
+)
+
+
+def main(argv: list[str]) -> int:
+    if len(argv) != 2:
+        print("usage: run_deck.py DECK", file=sys.stderr)
+        return 2
+    source = Path(argv[1])
+    if not source.is_absolute():
+        source = ROOT / source
+    name = source.stem
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        # the deck's own maximum step first, then 10 % shorter, then 10 % longer; a deck
+        # whose transients do not take {tmax} gets no rerun: it would repeat itself
+        steps = deck_steps(source)
+        text, how = run_batch(lambda tmax: write_deck(source, folder, name, tmax),
+                              folder, name, steps)
+        fallbacks = op_fallbacks(text)
+        if fallbacks:
+            raise SimError(f"{fallbacks} operating point(s) solved by ngspice's transient "
+                           "fallback (gmin and source stepping failed)")
+        figs = figures(text)
+        if not figs:
+            raise SimError("the deck printed no figure")
+        simulated(how, analysis_temps(text), f"deck {source.relative_to(ROOT)}")
+        for key, value in figs:
+            print(f"{key} = {value!r}")
+    except (SimError, OSError, KeyError) as exc:
+        print(f"error: {name}: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
