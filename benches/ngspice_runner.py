@@ -37,7 +37,12 @@ ROOT = Path(__file__).resolve().parents[1]
 # The maximum step of each attempt: 5 ns (20 ns read the loop frequency 3 % high), then
 # 10 % shorter, then 10 % longer (design notes, "Benches").
 TMAX = ("5n", "4.5n", "5.5n")
-PARAMS = ("vcm",)  # corner parameters a deck may take from signoff (SIGNOFF_VCM ...)
+# The corner and row parameters signoff sets as SIGNOFF_<NAME> (a row's `at`, such as vcm or
+# ftsweep) reach a deck as `.param NAME=VALUE` behind its body, for every NAME the deck itself
+# declares with a top-level .param (its default). These are signoff's own variables, never
+# deck parameters:
+SIGNOFF_OWN = {"corner", "process", "vdd", "temp", "seed", "dir", "header", "netlist", "tmax"}
+DECK_PARAM = re.compile(r"^\.param\s+(.*)$", re.I)
 KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim", "rhigh", "rsil")
 STOP = "timestep too small"
 # ngspice's own lines that start with "error" but void nothing: a deck that has no
@@ -101,13 +106,25 @@ def deck_body(path: Path) -> tuple[str, list[str]]:
     return lines[0], body
 
 
+def deck_params(body: list[str]) -> list[str]:
+    """Names the deck declares with top-level .param lines, less signoff's own variables."""
+    names = []
+    for line in body:
+        m = DECK_PARAM.match(line.strip())
+        if m:
+            for name in re.findall(r"([A-Za-z_]\w*)\s*=", m.group(1)):
+                if name.lower() not in SIGNOFF_OWN and name.lower() not in names:
+                    names.append(name.lower())
+    return names
+
+
 def write_deck(source: Path, folder: Path, name: str, tmax: str,
                extra: Iterable[str] = ()) -> Path:
     """SOURCE with the corner's header and cells in front and `.param tmax=TMAX`, the
     corner's parameters and EXTRA lines behind the body, written as FOLDER/NAME.sp."""
     title, body = deck_body(source)
     tail = [f".param tmax={tmax}"]
-    for p in PARAMS:
+    for p in deck_params(body):
         value = os.environ.get(f"SIGNOFF_{p.upper()}")
         if value:
             tail.append(f".param {p}={float(value)}")
