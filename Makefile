@@ -55,7 +55,13 @@ signoff: $(DEPS) $(GDS)
 pytest: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
-test: pytest signoff
+# CI: the unit tests, then the loop's sign-off and each drawn cell's own (all are run; the
+# target fails if any of them ends in SIGNOFF FAIL or ERROR).
+test: pytest $(GDS)
+	@status=0; \
+	signoff run $(CONFIG) || status=1; \
+	for c in $(DRAWN); do signoff run signoff/$$c.toml || status=1; done; \
+	exit $$status
 
 clean:
 	rm -rf build

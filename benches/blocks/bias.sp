@@ -48,10 +48,13 @@ XLF  vddl pbe lfs 0 sg13_lv_nmos w=1u l=4u m=46
 ILF  lfs 0 0.47u
 
 .save v(ibias) v(nbe) v(pbe) v(en) v(xdut.bst) i(vdd) i(vmn) i(vmp)
-.tran 2n 7u 0 5n
+* maximum step of the transient; benches/run_deck.py reruns a 'timestep too small' stop
+* with it 10 % shorter, then 10 % longer
+.param tmax=5n
+.csparam tmaxv={tmax}
 
 .control
-run
+tran 2n 7u 0 $&tmaxv
 * EN low (0.5 to 0.95 us) and settled EN high (6 to 7 us) windows
 meas tran vibias_off avg v(ibias) from=0.5u to=0.95u
 let ivddp = -i(vdd)

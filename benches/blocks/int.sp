@@ -15,6 +15,10 @@ lufsd_int block bench: V_CMI, CM loop phase margin, supply, sink current, sink n
 * The sinks must take 0.68 - 0.25 - 0.016 = 0.414 uA a node at V_CMI = V(IBIAS).
 
 .param ton=0.5u
+* maximum step of the transient; benches/run_deck.py reruns a 'timestep too small' stop
+* with it 10 % shorter, then 10 % longer
+.param tmax=2n
+.csparam tmaxv={tmax}
 
 VDD vdd 0 {vdd}
 * --- bias fixture
@@ -101,7 +105,7 @@ let nuv = itot[length(itot)-1]/2e-6*1e6
 echo "noise_uv = $&nuv"
 
 * --- transient: ENI low to high at 0.5 us, 10 us in all
-tran 2n 10.5u
+tran $&tmaxv 10.5u
 let vcm = (v(intp) + v(intn))/2
 let cme = (vcm - v(ibias))*1e3
 meas tran v_cmi avg vcm from=9.5u to=10.5u
