@@ -51,22 +51,43 @@ budget's fbdac and osdac parts are not yet in this bench's figure.
 
 ## Comparator with frequency DAC (bench cmp)
 
+Release 0.2 (design review of release 0.1, F1 and F4): thresholds at +-n*I_H*R (doc/interfaces.md),
+the frequency DAC a PMOS current divider from 0.72 of a PBE unit, the bench at each corner's V_CMI
+(two NMOS units on the 1.00 uA, as lufsd_bias's master diode) with the real lufsd_fbdac in its
+mini loop (2.5 pF a node, K as in the loop). Figures of `signoff sim signoff/lufsd.toml cmp
+--corner C --samples 0`, run one corner at a time on 2026-12-22 by the helper who finished the
+frequency DAC (netlists of commit 5a5e30a; schematic comparator, extracted fbdac). "-": that
+measure gave no value in that run (the later runs below have it).
+
 | figure | budget | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| epsilon at FT = 8, mV (eps_mv) | 40 +-15 % at tt | 42.1 | 66.3 | 46.3 | 38.1 | no figure |
-| threshold asymmetry, mV (eps_asym_mv) | | -0.014 | -0.034 | -0.010 | -0.008 | no figure |
-| delay at the loop's slope, ns (td_ns) | <= 50 | 47.3 | 54.1 | 49.0 | 44.9 | no figure |
-| DAC-to-OUT skew delta, ns (skew_ns) | <= 1 | -0.01 | -0.01 | -0.01 | -0.01 | no figure |
-| static current, uA (i_static_ua) | <= 2.0 with ftdac | 1.27 | 1.14 | 1.14 | 1.35 | no figure |
+| V_CMI, V (vcmi_v) | | 0.586 | 0.678 | 0.630 | 0.565 | 0.521 |
+| epsilon at FT = 8, mV (eps_mv) | 40 +-15 % at tt | 40.49 | 45.60 | 43.40 | 38.42 | 36.89 |
+| threshold asymmetry, mV (eps_asym_mv) | | 3.63 | 3.71 | 2.13 | 5.79 | 3.73 |
+| delay at the loop's slope, rise / fall, ns | <= 50 | 21.5 / 24.0 | - / 24.6 | 21.3 / 22.8 | 22.0 / 25.8 | 21.8 / 26.5 |
+| f at FT 0, 8, 15, MHz (mini loop) | | 0.709, 1.108, 1.625 | 0.632, 0.988, 1.456 | 0.664, 1.039, 1.531 | 0.742, -, 1.675 | 0.768, 1.192, 1.741 |
+| largest / smallest FT step, % | <= 6 | 5.96 / 5.42 | 5.89 / 5.58 | 5.94 / 5.58 | 5.83 / 5.24 | 5.89 / 5.29 |
+| span f(0)/f(8), f(15)/f(8) | 0.65, 1.45 | 0.640, 1.467 | 0.640, 1.473 | 0.639, 1.474 | 0.644, 1.455 | 0.644, 1.461 |
+| ftdac output device's least Vds over a cycle, V | saturated | 0.395 | 0.197 | 0.209 | 0.547 | 0.591 |
+| DAC-to-OUT skew delta, ns (skew_ns) | <= 1 | -0.005 | 0.007 | -0.120 | 0.038 | -0.448 |
+| supply at FT 8 oscillating / held / crowbar, uA | <= 2.0 with ftdac; crowbar <= 1 | 1.587 / 1.493 / 0.094 | 1.517 / 1.513 / 0.003 | 1.419 / 1.444 / -0.026 | 2.091 / 1.591 / 0.500 | 1.827 / 1.500 / 0.328 |
+| EN low, nA (i_off_na) | leakage | 1.12 | 2.55 | 0.15 | 53.1 | 4.34 |
 
-At ff_cold the bench's transient stopped with ngspice's "timestep too small" (the block
-bench is a plain deck, run once; the loop benches rerun such stops, doc/design-notes.md):
-no figure there this run. The frequency DAC at tt, from the bench's mini loop (ideal
-integrator, K = 2e5 V/s): 0.762 MHz at code 0, 0.973 at code 8, 1.307 at code 15;
-monotonic; steps 2.5 to 4.9 % (fstep_min_pct, fstep_max_pct; budget <= 6 %); span 0.78 to
-1.34 of code 8 (fspan_lo, fspan_hi; budget 0.65 to 1.45: open). Supply current at 1 MHz
-toggling 1.20 uA, of it -0.07 uA dynamic (i_dyn_ua: no crowbar beyond the static current).
-Code 0 at the other corners: 0.528 MHz (ss_hot), 0.714 (ss_cold), 0.834 (ff_hot).
+The map is monotonic at every corner; every corner's run went through at its first attempt
+(the bench runs through benches/run_deck.py with the rerun rule). The crowbar figure is the
+same copy at FT 8 oscillating and then clamped; it resolves to about +-0.03 uA (ss_cold reads
+-0.026). Over budget: comparator + ftdac 2.09 uA at ff_hot (signoff/pending, budget.cmp.supply).
+
+Schematic against drawn (`signoff sim signoff/lufsd.toml cmp --corner tt --samples 0`, with and
+without `--schematic`, commit 1ea9762): epsilon 40.50 / 40.85 mV, t_d 22.0 / 27.2 ns, delta
+-0.026 / +0.042 ns, mini-loop f at FT 8 1.105 / 1.073 MHz, steps 5.29-5.98 / 5.04-5.92 %, span
+0.641-1.471 / 0.645-1.456, least ftdac Vds 0.395 / 0.395 V, supply 1.588 / 1.560 uA.
+
+Mismatch (30 tt samples, the bench's short mode, ngspice run by hand on signoff's sample
+headers by that helper; sample 1 reproduced signoff's own tt_sample_1): epsilon 38.53 to
+41.73 mV (mean 40.47, sigma 0.90); f at FT 8 1.074 to 1.154 MHz (sigma 0.021); comparator
+offset sigma 11 mV (-22 to +27 mV: it moves both thresholds, so the frequency, not the duty);
+least ftdac Vds 0.381 V. In CI the project row cmp_eps_mismatch runs the 30 samples.
 
 ## Bias (bench bias)
 
