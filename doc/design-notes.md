@@ -202,6 +202,17 @@ each part.
 - **ff_hot: largest step 1.54 nA (budget 1.4) and 0.33 uA (budget 0.3).** The feed (two
   series PMOS units) passes more current with its drain far below VDD; bit 5 is also
   0.25 nA heavy there, cause not found. Open: a feed less sensitive to its drain voltage.
+- **The offset DAC settles 8-13 us after EN** (XG within 1 % 4.3-5.9 us after EN, the output
+  currents 8-13 us, at the five corners; osdac_settle bench) since its ladder was resized for
+  the carries' matching (release 0.1: about 1 us). Cause: not XG alone. With XG driven as an
+  ideal step to its final voltage the currents still took about 8 us at tt: XG's coupling
+  through the channels lifts the ladder's inner nodes (T5 0.135 to 0.277 V, final 0.156), and
+  nodes lifted several U_T drain only through nA currents and the large channel charge of the
+  0.6u x 16u units (moderate inversion) and their 3x3 composites. Pulling the inner nodes to
+  VSS and releasing them was as slow (-48 nA of I_d at 2 us). Same-area shorter units
+  settled faster in scratch decks at tt (1.2u x 8u: currents 4-5 us; 2.4u x 4u with the inner
+  nodes pulled down until 0.5 us: 1.4-2.6 us), not yet checked for DNL, corners or mismatch.
+  Open (signoff/pending, budget.osdac.settle).
 
 ## Layout
 
