@@ -202,6 +202,24 @@ each part.
 - **ff_hot: largest step 1.54 nA (budget 1.4) and 0.33 uA (budget 0.3).** The feed (two
   series PMOS units) passes more current with its drain far below VDD; bit 5 is also
   0.25 nA heavy there, cause not found. Open: a feed less sensitive to its drain voltage.
+- **The carries spread too much for a 0.5 mV trim** (design review of release 0.1, F2): 30 tt
+  samples of the release 0.1 ladder (0.3u x 8u units) gave a 31/32 step of -1.08 to +2.55 nA
+  (sigma 0.94 nA), DNL 0.38-2.21 LSB, 26 of 30 over 0.5 LSB and about half not monotonic: a
+  trimmed die could end 0.64 mV off. Cause: in weak inversion a unit's current spreads by
+  sigma_Vt/(n U_T), about 7 %, whatever its current; only area helps. Fix: 0.6u x 16u units
+  (4x the area, same W/L), the top sections series-parallel composites of that one unit (bit 5
+  3x3, bits 4 and 3 2x2): 31/32 step 0.68-1.26 nA (sigma 0.18), 15/16 and 47/48 sigma 0.12 nA,
+  DNL 0.07-0.34 LSB, all monotonic (30 tt samples).
+- **A longer device is not the same unit:** at equal W/L, a 0.3u x 48u device carries 1.65x a
+  0.3u x 8u one in weak inversion (reverse short-channel effect). Fix: every ladder and dump
+  device is the one unit; a larger element is a composite of units.
+- **ss_cold's "non-monotonic" codes were the bench's** (design review of release 0.1, lesser
+  item): two points of the `.dc` sweep had fallen back to a transient operating point. Fix: a
+  fresh operating point a code, and benches/blocks/osdac.py fails on any point ngspice solved
+  by its transient fallback; none fell back at any corner, and ss_cold is monotonic (steps
+  0.906-0.944 nA).
+- **0.32 uA from VDD at ff_hot:** the six code inverters' NMOS leaked 63 nA at code 0. Fix:
+  0.15u x 4u NMOS there: 0.290 uA.
 - **The offset DAC settles 8-13 us after EN** (XG within 1 % 4.3-5.9 us after EN, the output
   currents 8-13 us, at the five corners; osdac_settle bench) since its ladder was resized for
   the carries' matching (release 0.1: about 1 us). Cause: not XG alone. With XG driven as an
@@ -213,6 +231,21 @@ each part.
   settled faster in scratch decks at tt (1.2u x 8u: currents 4-5 us; 2.4u x 4u with the inner
   nodes pulled down until 0.5 us: 1.4-2.6 us), not yet checked for DNL, corners or mismatch.
   Open (signoff/pending, budget.osdac.settle).
+
+## Trim procedure (design review of release 0.1, F2)
+
+- **The trim returned a code it had measured to be worse.** CI sample 2 of release 0.1: OS 32
+  gave -0.43 mV, the first pass went to OS 31 and FT 9 (+0.58 mV), and the second pass
+  recomputed OS 31 from the OS 32 point, across the FT change, and returned it. Cause: the
+  step was taken across FT codes (FT moves the duty by a few 1e-4, the comparator's skew
+  times f) and nothing measured was compared. Fix (lufsd/trim.py): FT first; then OS at the
+  final FT only, the step from two points at that FT; the neighbour toward 0.5 measured where
+  the residual is 0.3 of a step or more; the measurement nearest duty 0.5 at the final FT
+  returned. The same draw now trims to OS 32, FT 9, +0.16 mV (tests/test_trim.py replays it).
+- **The trim bench took 24 of CI's 27 minutes.** Fix: one transient at 27 C holds the
+  mid-code window, a +50 mV window and the whole search, the codes changed on their pins
+  while the transient is paused, each window exactly 10 whole periods: tt 152 to 95 s of CPU
+  on the release 0.1 netlists, two samples 825 to 616 s.
 
 ## Layout
 
@@ -285,6 +318,18 @@ each part.
   window.
 - **`$&v(vdd)[0]` is not an echo argument in ngspice, and v(vdd) is not saved** when only
   OUT is. Fix: the supply reaches the control section as `.csparam vddp={vdd}`.
+
+- **Echo lines split in the logs:** ngspice's stdout to a file is block-buffered while its
+  notes go unbuffered to stderr, so notes landed inside echo lines. Fix: ngspice runs under
+  `stdbuf -oL` (benches/ngspice_runner.py).
+- **Pipe mode kept stopping at the old time:** ngspice keeps `stop when` conditions after
+  `resume`. Fix: `delete all` before each new stop.
+- **The `simulated:` line undercounted the netlist** (6 leaf cells, 301 devices with the
+  extracted fbdac; 0 and 0 with `--schematic`): it counted only `.include`d files, while
+  signoff writes an extracted cell, and with `--schematic` every cell, inline. Fix: the runner
+  counts subcircuits and kit devices inline or included, and fails on zero.
+- **A block deck that names no maximum step gets one attempt:** the runner reruns a stop only
+  with another `tmax`. The int and bias decks now take `.param tmax`; vi runs no transient.
 
 ## Offset and drift (full run of the first cut)
 
