@@ -64,7 +64,7 @@ def read_pairs(path: Path) -> dict[str, float]:
 
 
 def dc(folder: Path) -> None:
-    """Duty at the five inputs; INL against the line through the +-200 mV points."""
+    """Duty at the five inputs; INL against the line through the +-200 mV points; full scale."""
     t, (v,) = read_wrdata(folder / "dc_out.txt")
     lines = (folder / "dc_windows.txt").read_text().splitlines()
     vdd = float(lines[0].split()[1])
@@ -84,6 +84,9 @@ def dc(folder: Path) -> None:
     line = duties[lo] + slope * (vds - vds[lo])
     fig("inl_pct", 100.0 * float(np.max(np.abs(duties - line))))
     fig("gain_per_v", slope)
+    # the loop's full scale (design review of release 0.1, F5): the input at which the duty
+    # would reach 0 or 1 on the end-point line, 0.5 over the duty gain
+    fig("full_scale_mv", 500.0 / slope)
     fig("polarity", polarity(vds[lo], duties[lo], vds[hi], duties[hi]))
 
 
