@@ -206,17 +206,23 @@ class Bench:
         self.windows += 1
         return tr.window(f_est)
 
+    def _offset_point(self, tr: Transient, os_code, ft_code, f_est) -> Point:
+        """On a running transient: a zero-input window, then a +50 mV one; the offset from
+        the two duties and the gain measured between them (specification, section 4)."""
+        zero = self._window(tr, f_est)
+        tr.change(vd=VD_GAIN)
+        step = self._window(tr, zero.freq_hz)
+        vos, gain = offset(zero.duty, step.duty, VD_GAIN)
+        return Point(os_code, ft_code, zero.duty, zero.freq_hz, vos, gain)
+
     def point(self, os_code, ft_code, vdd, temp, f_est) -> Point:
         """A new transient at (vdd, temp): zero input, then +50 mV."""
         def job(tmax, attempt):
             self.reruns += attempt > 1
             tr = self._start(tmax, vdd, temp, os_code, ft_code, f_est)
-            zero = self._window(tr, f_est)
-            tr.change(vd=VD_GAIN)
-            step = self._window(tr, zero.freq_hz)
+            p = self._offset_point(tr, os_code, ft_code, f_est)
             self.sim_time += tr.t_now
-            vos, gain = offset(zero.duty, step.duty, VD_GAIN)
-            return Point(os_code, ft_code, zero.duty, zero.freq_hz, vos, gain)
+            return p
         return with_reruns(job)[0]
 
     def trim27(self) -> tuple[Point, Step, list[Measurement]]:
@@ -224,22 +230,18 @@ class Bench:
         def job(tmax, attempt):
             self.reruns += attempt > 1
             tr = self._start(tmax, TRIM_VDD, TRIM_TEMP, OS_MID, FT_MID, F_FIRST)
-            zero = self._window(tr, F_FIRST)
-            tr.change(vd=VD_GAIN)
-            step = self._window(tr, zero.freq_hz)
-            vos, gain = offset(zero.duty, step.duty, VD_GAIN)
-            p0 = Point(OS_MID, FT_MID, zero.duty, zero.freq_hz, vos, gain)
+            p0 = self._offset_point(tr, OS_MID, FT_MID, F_FIRST)
             codes = {"os": OS_MID, "ft": FT_MID, "first": True}
 
             def measure(os_code: int, ft_code: int) -> tuple[float, float]:
                 if codes["first"] and (os_code, ft_code) == (OS_MID, FT_MID):
                     codes["first"] = False
-                    return zero.duty, zero.freq_hz  # the first window, already read
+                    return p0.duty0, p0.freq_hz  # the first window, already read
                 tr.change(os_code=os_code if os_code != codes["os"] else None,
                           ft_code=ft_code if ft_code != codes["ft"] else None,
                           vd=0.0 if codes["first"] is not None else None)
                 codes.update(os=os_code, ft=ft_code, first=None)
-                w = self._window(tr, zero.freq_hz * FT_RATIO ** (ft_code - FT_MID))
+                w = self._window(tr, p0.freq_hz * FT_RATIO ** (ft_code - FT_MID))
                 return w.duty, w.freq_hz
 
             final, records = search(measure)
