@@ -119,6 +119,26 @@ def startup(folder: Path) -> None:
     fig("second_edge_us", worst2 * 1e6)
 
 
+def ftskew(folder: Path) -> None:
+    """Zero-input duty and frequency at FT 0 and FT 15; the duty's slope against frequency."""
+    cond = read_pairs(folder / "sk_conditions.txt")
+    got = {}
+    for ft in (0, 15):
+        t, (out,) = read_wrdata(folder / f"sk_{ft}.txt")
+        if t[-1] < cond["tend"] * (1 - 1e-9):
+            raise MeasureError(f"ftskew at FT {ft}: truncated at {t[-1]:g} s")
+        s = square(t, out, cond["vdd"] / 2, cond["ten"] + cond["tstart"], cond["tend"])
+        got[ft] = s
+        fig(f"duty_ft{ft}", s.duty)
+        fig(f"freq_ft{ft}_mhz", s.freq_hz / 1e6)
+        fig(f"periods_ft{ft}", s.periods)
+    d_duty = got[15].duty - got[0].duty
+    d_freq = got[15].freq_hz - got[0].freq_hz
+    fig("duty_change", d_duty)
+    # measured duty = true duty + delta * f: the slope is the loop's equivalent skew
+    fig("skew_eq_ns", d_duty / d_freq * 1e9)
+
+
 def power(folder: Path) -> None:
     """VDD x (mean VDD current over whole periods after start-up + the 1.00 uA bias)."""
     cond = read_pairs(folder / "pw_conditions.txt")
@@ -140,7 +160,7 @@ def power(folder: Path) -> None:
 
 
 def main(argv: list[str]) -> int:
-    benches = {"dc": dc, "startup": startup, "power": power}
+    benches = {"dc": dc, "startup": startup, "power": power, "ftskew": ftskew}
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: loop_bench.py {'|'.join(benches)}", file=sys.stderr)
         return 2
