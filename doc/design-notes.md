@@ -230,6 +230,19 @@ each part.
   VSS and releasing them was as slow (-48 nA of I_d at 2 us). Same-area shorter units
   settled faster in scratch decks at tt (1.2u x 8u: currents 4-5 us; 2.4u x 4u with the inner
   nodes pulled down until 0.5 us: 1.4-2.6 us), not yet checked for DNL, corners or mismatch.
+  A second attempt (scratch decks at single corners; no product change kept):
+  - same-area shorter units roughly halve the time (1.2u x 8u: currents 4.5-6.2 us; 2.4u x 4u:
+    2.9-7.5 us) but break the 8:1 dump ratio at ff_hot: with W/L 16 times larger, XG (the dump
+    diode's Vgs = Vds) fell to 0.046 V, about 1.4 U_T at 105 C, the dump leg left saturation
+    and the LSB went to 1.34 nA (largest step 1.82 nA);
+  - an XG boost during the bias one-shot, or cutting the legs off during it, gained nothing
+    over an ideal XG step (still 4.3 us at tt);
+  - NMOS pre-set switches on the ladder's nodes are ruled out by their leakage at ff_hot
+    (Vgs = 0: 4.4-7.0 nA, about one LSB at any size);
+  - the floor is the LSB end's node time constant: capacitance set by unit area (matching)
+    over a current fixed by the 1 nA step. Meeting 2 us needs less capacitance in the low
+    sections (which costs the 31/32 carry) or an active pre-set that leaves every ladder node
+    just below its final value once XG is within about 1 mV (several uA into several pF).
   Open (signoff/pending, budget.osdac.settle).
 
 ## Trim procedure (design review of release 0.1, F2)
