@@ -8,33 +8,36 @@ scale, the duty is (1 + v)/2 and the period 4 epsilon / (K (1 - v^2)). The rated
 +-200 mV at 0.70-0.80 V common mode; the target is 56 dB SNDR in 10 kHz for under 40 uW,
 with production trim of offset (OS[5:0], 0.5 mV a code) and frequency (FT[3:0]).
 
-This is release 0.1: the whole loop in hand-written transistors, working at typical, with
-a bench for every transistor row of the specification, signed off by `signoff run` in CI.
-Corners and mismatch are run and recorded here; closing them, the drawn comparator and
-feedback DAC, the loop model, the demodulator and the datasheet are the next releases.
+This is release 0.2: the whole loop in hand-written transistors over the five corners
+(1.08-1.32 V, 0-105 C) and 30 fixed-seed mismatch samples, with the comparator and the
+feedback DAC drawn (klayout.db scripts), clean in DRC and LVS, and their extracted netlists
+in every loop bench. The comparator's thresholds are +-n*I_H*R, so the frequency follows
+only rppd and cap_cmim; every die trims at 27 C to 1.05 MHz. The loop model, the
+demodulator and the datasheet are release 0.3.
 
 ## Block diagram
 
 ```
- VINP ──►┌──────────┐  G·vd   ┌─────────────┐ INTP ┌────────────┐ N  ┌─────────────┐
- VINN ──►│ lufsd_vi │────────►│ lufsd_int   │─────►│ lufsd_cmp  │───►│ Q, QB, OUT  │──► OUT
-         │ G 2.0 uS │────────►│ 2 x 2.5 pF, │ INTN │ +-epsilon  │    │ equal depth │
-         └──────────┘         │ CM loop,    │─────►│ latch      │    └──┬──────────┘
-                              │ start hold  │      └─────▲──────┘       │ Q, QB
-                              └──▲─────▲────┘            │ I_H          │
-            I_fb out of INTP     │     │ (code - 32) nA  │              │
-            or out of INTN       │     │           ┌─────┴───────┐      │
+ VINP ──►┌──────────┐  G·vd   ┌─────────────┐ INTP ┌──────────────┐ N  ┌─────────────┐
+ VINN ──►│ lufsd_vi │────────►│ lufsd_int   │─────►│ lufsd_cmp    │───►│ Q, QB, OUT  │──► OUT
+         │ G 1.9 uS │────────►│ 2 x 2.5 pF, │ INTN │ +-n I_H R    │    │ equal depth │
+         └──────────┘         │ CM loop,    │─────►│ (drawn)      │    └──┬──────────┘
+                              │ start hold ─┼─ HLD►│ parked: HLD  │       │ Q, QB
+                              └──▲─────▲────┘      └─────▲────────┘       │
+            I_fb out of INTP     │     │ (code - 32) nA  │ I_H            │
+            or out of INTN       │     │           ┌─────┴───────┐        │
                ┌─────────────┐   │     │           │ lufsd_ftdac │◄── FT[3:0]
-               │ lufsd_fbdac │───┘     │           └─────────────┘      │
-               └──────▲──────┘   ┌─────┴───────┐                        │
-                      │          │ lufsd_osdac │◄── OS[5:0]             │
-                      │          └─────────────┘                        │
-                      └─────────────────────────────────────────────────┘
+               │ lufsd_fbdac │───┘     │           └─────────────┘        │
+               │ (drawn)     │   ┌─────┴───────┐                          │
+               └──────▲──────┘   │ lufsd_osdac │◄── OS[5:0]               │
+                      │          └─────────────┘                          │
+                      └───────────────────────────────────────────────────┘
  IBIAS, EN ──► lufsd_bias: master diode (V_CMI), NBE and PBE unit lines, ENI, one-shot ──► all
 ```
 
 One subcircuit a file in `spice/`; the internal lines, ports and signs are in
-`doc/interfaces.md`, the block figures in `doc/blocks.md`.
+`doc/interfaces.md`, the block figures in `doc/blocks.md`, the drawn cells against their
+schematics in `doc/layout.md`.
 
 ## Results
 
@@ -59,73 +62,65 @@ Figures of the CI run of commit a6b13e9 (`.ci/run` on a clean clone, 2026-12-22,
 | offset_drift_mismatch | -3.0 to 3.0 mV | -1.452 to 1.168 (30 samples) |  |  |  |  | met |
 <!-- /results -->
 
-More figures of the same CI run (the benches' command logs, build/signoff/lufsd/spec):
-
-- dc, tt, vcm 0.70 V, mid codes: duty 0.0818, 0.2903, 0.5002, 0.7100, 0.9184 at -200, -100, 0,
-  +100, +200 mV (ideal (1 + v)/2 with the measured gain of 2.09 per volt); zero-input
-  frequency 0.896 MHz. Duty gain over the corners 1.79 (ss_hot) to 2.34 per volt (ff_cold),
-  zero-input frequency at mid codes 0.61 (ss_hot) to 1.64 MHz (ff_cold).
-- startup: the first OUT edge, 0.22-0.28 us after EN, is the comparator settling into its
-  high state while the start-up hold keeps the integrator at zero; the second edge, the
-  loop's first threshold crossing, comes 3.07-3.54 us after EN (second_edge_us). With EN
-  low, V(IBIAS) is 0.51-0.66 V, the pin takes 0.93-0.95 uA and VDD 0.7 nA (ss_cold) to
-  257 nA (ff_hot).
-- power, tt: 9.74 uA from VDD plus the 1.00 uA bias: V-I 6.72, integrator 0.70, comparator
-  0.42, ftdac 0.69, osdac 0.24, bias 0.96, fbdac 0 (it takes its current from the
-  integrator nodes).
-- trim: the tt die trims to OS 32, FT 12 (0.902 MHz untrimmed, 1.052 MHz trimmed). The ss
-  and ff dies reach the ends of the FT range (15 and 0): the FT span is short
-  (`signoff/pending`, budget.ftdac.span), and ff_cold reads 1.295 MHz against the 1.3 MHz
-  limit.
-- ngspice stopped with "timestep too small" 6 times over the 168 trim transients (in 5 of
-  its 35 runs) and once each in 2 of the 16
-  dc, startup and power runs; each was run again with another maximum step and went through
-  (doc/design-notes.md, "Benches").
+More figures of the same CI run (the benches' command logs, build/signoff/*/spec):
+<!-- more -->
+(filled in from the CI run)
+<!-- /more -->
 
 ## Tools this project needs
 
-- `signoff` (the machine's sign-off command) judges every row; only **SIGNOFF PASS** is
-  signed off. This release ends SIGNOFF OPEN: every unmet row, undrawn cell and unbuilt
-  part stands in `signoff/pending` with its reason, and CI prints that list.
-- ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (PSP through OSDI), Python 3 with
-  numpy, scipy and pytest (installed by `make` from `requirements.txt`), GNU make.
+- `signoff` (the machine's sign-off command) judges every row, for the loop
+  (`signoff/lufsd.toml`) and for each drawn cell (`signoff/lufsd_cmp.toml`,
+  `signoff/lufsd_fbdac.toml`: drc, lvs, pex and their rows); only **SIGNOFF PASS** is
+  signed off. Every unmet row and unbuilt part stands in `signoff/pending` with its reason,
+  and CI prints that list.
+- ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (PSP through OSDI); KLayout with the
+  kit's PCells (the layout scripts), Magic and Netgen (signoff's extraction and LVS); Python 3
+  with numpy, scipy and pytest (installed by `make` from `requirements.txt`); GNU make.
 
 ## Two commands
 
 ```
-make loop    # the loop at typical: duty and frequency at -200, -100, 0, +100, +200 mV
-make test    # the unit tests and the whole sign-off (what .ci/run runs)
+make loop    # the loop at typical, drawn cells extracted: duty and frequency at five inputs
+make test    # the unit tests and the whole sign-off of the loop and both drawn cells (.ci/run)
 ```
 
 While working: `make sim BENCH=startup CORNER=ss_hot` runs one bench at one corner;
-`make blocks CORNER=tt` runs the block benches.
+`make blocks CORNER=tt` runs the block benches; `make layout` draws the cells
+(build/gds/CELL.gds), `make layout-png` remakes their pictures in doc/.
 
 ## CI
 
-`.ci/run` installs what it uses, runs `make test` (pytest, then the whole `signoff run`),
-prints `signoff/pending` and its own wall time, and fails on SIGNOFF FAIL or ERROR. On a
-clean clone of commit a6b13e9 with an empty HOME it took 1653 s on this machine's 8 cores
-(design review R9 asks under 60 minutes): the trim bench's 35 runs took about 24 minutes of
-it. On a 2-core machine the same run would take about four times as long, more than CI's
-120 minutes: the next release must shorten it.
+`.ci/run` installs what it uses, runs `make test` (pytest, the layout scripts, then
+`signoff run` of the loop and of each drawn cell), prints `signoff/pending` and its own wall
+time, and fails on SIGNOFF FAIL or ERROR of any of the three.
+<!-- ci -->
+(filled in from the CI run)
+<!-- /ci -->
 
 ## What is where
 
 | path | what |
 |---|---|
 | `spice/` | one block a file, sizes with their reasons; `lufsd.spice` is the top |
-| `benches/blocks/` | block benches: V-I, integrator, comparator with ftdac, bias, osdac, fbdac |
-| `benches/` | loop benches: `dc.sp`, `startup.sp`, `power.sp` (run and measured by `loop_bench.py`), `trim_bench.py`, the test conditions `conditions.inc` |
-| `lufsd/` | product code: `measure.py` (edges, duty, frequency, polarity, offset), `trim.py` (codes from a tester's measurement; `python3 -m lufsd.trim DUTY FREQ_HZ`) |
-| `tests/` | pytest tests of the product code |
-| `signoff/` | `lufsd.toml` (benches, the project's own row), the locked `lufsd.limits.toml`, `pending` |
-| `doc/` | `review.md` (design review findings and their runs), `design-notes.md` (failures, causes, fixes), `blocks.md`, `interfaces.md` |
-| `doc/design_review.rst` | cases of the second review of the plan |
+| `layout/` | `lufsd_cmp.py`, `lufsd_fbdac.py`: klayout.db scripts of the drawn cells; `png.py`: their pictures |
+| `benches/blocks/` | block benches: V-I, integrator, comparator with ftdac and fbdac, bias, osdac (and its settling), fbdac; `cmp_x.sp` and `fbdac_x.sp` are the drawn cells' own row benches |
+| `benches/` | loop benches: `dc.sp`, `startup.sp`, `power.sp` (run and measured by `loop_bench.py`), `trim_bench.py`, the test conditions `conditions.inc`; `ngspice_runner.py`, the one ngspice runner of every command bench (rerun rule, error parsing, figures), and `run_deck.py`, which runs a block deck through it |
+| `lufsd/` | product code: `measure.py` (edges, duty, frequency, polarity, offset), `trim.py` (the production trim procedure; `python3 -m lufsd.trim`) |
+| `tests/` | pytest tests of the product code; `faults/`, the planted-fault patches signoff applies to a copy |
+| `signoff/` | `lufsd.toml` (benches, drawn cells, the project's own rows, planted faults), `lufsd_cmp.toml`, `lufsd_fbdac.toml`, the locked `*.limits.toml`, `pending` |
+| `doc/` | `review.md` (review findings and their runs), `design-notes.md` (failures, causes, fixes), `blocks.md`, `layout.md` (drawn against schematic, pictures), `interfaces.md`, `design_review.rst` (second review of the plan), `results_table.py` (writes the results table) |
 
 ## Trim
 
-The tester measures the zero-input duty and frequency at mid codes (OS = 32, FT = 8),
-27 C, 1.2 V, and runs `python3 -m lufsd.trim DUTY FREQ_HZ`; a second measurement at the
-returned codes refines the OS step and the FT ratio
-(`python3 -m lufsd.trim DUTY FREQ_HZ OS FT DUTY2 FREQ2_HZ`). The trim bench runs exactly
-this procedure on every corner and mismatch sample.
+The production trim runs at 27 C, 1.2 V, zero input, on the tester's measurements of OUT's
+duty and frequency. FT first: from the mid-code point (OS 32, FT 8) the procedure names the
+FT code nearest 1.05 MHz (1.055 a code nominally, the ratio fitted once two FT codes are
+measured); then OS at that FT only, the step taken from points at the final FT, the
+neighbouring OS code measured where the residual is 0.3 of a step or more; the code returned
+is the measured one nearest duty 0.5 at the final FT. A tester runs
+`python3 -m lufsd.trim DUTY FREQ_HZ [OS FT DUTY FREQ_HZ ...]` (or `--records FILE`) after
+each measurement: it prints `os`, `ft` and `status = measure` (measure there and call again
+with every record) or `status = trimmed`. The trim bench runs exactly this procedure on every
+corner and mismatch sample, 1 to 4 measurements a die. Its windows hold 10 whole periods and
+start at least 8 us after EN (the offset DAC's settling, `signoff/pending`).

@@ -1,11 +1,12 @@
 # lufsd review table
 
-Each serious finding of the design review of the plan (lufsd design review, findings R1
-to R9), the test or run in this project that covers it, and its state. Figures name the
-run that made them: "full run" is `signoff run signoff/lufsd.toml` of this release (its
+Each finding of the design review of the plan (lufsd design review, findings R1 to R9), of
+the second review of the plan (its case 1) and of the review of release 0.1 (F1 to F5 and
+the lesser items), the test or run in this project that covers it, and its state. Figures
+name the run that made them: "CI run" is `.ci/run` of this release on a clean clone (its
 figures are in the README's table); "block bench X" is
-`signoff sim signoff/lufsd.toml X --corner C`. The cases of the second review of the plan
-are in `doc/design_review.rst`; its case 1 is the last row here.
+`signoff sim signoff/lufsd.toml X --corner C`; doc/blocks.md and doc/layout.md give the
+commits and commands of the block figures.
 
 | id | finding | test or run that covers it | state |
 |---|---|---|---|
