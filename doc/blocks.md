@@ -1,23 +1,30 @@
 # lufsd block figures
 
-What each block bench printed for the circuits of this release, against the
-architecture's budget (lufsd architecture, "Blocks and budgets"). Every figure here comes
-from `signoff sim signoff/lufsd.toml BENCH --corner C` (with `--at vcm=V` where named), run
-once for each corner on 2026-12-22 on the netlists of commit cc7e403; `make blocks
-CORNER=C` runs the same benches. Figures at corners other than tt are recorded, not yet
-chased (release 0.2 closes the corners). The block benches hold no row of the
-specification; the rows are the loop's, in the README.
+What each block bench printed, against the architecture's budget (lufsd architecture,
+"Blocks and budgets"). Every figure here comes from `signoff sim signoff/lufsd.toml BENCH
+--corner C` (with `--at vcm=V` where named), run one corner at a time on 2026-12-22; each
+section names the netlists it ran. `make blocks CORNER=C` runs the same benches. Release 0.2
+changed the V-I (R_S, F5), the comparator and frequency DAC (F1), the offset DAC (F2) and the
+integrator's park output (F3); the bias and integrator figures are release 0.1's (netlists
+of commit cc7e403), which release 0.2 left unchanged but for HLD (the int bench at tt gave
+the same figures after it). The block benches hold no row of the specification, except the
+project rows cmp_eps_mismatch and osdac_dnl_mismatch on their samples; the rows are in the
+README.
 
 ## V-I converter (bench vi)
 
 | figure | budget | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| G at vd = 0, uS (g_us) | 2.0 +-10 % | 1.999 | 1.699 | 1.884 | 2.011 | 2.251 |
+| G at vd = 0, uS (g_us) | full scale I_fb/G: 250 mV at tt, >= 220 mV | 1.906 | 1.623 | 1.794 | 1.924 | 2.146 |
 | CM current into each output, uA (icm_p_ua = icm_n_ua) | stated | 0.681 | 0.665 | 0.659 | 0.702 | 0.701 |
-| HD3 at -6 dBFS, dB (hd3_db) | <= -66 | -68.3 | -69.3 | -69.4 | -66.9 | -66.9 |
-| input-referred noise 20 Hz-10 kHz, uV rms (noise_uv) | <= 50 | 50.1 | 59.1 | 51.0 | 52.6 | 45.2 |
+| HD3 at -6 dBFS, dB (hd3_db) | <= -66 | -69.5 | -70.5 | -70.6 | -68.1 | -68.1 |
+| input-referred noise 20 Hz-10 kHz, uV rms (noise_uv) | <= 50 | 52.5 | 61.8 | 53.5 | 55.0 | 47.4 |
 | output resistance, MOhm (rout_mohm) | >= 20 | 155 | 124 | 118 | 154 | 162 |
 | supply current, uA (i_vdd_ua) | <= 3.0 | 7.11 | 6.95 | 6.92 | 7.26 | 7.28 |
+
+Release 0.2 figures (R_S 1460 squares, commit f9b5bcc). In the loop (dc bench, both drawn
+cells extracted): duty gain 1.997 per volt at tt (full scale 250.4 mV), 2.235 at ff_cold
+(223.7 mV), 1.718 at ss_hot (291 mV).
 
 Headroom at ss_cold (design review R7): with `--at vcm=0.8` the smallest input-device Vds
 at vd = +200 mV (+100 mV a side) is 0.176 V (vds_in_min_v; the headroom table asks
@@ -105,19 +112,37 @@ least ftdac Vds 0.381 V. In CI the project row cmp_eps_mismatch runs the 30 samp
 
 ## Offset DAC (bench osdac)
 
+Release 0.2 (F2): composite ladder of 0.6u x 16u units, a fresh operating point a code
+(benches/blocks/osdac.py refuses a point ngspice solved by its transient fallback; none fell
+back). Figures of the helper's runs on 2026-12-22 (netlist of commit d70fd02; tt and ff_hot
+rerun after the code inverters' change); steps in mV at 2 uS: 0.45-0.71 mV.
+
 | figure | budget | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| smallest step, nA (step_min_na) | 0.7-1.4 | 0.942 | 0.938 | -19.0 | 0.944 | 0.935 |
-| largest step, nA (step_max_na) | 0.7-1.4 | 1.072 | 1.120 | 20.9 | 1.507 | 1.203 |
-| DNL, LSB (dnl_max_lsb) | <= 0.5 | 0.12 | 0.18 | 22.0 | 0.47 | 0.23 |
-| code 32, nA (zero_na) | +-0.5 | 0.063 | 0.091 | 0.043 | 0.243 | 0.116 |
-| monotonic | yes | 1 | 1 | 0 | 1 | 1 |
-| supply current, uA (i_vdd_ua) | <= 0.3 | 0.254 | 0.251 | 0.254 | 0.323 | 0.259 |
+| LSB, nA | 1.0 (0.5 mV) | 0.951 | 0.950 | 0.909 | 1.007 | 0.968 |
+| smallest / largest step, nA | 0.7-1.4 | 0.942 / 1.025 | 0.943 / 1.012 | 0.906 / 0.944 | 0.928 / 1.424 | 0.927 / 1.195 |
+| DNL, LSB (dnl_max_lsb) | <= 0.5 | 0.077 | 0.065 | 0.038 | 0.414 | 0.234 |
+| code 32, nA (zero_na) | +-0.5 | 0.040 | 0.035 | 0.019 | 0.210 | 0.115 |
+| monotonic | yes | 1 | 1 | 1 | 1 | 1 |
+| supply current, uA (i_vdd_ua) | <= 0.3 | 0.254 | 0.251 | 0.248 | 0.290 | 0.259 |
 
-At ss_cold the sweep's codes 8 and 25 came out 16-20 nA low, after ngspice needed gmin
-stepping there; whether the circuit (a steering switch with little overdrive at the
-highest thresholds) or the operating point is at fault is not settled: open, with the
-ff_hot step (1.51 nA) and current (0.32 uA).
+Mismatch, 30 tt samples (a private configuration with a 30-sample row on dnl_max_lsb, the
+same bench): 31/32 step 0.68-1.26 nA (sigma 0.18), 15/16 and 47/48 0.72-1.24 nA (sigma
+0.12), DNL 0.07-0.34 LSB, all monotonic, code 32 -0.12 to +0.16 nA (release 0.1's ladder:
+31/32 step -1.08 to +2.55 nA, sigma 0.94; 26 of 30 over 0.5 LSB). In CI the project row
+osdac_dnl_mismatch runs the 30 samples. Over budget: ff_hot's largest step (1.424 nA).
+
+Settling (bench osdac_settle: the real bias block with the specification's IBIAS and EN, two
+copies at codes 32 and 0, INTP and INTN at 0.60 V; within 1 % of the value 20 us after EN):
+
+| figure, us after EN | budget | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| XG | <= 2 | 4.7 | 5.9 | 4.5 | 5.9 | 4.3 |
+| I_d at code 32 | <= 2 | 10.6 | 12.4 | 10.8 | 11.4 | 9.8 |
+| I_d at code 0 | <= 2 | 10.1 | 11.8 | 10.3 | 10.8 | 9.4 |
+
+Over budget at every corner (signoff/pending, budget.osdac.settle; two attempts in
+doc/design-notes.md).
 
 ## Feedback DAC (bench fbdac)
 
@@ -127,5 +152,7 @@ ff_hot step (1.51 nA) and current (0.32 uA).
 | I_fb out of INTN, uA (ifb_n_ua) | equal | 0.500 | 0.497 | 0.497 | 0.501 | 0.503 |
 | glitch an edge, fC (glitch_fc) | <= 2 | 0.11 | 0.13 | 0.18 | 0.57 | 0.43 |
 
-One sink serves both nodes, and the bench holds both at 0.60 V, so the two currents are
-equal by construction there (ifb_mismatch_pct = 0).
+Release 0.1 figures (the netlist is unchanged). One sink serves both nodes, and the bench
+holds both at 0.60 V, so the two currents are equal by construction there
+(ifb_mismatch_pct = 0). The drawn cell's own row bench (fbdac_x, at each corner's V_CMI and
++-25 mV a node, extracted) is in doc/layout.md and the README's table.
