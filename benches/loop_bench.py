@@ -119,12 +119,15 @@ def startup(folder: Path) -> None:
     fig("second_edge_us", worst2 * 1e6)
 
 
+FTSKEW_CODES = (0, 15)  # the FT codes of the ftskew bench, one transient (and folder) each
+
+
 def ftskew(folder: Path) -> None:
     """Zero-input duty and frequency at FT 0 and FT 15; the duty's slope against frequency."""
-    cond = read_pairs(folder / "sk_conditions.txt")
     got = {}
-    for ft in (0, 15):
-        t, (out,) = read_wrdata(folder / f"sk_{ft}.txt")
+    for ft in FTSKEW_CODES:
+        cond = read_pairs(folder / f"ft{ft}" / "sk_conditions.txt")
+        t, (out,) = read_wrdata(folder / f"ft{ft}" / "sk.txt")
         if t[-1] < cond["tend"] * (1 - 1e-9):
             raise MeasureError(f"ftskew at FT {ft}: truncated at {t[-1]:g} s")
         s = square(t, out, cond["vdd"] / 2, cond["ten"] + cond["tstart"], cond["tend"])
@@ -167,9 +170,20 @@ def main(argv: list[str]) -> int:
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
         deck = ROOT / "benches" / f"{argv[1]}.sp"
-        text, how = run_batch(lambda tmax: write_deck(deck, folder, "run", tmax), folder, "run",
-                              deck_steps(deck))
-        simulated(how, analysis_temps(text), f"deck benches/{argv[1]}.sp")
+        if argv[1] == "ftskew":
+            # one transient a code, each with its own rerun rule: a 'timestep too small'
+            # stop in one does not make the other run again
+            for ft in FTSKEW_CODES:
+                sub = folder / f"ft{ft}"
+                sub.mkdir(exist_ok=True)
+                text, how = run_batch(
+                    lambda tmax: write_deck(deck, sub, "run", tmax, [f".param ft={ft}"]),
+                    sub, "run", deck_steps(deck))
+                simulated(how, analysis_temps(text), f"deck benches/ftskew.sp at FT {ft}")
+        else:
+            text, how = run_batch(lambda tmax: write_deck(deck, folder, "run", tmax), folder,
+                                  "run", deck_steps(deck))
+            simulated(how, analysis_temps(text), f"deck benches/{argv[1]}.sp")
         benches[argv[1]](folder)
     except (SimError, MeasureError, OSError, ValueError, KeyError) as exc:
         print(f"error: {argv[1]}: {exc}", file=sys.stderr)

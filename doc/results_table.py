@@ -123,7 +123,7 @@ def config_rows(config: str, values: Path, pend: dict[str, str]) -> list[str]:
                     ok = False
         key = f"{config}:spec:{name}"
         if not got:
-            state = "not measured: " + (pend.get(key) or "no bench yet") + (
+            state = "not measured: " + (pend.get(key) or "no value in this run") + (
                 " (stretch, gates nothing)" if row.get("stretch") else "")
         elif ok:
             state = "met" + (" (stretch)" if row.get("stretch") else "")
