@@ -344,6 +344,19 @@ each part.
 - **A block deck that names no maximum step gets one attempt:** the runner reruns a stop only
   with another `tmax`. The int and bias decks now take `.param tmax`; vi runs no transient.
 
+- **The ftskew bench failed at ff_hot in the first CI run of release 0.2** (commit 7f4b895):
+  its deck ran FT 0 and FT 15 as two transients in one ngspice process, and each of the three
+  attempts had at least one of them stop with "timestep too small" (FT 15 at 17.3 us with a
+  5 ns maximum step; both at 4.5 ns; FT 0 at 46 us with 5.5 ns, where FT 15 went through).
+  Cause: a stop anywhere voided the whole attempt, so two transients doubled the chance of
+  one. Fix: one transient a code, each in its own folder with its own rerun rule; at ff_hot
+  FT 0 went through at its first attempt and FT 15 at its third. ngspice is deterministic
+  here (the tt figures repeated to the last digit), so a clean clone meets the same stops.
+- **How often the stops came in that CI run:** 10 of the 35 trim runs were restarted once;
+  3 of the 10 dc runs, 1 of the 5 startup runs and 1 of the 30 comparator-bench samples needed
+  a second attempt, besides ftskew; the cause is still
+  open, the bounded rerun stands.
+
 ## Offset and drift (full run of the first cut)
 
 - **No failure; a cost.** The first full sign-off run (all rows met but the model's,
