@@ -37,6 +37,12 @@ def rows(config: str) -> list[dict]:
     return out
 
 
+def benches(config: str) -> set[str]:
+    """The [[bench]] names of a configuration."""
+    conf = tomllib.loads((ROOT / f"signoff/{config}.toml").read_text())
+    return {b["name"] for b in conf.get("bench", [])}
+
+
 def pending() -> dict[str, str]:
     out = {}
     for line in (ROOT / "signoff/pending").read_text().splitlines():
@@ -123,7 +129,11 @@ def config_rows(config: str, values: Path, pend: dict[str, str]) -> list[str]:
                     ok = False
         key = f"{config}:spec:{name}"
         if not got:
-            state = "not measured: " + (pend.get(key) or "no value in this run") + (
+            bench = row["figure"].split(".", 1)[0]
+            reason = pend.get(key) or (
+                f"no [[bench]] named {bench} yet" if bench not in benches(config)
+                else "no value in this run")
+            state = "not measured: " + reason + (
                 " (stretch, gates nothing)" if row.get("stretch") else "")
         elif ok:
             state = "met" + (" (stretch)" if row.get("stretch") else "")

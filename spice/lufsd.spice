@@ -1,5 +1,5 @@
 * lufsd: top of the asynchronous sigma-delta converter macro (IHP SG13G2, sg13_lv).
-* Ports: lufsd architecture, "Ports of lufsd"; internal lines: docs/interfaces.md.
+* Ports: lufsd architecture, "Ports of lufsd"; internal lines: doc/interfaces.md.
 * lufsd_core wires the seven leaf blocks and gives each block its own supply pin, so
 * that the power bench can read the current by block; lufsd ties them to one VDD.
 * Only wiring here: every device is in a leaf block of its own file.

@@ -1,5 +1,5 @@
 lufsd_int block bench: V_CMI, CM loop phase margin, supply, sink current, sink noise, start-up hold
-* Bias fixture as docs/interfaces.md: an ideal 1.00 uA into two NMOS units in parallel
+* Bias fixture as doc/interfaces.md: an ideal 1.00 uA into two NMOS units in parallel
 * (IBIAS = NBE), with the pin's 1 pF (specification, section 3), two NMOS units on NBE
 * feeding a diode of two PMOS units (PBE); PBE pulled to VDD while ENI is low, as
 * lufsd_bias parks it (the block's PBE-fed parts then carry nothing).
