@@ -94,7 +94,9 @@ Mismatch (30 tt samples, the bench's short mode, ngspice run by hand on signoff'
 headers by that helper; sample 1 reproduced signoff's own tt_sample_1): epsilon 38.53 to
 41.73 mV (mean 40.47, sigma 0.90); f at FT 8 1.074 to 1.154 MHz (sigma 0.021); comparator
 offset sigma 11 mV (-22 to +27 mV: it moves both thresholds, so the frequency, not the duty);
-least ftdac Vds 0.381 V. In CI the project row cmp_eps_mismatch runs the 30 samples.
+least ftdac Vds 0.381 V. In CI the project row cmp_eps_mismatch runs the 30 samples in the
+bench's short mode, with the drawn comparator extracted; the CI run of commit 6ab63e2 gave
+epsilon 39.12-42.05 mV, f at FT 8 1.027-1.103 MHz and the least ftdac Vds at FT 8 0.358 V.
 
 ## Bias (bench bias)
 
@@ -130,7 +132,9 @@ Mismatch, 30 tt samples (a private configuration with a 30-sample row on dnl_max
 same bench): 31/32 step 0.68-1.26 nA (sigma 0.18), 15/16 and 47/48 0.72-1.24 nA (sigma
 0.12), DNL 0.07-0.34 LSB, all monotonic, code 32 -0.12 to +0.16 nA (release 0.1's ladder:
 31/32 step -1.08 to +2.55 nA, sigma 0.94; 26 of 30 over 0.5 LSB). In CI the project row
-osdac_dnl_mismatch runs the 30 samples. Over budget: ff_hot's largest step (1.424 nA).
+osdac_dnl_mismatch runs the 30 samples; in the CI run of commit 6ab63e2: 31/32 step 0.678-1.265 nA
+(sigma 0.175), 15/16 and 47/48 0.723-1.237 nA (sigma 0.120), DNL 0.071-0.344 LSB. Over
+budget: ff_hot's largest step (1.424 nA).
 
 Settling (bench osdac_settle: the real bias block with the specification's IBIAS and EN, two
 copies at codes 32 and 0, INTP and INTN at 0.60 V; within 1 % of the value 20 us after EN):
