@@ -27,9 +27,17 @@ decides from all the measurements made so far (in any order):
    code whose measured duty is farther from 0.5 than another's at that FT is returned.
 
 A die typically takes 2 to 4 measurements. Codes stay in their ranges (OS 0..63, FT
-0..15); a code held at its range's end is reported. Bad data (codes out of range, a duty
-outside 0..1, a frequency that is not one, the same codes measured twice, a step or
-ratio no DAC gives) raise TrimError.
+0..15); a code held at its range's end is reported. Bad tester data raise TrimError and
+give no codes: a field that is not a number, codes that are not whole or out of range, a
+duty outside (0, 1), a frequency that is not positive or lies far outside what the macro
+can do (FREQ_BOUNDS_HZ), the same codes measured twice, a duty that moved the wrong way
+with OS (it rises with OS), a frequency that moved the wrong way with FT (it rises with
+FT), or a step or ratio no DAC gives.
+
+What the tester must resolve (the datasheet's "Production trim"): the decision between
+two OS codes rests on a duty difference of a fraction UNCERTAIN of a step (0.001), so a
+duty error of 1e-4 (0.05 mV at the input) or less; the FT choice needs the frequency to
+0.5 % (a tenth of an FT step).
 
 The tester's command takes the records made so far and prints the next codes to
 measure, or the trimmed codes:
@@ -61,6 +69,12 @@ MAX_MEASUREMENTS = 7  # a bound on the search; a die needs 2-4
 # A measured step or ratio outside these bounds means a wrong measurement, not a DAC.
 STEP_BOUNDS = (0.25 * DUTY_PER_OS_CODE, 4.0 * DUTY_PER_OS_CODE)
 RATIO_BOUNDS = (1.01, 1.15)
+# Zero-input frequencies a die can show at 27 C, 1.2 V: f(8) is 0.89-1.17 MHz over the
+# process corners and 0.92-1.20 MHz over the tt mismatch samples (trim bench, release 0.2),
+# and the 16 FT codes span 0.64-1.47 of f(8), so 0.57-1.76 MHz. A reading more than about
+# twice outside that is a wrong measurement (a wrong channel, a counter overflow, a stalled
+# loop read as a glitch), not this macro.
+FREQ_BOUNDS_HZ = (0.25e6, 4.0e6)
 
 
 class TrimError(ValueError):
@@ -98,6 +112,9 @@ def _check(m: Measurement) -> None:
         raise TrimError(f"duty {m.duty!r} at OS={m.os}, FT={m.ft} is not a duty")
     if not (m.freq_hz > 0.0 and math.isfinite(m.freq_hz)):
         raise TrimError(f"frequency {m.freq_hz!r} at OS={m.os}, FT={m.ft} is not a frequency")
+    if not (FREQ_BOUNDS_HZ[0] <= m.freq_hz <= FREQ_BOUNDS_HZ[1]):
+        raise TrimError(f"frequency {m.freq_hz:g} Hz at OS={m.os}, FT={m.ft} is far outside "
+                        f"what the macro can do ({FREQ_BOUNDS_HZ[0]:g}-{FREQ_BOUNDS_HZ[1]:g} Hz)")
 
 
 def _clamp(code: int, top: int) -> int:
@@ -111,6 +128,9 @@ def duty_step(a: Measurement, b: Measurement) -> float:
     if a.os == b.os:
         raise TrimError("the step needs two unequal OS codes")
     step = (b.duty - a.duty) / (b.os - a.os)
+    if step <= 0.0:
+        raise TrimError(f"the duty moved the wrong way with OS between OS {a.os} ({a.duty:g}) "
+                        f"and OS {b.os} ({b.duty:g}) at FT {a.ft}: it rises with OS")
     if not (STEP_BOUNDS[0] <= step <= STEP_BOUNDS[1]):
         raise TrimError(f"measured duty step {step:g} a code between OS {a.os} and {b.os} "
                         f"at FT {a.ft} is outside {STEP_BOUNDS}")
@@ -128,6 +148,9 @@ def ft_ratio(records: Sequence[Measurement]) -> float | None:
     sxx = sum((m.ft - mx) ** 2 for m in records)
     sxy = sum((m.ft - mx) * (math.log(m.freq_hz) - my) for m in records)
     ratio = math.exp(sxy / sxx)
+    if ratio <= 1.0:
+        raise TrimError(f"the frequency moved the wrong way with FT (ratio {ratio:g} a code): "
+                        f"it rises with FT")
     if not (RATIO_BOUNDS[0] <= ratio <= RATIO_BOUNDS[1]):
         raise TrimError(f"measured FT ratio {ratio:g} a code is outside {RATIO_BOUNDS}")
     return ratio
@@ -156,6 +179,13 @@ def next_step(
     if not (target_hz > 0 and math.isfinite(target_hz)):
         raise TrimError(f"target frequency {target_hz!r} is not a frequency")
 
+    # Every measured step at one FT must be a DAC's (the duty rises with OS), whatever the
+    # phase of the search: a wrong-way step is bad data, never a reason to go on.
+    for code in {m.ft for m in ms}:
+        at_code = sorted((m for m in ms if m.ft == code), key=lambda m: m.os)
+        for a, b in zip(at_code, at_code[1:]):
+            duty_step(a, b)
+
     # FT first: the measured code nearest the target, or the next one to measure.
     measured_ratio = ft_ratio(ms)
     r = ratio if measured_ratio is None else measured_ratio
@@ -183,8 +213,6 @@ def next_step(
         # the step nearest the best point: from it to its nearest measured OS code
         other = min((m for m in at if m is not best), key=lambda m: (abs(m.os - best.os), m.os))
         s = duty_step(best, other)
-    for a, b in zip(at, at[1:]):  # every measured step at this FT must be a DAC's
-        duty_step(a, b)
     resid = (best.duty - 0.5) / s  # in codes; duty rises with OS
     sign = 1 if resid > 0 else -1
 
@@ -244,6 +272,8 @@ def _parse_records(numbers: Sequence[str], where: str) -> list[Measurement]:
             os_f, ft_f, duty, freq = float(os_s), float(ft_s), float(duty_s), float(freq_s)
         except ValueError as exc:
             raise TrimError(f"{where}: not a number in {' '.join(numbers[i:i + 4])}") from exc
+        if not all(map(math.isfinite, (os_f, ft_f, duty, freq))):
+            raise TrimError(f"{where}: not a finite number in {' '.join(numbers[i:i + 4])}")
         if os_f != int(os_f) or ft_f != int(ft_f):
             raise TrimError(f"{where}: codes are whole numbers, got OS={os_s} FT={ft_s}")
         out.append(Measurement(int(os_f), int(ft_f), duty, freq))
@@ -265,7 +295,19 @@ def main(argv: Sequence[str] | None = None) -> int:
     p.add_argument("values", nargs="*", help="DUTY FREQ_HZ [OS FT DUTY FREQ_HZ ...]")
     p.add_argument("--records", help="file of records, one 'OS FT DUTY FREQ_HZ' a line")
     p.add_argument("--target-hz", type=float, default=TARGET_HZ)
-    args = p.parse_args(argv)
+    # A value may be negative ('-1e6', bad data that must get its own error): everything
+    # that is not an option or an option's argument goes behind '--'.
+    words = list(sys.argv[1:] if argv is None else argv)
+    opts, values = [], []
+    while words:
+        w = words.pop(0)
+        if w in ("--records", "--target-hz") and words:
+            opts += [w, words.pop(0)]
+        elif w.startswith("--") or w in ("-h",):
+            opts.append(w)
+        else:
+            values.append(w)
+    args = p.parse_args(opts + ["--"] + values)
     try:
         records: list[Measurement] = []
         if args.records:

@@ -211,14 +211,14 @@ def test_bad_measurement_refused(bad):
 def test_implausible_step_refused():
     a = Measurement(os=32, ft=8, duty=0.50, freq_hz=1.05e6)
     b = Measurement(os=40, ft=8, duty=0.40, freq_hz=1.05e6)  # duty fell as OS rose
-    with pytest.raises(TrimError, match="step"):
+    with pytest.raises(TrimError, match="wrong way with OS"):
         next_step([a, b])
 
 
 def test_implausible_ratio_refused():
     a = Measurement(os=32, ft=8, duty=0.50, freq_hz=1.0e6)
     b = Measurement(os=32, ft=12, duty=0.50, freq_hz=0.8e6)  # f fell as FT rose
-    with pytest.raises(TrimError, match="ratio"):
+    with pytest.raises(TrimError, match="wrong way with FT"):
         next_step([a, b])
 
 
@@ -254,3 +254,43 @@ def test_tester_command(capsys, tmp_path):
     assert main(["0.49", "0.93e6", "42", "10.5", "0.5", "1e6"]) == 1
     assert main(["0.49", "0.93e6", "42", "10"]) == 1
     assert "trim:" in capsys.readouterr().err
+
+
+# Bad tester data (release 0.3, issue item 2): each gives a clear error on stderr, exit 1
+# and no codes on stdout. Records after the first are OS FT DUTY FREQ_HZ.
+@pytest.mark.parametrize("args, says", [
+    (["0.5x", "1.0e6"], "not a number"),                         # non-numeric duty
+    (["0.5", "1.0e6", "33", "eight", "0.5", "1e6"], "not a number"),  # non-numeric code
+    (["0.5", "nan"], "not a finite number"),                      # a field that is no value
+    (["0.5", "1.0e6", "nan", "8", "0.5", "1e6"], "not a finite number"),
+    (["1.0", "1.0e6"], "is not a duty"),                          # duty outside (0, 1)
+    (["0.0", "1.0e6"], "is not a duty"),
+    (["-0.2", "1.0e6"], "is not a duty"),
+    (["0.5", "0"], "is not a frequency"),                         # frequency not positive
+    (["0.5", "-1e6"], "is not a frequency"),
+    (["0.5", "1.0e3"], "far outside"),                            # far below the macro
+    (["0.5", "50e6"], "far outside"),                             # far above it
+    (["0.5", "1.0e6", "64", "8", "0.5", "1e6"], "out of range"),  # OS code out of range
+    (["0.5", "1.0e6", "32", "16", "0.5", "1e6"], "out of range"),  # FT code out of range
+    (["0.5", "1.0e6", "-1", "8", "0.5", "1e6"], "out of range"),
+    (["0.5", "1.0e6", "31.5", "8", "0.5", "1e6"], "whole numbers"),
+    (["0.5", "1.0e6", "32", "8", "0.501", "1e6"], "twice"),       # the same codes twice
+    (["0.496", "1.0e6", "36", "8", "0.492", "1e6"], "wrong way with OS"),  # duty fell with OS
+    (["0.5", "1.0e6", "32", "11", "0.5", "0.85e6"], "wrong way with FT"),  # f fell with FT
+])
+def test_bad_tester_data_gives_an_error_and_no_codes(capsys, args, says):
+    assert main(args) == 1
+    out = capsys.readouterr()
+    assert out.out == ""
+    assert out.err.startswith("trim:") and says in out.err, out.err
+
+
+def test_bad_tester_data_in_a_records_file(capsys, tmp_path):
+    path = tmp_path / "records.txt"
+    path.write_text("# OS FT DUTY FREQ_HZ\n32 8 0.5 1.0e6\n40 8 0.4 1.0e6\n")
+    assert main(["--records", str(path)]) == 1
+    out = capsys.readouterr()
+    assert out.out == "" and "wrong way with OS" in out.err
+    path.write_text("32 8 0.5 1.0e6 7\n")
+    assert main(["--records", str(path)]) == 1
+    assert "four numbers" in capsys.readouterr().err
