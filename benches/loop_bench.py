@@ -63,18 +63,32 @@ def read_pairs(path: Path) -> dict[str, float]:
     return out
 
 
-def dc(folder: Path) -> None:
-    """Duty at the five inputs; INL against the line through the +-200 mV points; full scale."""
+def dc_points(folder: Path) -> list:
+    """OUT's duty and frequency at each input of the dc deck's run in FOLDER: a list of
+    (vd in V, lufsd.measure.square's result over that input's window). The model bench
+    (benches/model_bench.py) measures its own run of the deck with this too."""
     t, (v,) = read_wrdata(folder / "dc_out.txt")
     lines = (folder / "dc_windows.txt").read_text().splitlines()
     vdd = float(lines[0].split()[1])
-    vds, duties = [], []
+    points = []
     for line in lines[1:]:
         vd, seg_start, settle, seg_end = (float(x) for x in line.split())
-        s = square(t, v, vdd / 2, seg_start + settle, seg_end)
+        points.append((vd, square(t, v, vdd / 2, seg_start + settle, seg_end)))
+    return points
+
+
+def dc_tag(vd: float) -> str:
+    """m200, m100, 0, p100, p200: the figures' name for an input in V."""
+    return ("m" if vd < 0 else "p") + f"{abs(vd) * 1e3:.0f}" if vd else "0"
+
+
+def dc(folder: Path) -> None:
+    """Duty at the five inputs; INL against the line through the +-200 mV points; full scale."""
+    vds, duties = [], []
+    for vd, s in dc_points(folder):
         vds.append(vd)
         duties.append(s.duty)
-        tag = ("m" if vd < 0 else "p") + f"{abs(vd) * 1e3:.0f}" if vd else "0"
+        tag = dc_tag(vd)
         fig(f"duty_{tag}", s.duty)
         fig(f"freq_{tag}_mhz", s.freq_hz / 1e6)
         fig(f"periods_{tag}", s.periods)
