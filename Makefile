@@ -52,6 +52,28 @@ blocks: $(DEPS) $(GDS)
 signoff: $(DEPS) $(GDS)
 	signoff run $(CONFIG)
 
+# The demodulator (release 0.3): its Icarus testbench fed OUT edge lists from the loop model
+# (benches/demod_bench.py), and its OpenROAD flow at 100 MHz on ihp-sg13g2
+# (benches/flow_bench.py, flow/config.mk; about 4 minutes on 2 cores). Each is a command
+# bench of signoff/lufsd.toml with no analog corner: `signoff sim` still runs such a bench
+# at every corner unless one is named, so each runs once, at tt.
+.PHONY: demod flow
+demod: $(DEPS)
+	signoff sim $(CONFIG) demod --corner tt -j 1
+
+flow: $(DEPS)
+	signoff sim $(CONFIG) flow --corner tt -j 1
+
+# The datasheet (doc/datasheet.md and doc/ds_*.png, committed) and the README's results
+# table, generated from the last whole sign-off run in build/signoff; RUN names that run:
+#   make datasheet RUN="the CI run of commit abc1234 (...)"
+# The PNGs need ImageMagick's `magick` (doc/plot.py).
+.PHONY: datasheet
+datasheet: $(DEPS)
+	@test -n "$(RUN)" || { echo 'make datasheet: give RUN="the run these figures come from"' >&2; exit 1; }
+	$(PYTHON) doc/results_table.py "$(RUN)" --build build/signoff
+	$(PYTHON) doc/datasheet.py "$(RUN)" --build build/signoff
+
 pytest: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
