@@ -370,3 +370,61 @@ each part.
   while FT went 8 to 11): FT itself moves the duty by a few 1e-4 (edge skew times f), as
   much as one OS code. Fix: lufsd.trim takes the step from two points only 4 or more OS
   codes apart, and the FT ratio only 2 or more FT codes apart (tests/test_trim.py).
+
+## Loop model and its bench (release 0.3)
+
+- **The noiseless model of an ideal linear loop read 67.9 dB SNDR** (lufsd/model.py, first
+  cut: OUT's Fourier coefficients over a rectangular record of whole tone periods). Cause:
+  the limit cycle is not coherent with the tone's record, so its record-boundary term leaks
+  over the whole band, which an ideal low-pass would pass. Fix: a Hann window applied to the
+  exact coefficients in the frequency domain (three bins): 124 dB for the same loop
+  (tests/test_model.py, test_sndr_ideal_is_high_and_noise_sets_it).
+- **Edge files carried `np.float64(...)` text** where a time was written with repr().
+  Fix: each time converted to a Python float before repr() (lufsd.model.write_edges); the
+  demodulator's bench reads them.
+- **Speed:** the event loop is scalar Python, 2.5 to 4 s for one SNDR record (40 tone
+  periods, 20 ms at about 1 MHz: some 40,000 limit cycles). It is left so: it reads like
+  its equations, and the bench runs two records a corner.
+- **The model bench's operating point at ss_hot fell back to ngspice's transient and
+  settled at a common mode of 0.15 V** (first cut of benches/model/nodes.inc: every block
+  on the nodes, the integrator's own CM loop holding them). Cause: the enable and start-up
+  logic's latches and the analog nodes had no starting guess. Fix: `.nodeset` of the
+  running state (EN high, hold over) and the analog nodes near V(IBIAS).
+- **Still at ss_hot, the first op of the currents deck failed gmin and source stepping,
+  then ngspice's transient fallback stopped with "timestep too small"** (the runner allows
+  no rerun of a deck with no transient); the bench exited. With the offset DAC left out, or
+  at code 31 instead of 32, the op converged at once (V_CMI 0.666 V); no node of the DAC is
+  floating there (its drains 0.19 V, gate line 0.22 V, at both codes). Fix: `.nodeset` of
+  the DAC's gate line and of its six source drains near those values; the deck then ran
+  through, every point by Newton's iteration or gmin stepping.
+- **At ss_cold every operating point of the currents deck failed, and every point of its
+  .dc sweeps** ("trouble with node ibias", NaN in the offset DAC's ladder), even with
+  nodesets of every node taken from a converged transient; the transient fallback then
+  settled at a common mode of 0.11 V or 3 mV, no DC solution. Whether a point converged
+  changed with unrelated options (KLU, `noopiter`, pivrel 1e-2 or 1e-1), the mark of an
+  ill-conditioned matrix rather than a missing solution; 1 GOhm from the two disabled
+  amplifiers' floating nodes (the bias's start-up amplifier, the integrator's hold
+  amplifier) to ground changed nothing. Fix: the sparse solver's pivot threshold, pivrel
+  1e-6 (default 1e-3), in benches/model/nodes.inc. Tried on the currents, cap and noise
+  decks at all five corners: no point fell back to a transient, and the tt figures
+  repeated those of the default to six digits (V_CMI 0.577357 V, I_fb 0.470947 uA, C
+  2.6437 pF). Whether the integrator's CM loop has a second stable state near 0 V, which
+  those fallbacks hint at, is not settled: at ss_cold, with pivrel 1e-6 and the nodes
+  nodeset at 0, 0.05, 0.11 or 0.3 V, Newton's iteration found only the 0.617 V point (at
+  ss_hot the same nodesets fell back to a transient); the startup bench's runs from EN at
+  every corner reach the loop, but no bench drives the nodes low while it runs.
+- **An operating point of the comparator's latch fell back to a transient at tt** in the
+  first cap deck (the comparator among the AC blocks). Fix: the cap deck holds the static
+  blocks only, and the comparator's input capacitance is read in the cmp deck's transient,
+  from its input charge on the fast ramps away from a decision.
+- **A .dc sweep of Vd started at +-30 mV found no operating point** (gmin and source
+  stepping failed at tt). Fix: every sweep starts at 0 and runs outwards, in two halves.
+
+## Demodulator and its flow (release 0.3)
+
+- **The first testbench took minutes for one long window:** it woke every clock to compare.
+  Fix: it waits on `done` and checks the counts once a window; 21 cases, 167 windows in
+  about 2.5 minutes under Icarus.
+- **The first flow run closed at five corners:** `signoff sim` runs a bench with
+  `no_corners` at every corner unless one is named, so the flow ran five times. Fix: the
+  Makefile's `demod` and `flow` targets name `--corner tt`, and the rows sit at tt only.

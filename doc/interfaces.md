@@ -39,3 +39,60 @@ current into a diode of its own.
 
 Signs in the loop: with Q high, I_fb leaves INTP and V(INTP) − V(INTN) falls at K(1 − v);
 with Q low it leaves INTN and the difference rises at K(1 + v); K = I_fb/C, v = G·vd/I_fb.
+
+## The demodulator, `lufsd_demod` (rtl/lufsd_demod.sv)
+
+Digital logic beside the macro, in the user's clock domain: it turns OUT into a duty and a
+frequency by counting cycles of a 100 MHz clock over a window of whole OUT periods. It is
+not part of the analog macro; `rtl/lufsd_demod.sv` is synthesisable SystemVerilog, closed
+by the flow in `flow/` (OpenROAD-flow-scripts, ihp-sg13g2 cells, 100 MHz at the kit's slow
+1.08 V 125 C and fast 1.32 V −40 C Liberty corners; the `flow` bench).
+
+| port | dir | width | what it is |
+|---|---|---|---|
+| `clk` | in | 1 | the 100 MHz counting clock |
+| `rst` | in | 1 | synchronous, active high: clears counts, flags and state; sets the synchroniser to 1 |
+| `lufsd_out` | in | 1 | the macro's OUT; the only asynchronous input (two-flop synchroniser) |
+| `start` | in | 1 | sampled while not busy: clears counts and flags, latches `n_periods`, arms a window; ignored while busy |
+| `n_periods` | in | 16 | window length in whole OUT periods, 0 to 65,535 (0: done at once, both counts 0) |
+| `high_count` | out | 26 | clock cycles with OUT high in the window |
+| `total_count` | out | 26 | clock cycles in the window |
+| `busy` | out | 1 | armed or counting |
+| `done` | out | 1 | the window ended (by its periods or by the time-out); held until the next accepted start or `rst` |
+| `sat` | out | 1 | a count reached 2^26 − 1 and held there |
+| `stuck` | out | 1 | the window ended because no rising edge came within 4096 cycles |
+| `stuck_high` | out | 1 | OUT's synchronised level at that time-out (high: stuck high) |
+
+Parameters: `PW` = 16 (window length bits), `CW` = 26 (count bits), `SW` = 12 (time-out,
+2^SW cycles).
+
+**Window.** The window starts on the first synchronised rising edge of OUT at or after the
+accepted start and ends on the `n_periods`-th rising edge after it, so it holds whole
+periods only:
+
+    duty = high_count / total_count,   f_OUT = n_periods · 100 MHz / total_count.
+
+Each window edge is placed by the synchroniser to within one clock, so each count is the
+exact count from OUT's edge times within ±1 cycle at each end (the `demod` bench checks
+every count against this bound). The quantisation of one window is about 1/total_count in
+duty; a 10 kHz read-out (100 us, about 36 to 120 periods) gives 1e-4 of duty.
+
+**Sizing.** 26-bit counts hold 67,108,863 cycles, more than the longest window: 65,535
+periods of the slowest limit cycle the block supports, 0.1 MHz (1000 cycles a period),
+is 65,535,000 cycles. Beyond that both counts saturate and `sat` is set; the window still
+ends on its last rising edge. The macro's limit cycle runs at 0.36 to 1.2 MHz, so the
+longest window at the lowest frequency is about 18 M cycles.
+
+**OUT stuck.** If no synchronised rising edge comes within 4096 cycles (40.96 us, four
+times the slowest supported period) of the start or of the last rising edge, the window
+ends with `done` and `stuck`; `stuck_high` tells whether OUT sat high (input beyond +full
+scale, or the loop stopped high) or low. The counts then hold a partial window and are no
+measurement.
+
+**Timing.** `done` rises two clocks after the last rising edge's sampling clock (the
+synchroniser). OUT must stay high or low at least one clock (10 ns) for each level to be
+seen; the macro's shorter level at ±200 mV in is about a tenth of a period of at least 2 us
+(f = f0·(1 − v²)), above 0.2 us. Port budgets of the flow's
+constraints (flow/constraint.sdc): 2 ns of the 10 ns period for the user's logic on each
+synchronous input and each output; OUT's path to the first synchroniser flop within 2 ns,
+with no hold check.
