@@ -129,9 +129,9 @@ def need(figs: dict[str, float], name: str, where: str) -> float:
 
 def curve_duty_freq(logs: Logs, run: str) -> list[str]:
     """Duty and frequency against the DC input, transistors and model, every corner."""
-    duty = Figure(f"duty against input, mid codes, vcm 0.75 V ({run})", "vd (mV)", "duty")
-    freq = Figure(f"frequency against input, mid codes ({run})", "vd (mV)", "MHz")
-    err = Figure(f"model minus transistor duty ({run})", "vd (mV)", "duty difference")
+    duty = Figure(f"duty against input, mid codes, vcm 0.75 V", "vd (mV)", "duty", note=f"figures: {run}")
+    freq = Figure(f"frequency against input, mid codes", "vd (mV)", "MHz", note=f"figures: {run}")
+    err = Figure(f"model minus transistor duty", "vd (mV)", "duty difference", note=f"figures: {run}")
     for corner in CORNERS:
         m = logs.corner("model", corner)
         w = f"model bench, {corner}"
@@ -139,9 +139,9 @@ def curve_duty_freq(logs: Logs, run: str) -> list[str]:
         d_mo = [need(m, f"duty_model_{t}", w) for t in TAGS]
         f_tr = [need(m, f"freq_tr_{t}_mhz", w) for t in TAGS]
         f_mo = [need(m, f"freq_model_{t}_mhz", w) for t in TAGS]
-        duty.add(INPUTS_MV, d_tr, f"{corner} transistors")
+        duty.add(INPUTS_MV, d_tr, f"{corner} transistors", marker=False)
         duty.add(INPUTS_MV, d_mo, f"{corner} model", line=False, color=duty.series[-1].color)
-        freq.add(INPUTS_MV, f_tr, f"{corner} transistors")
+        freq.add(INPUTS_MV, f_tr, f"{corner} transistors", marker=False)
         freq.add(INPUTS_MV, f_mo, f"{corner} model", line=False, color=freq.series[-1].color)
         err.add(INPUTS_MV, [a - b for a, b in zip(d_mo, d_tr)], corner)
     err.hline(0.002, "model_match limit", "#aa0000")
@@ -153,7 +153,7 @@ def curve_duty_freq(logs: Logs, run: str) -> list[str]:
 
 def curve_trim_temp(logs: Logs, run: str) -> str:
     """Trimmed frequency against temperature at each process (each corner's own VDD)."""
-    f = Figure(f"trimmed zero-input frequency ({run})", "temperature (C)", "MHz")
+    f = Figure(f"trimmed zero-input frequency", "temperature (C)", "MHz", note=f"figures: {run}")
     for proc in ("ss", "tt", "ff"):
         pts = {}
         for corner in CORNERS:
@@ -179,14 +179,14 @@ def curve_offsets(logs: Logs, run: str) -> tuple[str, str, dict]:
     w = "trim bench sample"
     before = [need(v, "offset_untrimmed_mv", w) for v in s.values()]
     after = [need(v, "offset_mv", w) for v in s.values()]
-    f = Figure(f"input-referred offset, {len(n)} tt samples ({run})", "sample", "mV")
+    f = Figure(f"input-referred offset, {len(n)} tt samples", "sample", "mV", note=f"figures: {run}")
     f.add(n, before, "before trim (mid codes)", line=False)
     f.add(n, after, "after the 27 C trim", line=False)
     f.hline(1.0, "+-1 mV limit", "#aa0000")
     f.hline(-1.0, "", "#aa0000")
     f.save(DOC / "ds_offset.png")
     corr = [b - a for b, a in zip(before, after)]
-    g = Figure(f"drift against the trimmed correction ({run})", "correction (mV)", "drift (mV)")
+    g = Figure(f"drift against the trimmed correction", "correction (mV)", "drift (mV)", note=f"figures: {run}")
     fits = {}
     for name, label in (("drift_1v08_105c_mv", "1.08 V, 105 C"), ("drift_1v32_0c_mv", "1.32 V, 0 C")):
         d = [need(v, name, w) for v in s.values()]
@@ -204,7 +204,7 @@ def curve_offsets(logs: Logs, run: str) -> tuple[str, str, dict]:
 def curve_startup(logs: Logs, run: str) -> str:
     """The integrator's differential voltage and OUT after EN at tt, three inputs."""
     folder = logs.folder("startup", "tt")
-    f = Figure(f"start-up at tt: Vd after EN ({run})", "time after EN (us)", "mV")
+    f = Figure(f"start-up at tt: Vd after EN", "time after EN (us)", "mV", note=f"figures: {run}")
     ten = 1e-6
     out0 = None
     for name, label in (("-0.2", "vd -200 mV"), ("0", "vd 0"), ("0.2", "vd +200 mV")):
@@ -216,14 +216,14 @@ def curve_startup(logs: Logs, run: str) -> str:
         if name == "0":
             out0 = (tt_[::step], out[sel][::step])
     t0, o0 = out0
-    f.add(t0, -120 + 40 * o0 / max(o0.max(), 1e-9), "OUT at vd 0 (-120 mV = low)", marker=False)
+    f.add(t0, -120 + 40 * o0 / max(o0.max(), 1e-9), "OUT, vd 0 (scaled)", marker=False)
     f.save(DOC / "ds_startup.png")
     return "ds_startup.png"
 
 
 def curve_full_scale(logs: Logs, run: str) -> tuple[str, list[list[str]]]:
     """Full scale and duty gain against temperature at each process (dc bench)."""
-    f = Figure(f"full scale over the corners ({run})", "temperature (C)", "mV")
+    f = Figure(f"full scale over the corners", "temperature (C)", "mV", note=f"figures: {run}")
     rows = []
     series = defaultdict(dict)
     for corner in CORNERS:
@@ -261,12 +261,18 @@ def curve_spectrum(logs: Logs, run: str) -> tuple[str, str, dict]:
     if abs(r.sndr_db - sndr[worst]) > 0.05:
         raise DataError(f"the model rerun from {files[0].name} gives {r.sndr_db:.2f} dB, the "
                         f"bench printed {sndr[worst]:.2f} dB")
-    f = Figure(f"model spectrum at {worst}, 2 kHz at -6 dBFS ({run})", "kHz", "dB (full scale 0)")
-    fr = np.asarray(r.freqs) / 1e3
-    pw = 10 * np.log10(np.maximum(np.asarray(r.power), 1e-30) / max(r.power))
-    f.add(fr, pw, "in-band bins", line=True, marker=False)
+    f = Figure(f"model spectrum at {worst}, 2 kHz tone of 125 mV", "kHz", "dBFS, each bin",
+               note=f"figures: {run}")
+    freqs, power = np.asarray(r.freqs), np.asarray(r.power)
+    # the tone's power (its bin and the two beside it, Hann) is sig_db below full scale;
+    # DC (bins 0 and 1) is left out
+    k = int(np.argmin(np.abs(freqs - 2e3)))
+    ref = power[k - 1:k + 2].sum() / 10 ** (r.sig_db / 10)
+    keep = np.arange(len(freqs)) >= 2
+    pw = 10 * np.log10(np.maximum(power[keep], 1e-30) / ref)
+    f.add(freqs[keep] / 1e3, pw, "in-band bins", line=True, marker=False)
     f.save(DOC / "ds_spectrum.png")
-    return "ds_spectrum.png", worst, {"sndr": sndr, "label": r.label}
+    return "ds_spectrum.png", worst, {"sndr": sndr, "label": r.label, "sig_db": r.sig_db}
 
 
 # ---- the text ---------------------------------------------------------------------
@@ -295,8 +301,12 @@ CONDITIONS = """| condition | value |
 """
 
 
-def trim_section() -> str:
+def trim_section(logs: Logs, run: str) -> str:
     lo, hi = trim.FREQ_BOUNDS_HZ
+    counts = [need(f, "trim_measurements", f"trim bench, {k}")
+              for k, f in logs.bench("trim").items()]
+    if not counts:
+        raise DataError("the trim bench printed no runs")
     return f"""## Production trim
 
 The tester's procedure is `python3 -m lufsd.trim` (lufsd/trim.py). It sets OS[5:0] and
@@ -313,7 +323,9 @@ FT[3:0] from zero-input measurements of OUT at 27 C and 1.2 V, each at the codes
    record so far: `python3 -m lufsd.trim DUTY0 FREQ0 OS1 FT1 DUTY1 FREQ1 ...`, or keep the
    records in a file (`OS FT DUTY FREQ_HZ` a line) and run `python3 -m lufsd.trim --records FILE`.
 4. At `status = trimmed`, the printed codes are the die's: store them in its fuses or
-   registers. A die takes 2 to 4 measurements ({trim.MAX_MEASUREMENTS} at most).
+   registers. The procedure stops at {trim.MAX_MEASUREMENTS} measurements at most; in the
+   trim bench ({run}) the {len(counts)} dies (five corners and 30 tt mismatch samples) took
+   {int(min(counts))} to {int(max(counts))}.
 
 The procedure trims FT first, to {trim.TARGET_HZ / 1e6:.2f} MHz (the middle of 0.7-1.3 MHz
 after drift), then OS at the final FT, and returns the codes of the measurement nearest
@@ -422,14 +434,15 @@ def write(build: Path, run: str) -> str:
         "",
         "![drift](ds_drift.png)",
         "",
-        f"The model's in-band spectrum at {worst}, the corner of the least SNDR: a 2 kHz tone at "
-        f"-6 dBFS, 40 tone periods, an ideal 10 kHz low-pass, codes from the 27 C trim "
+        f"The model's in-band spectrum at {worst}, the corner of the least SNDR: a 2 kHz tone of "
+        f"125 mV (-6 dBFS of the 250 mV full scale; {sp['sig_db']:.1f} dBFS of OUT at this corner's "
+        f"gain), 40 tone periods, an ideal 10 kHz low-pass, codes from the 27 C trim "
         f"({sp['label']}; the parameters the model bench fitted at {worst} in {run}).",
         "",
         "![spectrum](ds_spectrum.png)",
         "",
         f"Start-up at tt: the integrator's differential voltage after EN at -200, 0 and +200 mV, "
-        f"and OUT at zero input (startup bench, {run}).",
+        f"and OUT at zero input (drawn low at -120 and high at -80 on the same axis) (startup bench, {run}).",
         "",
         "![start-up](ds_startup.png)",
         "",
@@ -446,7 +459,7 @@ def write(build: Path, run: str) -> str:
         "",
         "![comparator](layout_lufsd_cmp.png) ![feedback DAC](layout_lufsd_fbdac.png)",
         "",
-        trim_section(),
+        trim_section(logs, run),
         demod_section(run),
         model_section(mod, run),
     ]
@@ -503,9 +516,9 @@ corner's parameter files into its run folder.
 
 Limits of the model: its noise is an estimate (from small-signal `.noise` at the operating
 point, not the switching loop's own noise; 1/f extrapolated as fitted); the V-I's curve is
-static (its poles are above 10 kHz by design); the comparator is a relay with fixed
-thresholds and delays from its block bench (no dependence of t_d on the overdrive's
-slope beyond the loop's own); supply and bias noise, the start-up, and mismatch are not in
+its DC sweep (its dynamics are not in the model); the comparator is a relay with fixed
+thresholds and delays, measured by the model bench's comparator deck at the loop's own
+slope (no dependence of t_d on the slope as the input moves it); supply and bias noise, the start-up, and mismatch are not in
 it. It matches the transistors' duty within model_match's 0.002 where that row is met.
 
 Parameters the model bench fitted, and its figures ({run}):

@@ -17,7 +17,6 @@ from pathlib import Path
 from xml.sax.saxutils import escape
 
 COLORS = ("#1f77b4", "#d62728", "#2ca02c", "#9467bd", "#ff7f0e", "#8c564b", "#17becf")
-FONT = 'font-family="DejaVu Sans" font-size="11"'
 
 
 def ticks(lo: float, hi: float, n: int = 6) -> list[float]:
@@ -60,6 +59,7 @@ class Figure:
     ylim: tuple[float, float] | None = None
     series: list[Series] = field(default_factory=list)
     hlines: list[tuple[float, str, str]] = field(default_factory=list)
+    note: str = ""  # a small line under the plot: the run its figures come from
 
     def add(self, xs, ys, name: str, line: bool = True, marker: bool = True,
             color: str | None = None) -> None:
@@ -87,7 +87,8 @@ class Figure:
         x0, x1 = self._range([x for s in self.series for x in s.xs], self.xlim)
         ys = [y for s in self.series for y in s.ys] + [h[0] for h in self.hlines]
         y0, y1 = self._range(ys, self.ylim)
-        left, right, top, bottom = 70, self.width - 150, 30, self.height - 45
+        height = self.height + (16 if self.note else 0)
+        left, right, top, bottom = 70, self.width - 150, 42, self.height - 45
 
         def px(x):
             return left + (x - x0) / (x1 - x0) * (right - left)
@@ -96,8 +97,8 @@ class Figure:
             return bottom - (y - y0) / (y1 - y0) * (bottom - top)
 
         out = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{self.width}" '
-               f'height="{self.height}" viewBox="0 0 {self.width} {self.height}">',
-               f'<rect width="{self.width}" height="{self.height}" fill="white"/>']
+               f'height="{height}" viewBox="0 0 {self.width} {height}">',
+               f'<rect width="{self.width}" height="{height}" fill="white"/>']
 
         def seg(xa, ya, xb, yb, color, w=1.0):
             # a segment as a thin filled quadrilateral: ImageMagick's own renderer takes a
@@ -126,11 +127,12 @@ class Figure:
         seg(left, bottom, left, top, "black")
         seg(right, bottom, right, top, "black")
         seg(left, top, right, top, "black")
-        text((left + right) / 2, 18, self.title, size=12)
+        text(self.width / 2, 18, self.title, size=12)
         text((left + right) / 2, self.height - 10, self.xlabel)
-        out.append(f'<g transform="translate(16,{(top + bottom) / 2:.1f}) rotate(-90)">'
-                   f'<text x="0" y="0" {FONT} text-anchor="middle">{escape(self.ylabel)}'
-                   f'</text></g>')
+        # the y axis's label above it, level: ImageMagick's renderer drops rotated text
+        text(8, top - 8, self.ylabel, anchor="start", size=10)
+        if self.note:
+            text(8, height - 6, self.note, anchor="start", size=9)
         for y, _, color in self.hlines:
             if y0 <= y <= y1:
                 seg(left, py(y), right, py(y), color, 1.5)
@@ -144,9 +146,12 @@ class Figure:
                 for x, y in pts:
                     out.append(f'<circle cx="{x:.1f}" cy="{y:.1f}" r="2.8" fill="{s.color}"/>')
         ly = top + 6
-        for name, color in ([(s.name, s.color) for s in self.series]
-                            + [(h[1], h[2]) for h in self.hlines]):
-            seg(right + 10, ly, right + 28, ly, color, 2.5)
+        for name, color, line in ([(s.name, s.color, s.line) for s in self.series]
+                                  + [(h[1], h[2], True) for h in self.hlines if h[1]]):
+            if line:
+                seg(right + 10, ly, right + 28, ly, color, 2.5)
+            else:
+                out.append(f'<circle cx="{right + 19}" cy="{ly}" r="2.8" fill="{color}"/>')
             text(right + 33, ly + 4, name, anchor="start", size=10)
             ly += 15
         out.append("</svg>")

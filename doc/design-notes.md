@@ -428,3 +428,15 @@ each part.
 - **The first flow run closed at five corners:** `signoff sim` runs a bench with
   `no_corners` at every corner unless one is named, so the flow ran five times. Fix: the
   Makefile's `demod` and `flow` targets name `--corner tt`, and the rows sit at tt only.
+
+## Datasheet (release 0.3)
+
+- **The first PNGs had no lines and no y-axis label:** ImageMagick's own SVG renderer takes
+  a line's colour from its fill and ignores its width, and drops rotated text. Fix
+  (doc/plot.py): each segment is a thin filled polygon, the y label sits level above the
+  axis.
+- **Titles were cut at both ends** once they carried the run's name. Fix: the run is a small
+  line under each plot; titles say what is plotted.
+- **The spectrum was drawn relative to its largest bin, OUT's DC,** under a "full scale"
+  label. Fix: DC left out and each bin in dBFS, scaled so that the tone's bins hold the
+  model's own signal level (-7.3 dBFS at ss_hot, where the gain is lowest).

@@ -3,8 +3,9 @@
 Each finding of the design review of the plan (lufsd design review, findings R1 to R9), of
 the second review of the plan (its case 1) and of the review of release 0.1 (F1 to F5 and
 the lesser items), the test or run in this project that covers it, and its state. Figures
-name the run that made them: "CI run" is `.ci/run` on a clean clone of commit 6ab63e2 (its
-figures are in the README's table); "block bench X" is
+name the run that made them: "CI run" is `.ci/run` on a clean clone of commit 6ab63e2
+(release 0.2); "CI run 0.3" is `.ci/run` on a clean clone of commit 28516b2 (release 0.3; its
+figures are in the README's table and doc/datasheet.md); "block bench X" is
 `signoff sim signoff/lufsd.toml X --corner C`; doc/blocks.md and doc/layout.md give the
 commits and commands of the block figures.
 
@@ -14,20 +15,20 @@ commits and commands of the block figures.
 | R2 | V-I gain undefined by a factor of two, 2/gm left out | block bench vi (g_us, icm_p_ua, icm_n_ua) at every corner; dc bench: gain_per_v and full_scale_mv at every corner | met. vi: G 1.906 uS at tt (1.623-2.146 over the corners), 0.68 uA of CM current a node. CI run: the duty gain is 1.997 per volt at tt, full scale 250.4 mV (F5) |
 | R3 | start-up did not fit 5 us | startup bench at every corner and at vd = -200, 0, +200 mV: V(INTP), V(INTN), V(IBIAS) at EN, first and second OUT edge, periods 5-35 us; rows startup_edge, startup_osc_pos, startup_osc_neg | met at every corner (CI run): first edge, now the loop's first decision (F3), 3.13-3.70 us; 6-13 periods at +-200 mV. Over budget: the offset DAC settles 8-13 us after EN against 2 us (bench osdac_settle; signoff/pending, budget.osdac.settle; no row moves) |
 | R4 | IBIAS went to 10 V while disabled | startup bench: vibias_at_en_*_v (EN low) and ibias_pin_en_low_*_ua at every corner; block bench bias: vibias_off_v | met (CI run and block bench bias, release 0.1 figures; lufsd_bias is unchanged) |
-| R5 | DAC-to-OUT edge skew moves the duty | block bench cmp: skew_ns at the fbdac's current crossing against OUT, every corner; lufsd_cmp's own row cmp_skew on the extracted cell; loop bench ftskew, row ft_skew (the duty's slope against frequency); the model that carries delta is release 0.3 | met. cmp bench: -0.45 to +0.04 ns over the corners; cmp_skew (extracted) 0.00-0.05 ns; ft_skew -0.160 to +0.118 ns over the corners (CI run). The model part is release 0.3 (signoff/pending) |
+| R5 | DAC-to-OUT edge skew moves the duty | block bench cmp: skew_ns at the fbdac's current crossing against OUT, every corner; lufsd_cmp's own row cmp_skew on the extracted cell; loop bench ftskew, row ft_skew (the duty's slope against frequency); the loop model carries delta (lufsd/model.py: OUT's edges +-delta/2 about the fbdac's switching; tests/test_model.py, test_skew_moves_out_duty_not_dac), taken at each corner by the model bench's cmp deck (skew_ns), row model_match | met. cmp bench: -0.45 to +0.04 ns over the corners; cmp_skew (extracted) 0.00-0.05 ns; ft_skew -0.160 to +0.118 ns over the corners (CI run). CI run 0.3: the model bench's skew -0.15 to +0.12 ns over the corners (cmp deck, mid and trim codes), and the model's duty within 0.00011-0.00024 of the transistors' at every corner (model_match, limit 0.002) |
 | R6 | frequency DAC lever and sign | block bench cmp: eps_mv and the mini loop's frequency at every FT code (freq_code_N_mhz, fstep_max_pct, fspan_lo, fspan_hi) at every corner | met. Monotonic at every corner; steps 5.04-5.98 %; span 0.640-0.645 to 1.455-1.474 of f(8) (doc/blocks.md) |
 | R7 | offset budget left out the tails; load sizes broke INL headroom | block bench vi at ss_cold with `--at vcm=0.8`: vds_in_min_v; trim bench: sigma of trim.offset_untrimmed_mv over 30 samples; dc bench: inl at vcm 0.70 and 0.80 V | met. Offset sigma of the macro 3.72 mV over 30 samples (CI run; stretch row <= 5.3; budget 3.4: the comparator's own offset sigma of 11 mV moves the frequency, not the duty). INL at most 0.094 % at every corner and both vcm (CI run) |
-| R8 | noise budget did not add up | block bench vi: noise_uv (input-referred, 20 Hz-10 kHz, .noise) at every corner; block bench int: noise_uv of the CM sinks | open. V-I 52.5 uV at tt, 61.8 at ss_hot (budget 50; R_S lengthened for F5); the int sinks 13.2 uV; the fbdac's and osdac's noise are release 0.3 (signoff/pending) |
+| R8 | noise budget did not add up | block bench vi: noise_uv (input-referred, 20 Hz-10 kHz, .noise) at every corner; block bench int: noise_uv of the CM sinks; model bench (every corner): .noise of the V-I, the integrator's sinks, the fbdac and the osdac, each referred to the input with that corner's G (noise_vi_uv, noise_int_uv, noise_fb_uv, noise_os_uv), fitted as white plus 1/f into the model's noise; rows sndr and sndr_stretch | open for the budgets, sndr met. CI run 0.3: V-I 47.9 (ff_cold) to 62.4 uV (ss_hot), 53.1 at tt (budget 50); integrator sinks + fbdac + osdac 34.6 to 43.0 uV (budget 30; the fbdac's 28-35 uV is one static state, its flicker part an upper bound); in all 59-76 uV, SNDR 61.7-62.9 dB on the model (limit 56), the stretch 66 dB missed (signoff/pending: budget.vi.noise, budget.int.noise, stretch.sndr) |
 | R9 | CI time unbudgeted | `.ci/run` prints its wall time; the README records it | met on 8 cores: `.ci/run` on a clean clone of commit 6ab63e2 took 2633 s (44 min) for pytest, the layout scripts and the three sign-offs, against 60 min. Open: a 2-core machine would need some 170 minutes, more than CI's 120; the trim bench's 30 samples took 10,118 s of ngspice CPU in that run (cpu_s) |
 | 2nd review, case 1 | drift measured only on matched devices | trim bench: every tt mismatch sample re-measured at 1.08 V/105 C and 1.32 V/0 C with its own draw and 27 C codes; project row offset_drift_mismatch (+-3 mV, 30 samples) | met: the case held for the plan (doc/design_review.rst). CI run: -1.305 to +1.281 mV over the 30 samples |
 | F1 | the frequency trim ran out at both process ends; I_H overloaded the latch | lufsd_cmp redesigned: thresholds +-n*I_H*R (a source-degenerated pair, I_H steered into one source); ftdac a PMOS current divider (doc/interfaces.md). Block bench cmp at every corner: eps_mv, the FT map, the ftdac output device's least Vds over a cycle (ft_vds_min_v). Trim bench: freq_27c_mhz and ft_code; project rows freq_trim_27c (every corner) and freq_trim_27c_mismatch (30 samples), 1.05 MHz +-5 %; row freq_trimmed | met. CI run: every process corner trims at 27 C to 1.023-1.076 MHz (FT 6, 8, 11) and every sample to 1.025-1.077 MHz (FT 8-10): a code to spare at each end; after the trim the corners read 0.991-1.083 MHz (5 % inside 0.7-1.3 is 0.735-1.235). epsilon at FT 8 36.9-45.6 mV over the corners, 39.1-42.1 mV over the samples (row cmp_eps_mismatch); least ftdac Vds 0.197 V (ss_hot) |
 | F2 | the trim could return a worse code; the osdac's carries coarsely matched | lufsd/trim.py: FT first, OS at the final FT, the best measured code returned, the neighbour measured where the step is uncertain; tests/test_trim.py (test_a_second_measurement_worse_than_the_first_is_not_returned, test_ci_sample_2_the_worse_second_measurement_is_not_returned, test_ft_moving_the_duty_does_not_corrupt_the_os_step, test_unequal_codes_offered_in_both_orders, test_codes_come_back_in_their_places and others); osdac bench on samples with the 15/16, 31/32, 47/48 steps, project row osdac_dnl_mismatch; trim bench, row offset_trimmed | met. 79 tests pass. Osdac ladder of composite 0.6u x 16u units: 31/32 step sigma 0.18 nA, DNL at most 0.344 LSB over 30 samples (CI run). Offset after trim -0.254 to +0.279 mV, 1-3 measurements a die (CI run) |
 | F3 | the start-up row could not fail | lufsd_int makes HLD (EN low or the start-up hold), which parks the comparator: OUT's first edge is the loop's first decision; the startup bench prints both edges; `[[fault]]` startup_hold_late (tests/faults/startup_hold_late.patch: the hold's timer nine times too slow) must fail startup_edge | met. CI run: first edge 3.13-3.70 us at every corner; the fault is caught (CI run: faults passed; a scratch run of the patched copy at tt gave a first edge of 14.1 us) |
-| F4 | comparator figures missing at ff_cold and taken at the wrong common mode | block bench cmp at each corner's V_CMI (from the bias fixture), through the runner's rerun rule, the real fbdac in its mini loop; delta at the fbdac's current crossing against OUT; crowbar from one copy at FT 8, oscillating and held; loop bench ftskew against it (row ft_skew) | met. Figures at all five corners, each at its first attempt (doc/blocks.md); delta -0.45 to +0.04 ns; the loop's equivalent skew (ft_skew) -0.160 to +0.118 ns over the corners, 0.118 ns at tt against 0.042 ns from the bench (extracted), same sign and size; crowbar at most 0.50 uA (ff_hot). Taken into the model in release 0.3 |
+| F4 | comparator figures missing at ff_cold and taken at the wrong common mode | block bench cmp at each corner's V_CMI (from the bias fixture), through the runner's rerun rule, the real fbdac in its mini loop; delta at the fbdac's current crossing against OUT; crowbar from one copy at FT 8, oscillating and held; loop bench ftskew against it (row ft_skew); the model bench's cmp deck (benches/model/cmp.sp) at each corner's V_CMI from its currents deck and at the loop's slope I_fb/C: eps_hi, eps_lo, t_d rise and fall at the fbdac's current crossing, delta, input capacitance, into the model's parameters | met. Figures at all five corners, each at its first attempt (doc/blocks.md); delta -0.45 to +0.04 ns; the loop's equivalent skew (ft_skew) -0.160 to +0.118 ns over the corners, 0.118 ns at tt against 0.042 ns from the bench (extracted), same sign and size; crowbar at most 0.50 uA (ff_hot). CI run 0.3: the model takes t_d and delta from the cmp deck at every corner; model_match 0.00011-0.00024 |
 | F5 | full scale not +-250 mV at the corners | vi bench G at every corner; dc bench full_scale_mv (0.5 over the duty gain) at every corner | met. CI run: full scale 250.4 mV at tt, 223.7 mV at ff_cold (the smallest), 291 mV at ss_hot: +-200 mV at least 10 % inside it everywhere. The datasheet (release 0.3) reports it |
 | lesser: osdac fallback | the osdac's ss_cold codes were a bench artefact | benches/blocks/osdac.py: a fresh operating point a code; a point solved by ngspice's transient fallback fails the bench | met: none fell back at any corner; ss_cold monotonic (steps 0.906-0.944 nA) |
 | lesser: ftdac m copies | the pending row on the ftdac's m copies rested on a wrong premise | the new ftdac's legs are separate instances where they must match among themselves; the comparator-and-ftdac mismatch run is row cmp_eps_mismatch (30 samples) | met: the pending row is removed; epsilon 39.1-42.1 mV over the samples (CI run) |
-| lesser: fbdac and osdac noise (0.3) | their noise is in no bench; the int bench refers noise with 2 uS at every corner | release 0.3, with the model's noise | open (signoff/pending, budget.int.noise) |
-| lesser: 5 ns step (0.3) | the loop frequency reads about 1 % high at a 5 ns maximum step | to be stated beside the figures in the datasheet, release 0.3 | open (the design note "Benches" records it) |
-| lesser: drift against correction (0.3) | mismatch drift is 16-20 % of the trimmed correction | the trim bench prints each sample's OS code and drift; the datasheet's plot is release 0.3 | open for the datasheet; CI run: drift -1.305 to +1.281 mV at OS codes 15-47 |
+| lesser: fbdac and osdac noise (0.3) | their noise is in no bench; the int bench refers noise with 2 uS at every corner | model bench, benches/model/noise.sp: .noise of the fbdac (Q high) and the osdac at its code, each a differential current at the nodes, referred to the input with the corner's own G (g_us), every corner | measured, budget open. CI run 0.3: fbdac 28.3-35.4 uV, osdac 3.8-5.0 uV, with the sinks 34.6-43.0 uV against 30 (signoff/pending, budget.int.noise) |
+| lesser: 5 ns step (0.3) | the loop frequency reads about 1 % high at a 5 ns maximum step | doc/datasheet.md states it beside the table of every row (doc/datasheet.py writes it) | met (datasheet) |
+| lesser: drift against correction (0.3) | mismatch drift is 16-20 % of the trimmed correction | the trim bench prints each sample's OS code and drift; doc/datasheet.md plots drift against the trimmed correction with its least-squares slope, and extrapolates to the +-16 mV range (doc/datasheet.py) | met (datasheet, from CI run 0.3) |
 | lesser: timestep stops | the cause of ngspice's "timestep too small" stops stays a design note; the bounded rerun stays and the block benches get it too | benches/ngspice_runner.py: every command bench and block deck (through run_deck.py) reruns a stop at most twice with another maximum step, every attempt's log kept | met for the rerun; cause open (doc/design-notes.md, "Benches", with the counts of the CI runs) |
