@@ -106,7 +106,11 @@ module lufsd_demod_tb #(
     end
     forever begin
       n = $fscanf(fd, "%d %d\n", t_ps, level);
-      if (n != 2) disable drive_out;
+      if (n == -1) disable drive_out;  // the end of the edge list
+      if (n != 2) begin
+        $display("tb: error: unreadable line in %s after %0t", edges_file, $time);
+        $fatal(1);
+      end
       if (t_ps < $time) begin
         $display("tb: error: edge at %0d ps is not after %0t", t_ps, $time);
         $fatal(1);
