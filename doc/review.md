@@ -4,7 +4,7 @@ Each finding of the design review of the plan (lufsd design review, findings R1 
 the second review of the plan (its case 1) and of the review of release 0.1 (F1 to F5 and
 the lesser items), the test or run in this project that covers it, and its state. Figures
 name the run that made them: "CI run" is `.ci/run` on a clean clone of commit 6ab63e2
-(release 0.2); "CI run 0.3" is `.ci/run` on a clean clone of commit 28516b2 (release 0.3; its
+(release 0.2); "CI run 0.3" is `.ci/run` on a clean clone of commit f0931f6 (release 0.3; its
 figures are in the README's table and doc/datasheet.md); "block bench X" is
 `signoff sim signoff/lufsd.toml X --corner C`; doc/blocks.md and doc/layout.md give the
 commits and commands of the block figures.
