@@ -37,11 +37,11 @@ clock, with its bench and its OpenROAD flow on ihp-sg13g2; and the datasheet,
  IBIAS, EN ──► lufsd_bias: master diode (V_CMI), NBE and PBE unit lines, ENI, one-shot ──► all
 
  beside the macro, in the user's digital domain (rtl/lufsd_demod.sv):
- OUT ──► ┌──────────────────────────────┐ ──► high_count, total_count [25:0]
- clk ──► │ lufsd_demod: 2-flop sync,    │ ──► done, busy, sat, stuck
- start,  │ window of n whole periods    │
- n_periods ► (rising edge to rising edge) │
-         └──────────────────────────────┘
+       OUT ──►┌────────────────────────────────┐──► high_count, total_count [25:0]
+       clk ──►│ lufsd_demod: 2-flop sync,      │──► done, busy, sat, stuck, stuck_high
+     start ──►│ window of n whole OUT periods, │
+ n_periods ──►│ rising edge to rising edge     │
+              └────────────────────────────────┘
 ```
 
 One subcircuit a file in `spice/`; the internal lines, ports and signs, and the
