@@ -428,6 +428,10 @@ each part.
 - **The first flow run closed at five corners:** `signoff sim` runs a bench with
   `no_corners` at every corner unless one is named, so the flow ran five times. Fix: the
   Makefile's `demod` and `flow` targets name `--corner tt`, and the rows sit at tt only.
+- **The testbench took an unreadable line of the edge list for its end** (release 0.3's first
+  cut: any `$fscanf` result but 2 stopped driving OUT), so a damaged list could have ended
+  OUT early with no error. Found on reading the change before the release; fix (f0931f6):
+  only the end of the file ends OUT, any other short read is a fatal error.
 
 ## Datasheet (release 0.3)
 
