@@ -72,17 +72,32 @@ echo "isink_ua = $&isk2"
 let gmp = @n.xdut.xsp.nsg13_lv_nmos[gm]
 let gmn = @n.xdut.xsn.nsg13_lv_nmos[gm]
 
-* --- CM loop gain as the return ratio of the two sinks' transconductance. With a CM test
-* --- current of 1 A into each node (IVP, IVN), the sinks' controlled current is
-* --- i_c = (gm_p + gm_n) v(z), and the loop gain is L = i_c / (2 - i_c): the node voltages
-* --- respond to the test current plus -i_c, and i_c returns -L times that sum. It needs no
-* --- element inside the block. (Checked against Middlebrook's voltage-and-current
-* --- injection on a copy of the previous circuit with a break at the sink gates: 177 kHz,
-* --- 63.9 deg, where this gave 182 kHz, 64.4 deg; the voltage injection alone had given
-* --- 149 kHz, 85 deg, because the sink gates' 0.6 pF loads the diode node.)
+* --- the previous figure, printed beside the probe's for release 0.4: the return ratio of
+* --- the sinks' operating-point gm. With 1 A of CM test current into each node (IVP, IVN),
+* --- i_c = (gm_p + gm_n) v(zg) and L = i_c / (2 - i_c); it leaves out every pole but the nodes'.
 ac dec 20 100 100meg
-let ic = op1.gmp*v(xdut.z) + op1.gmn*v(xdut.z)
+let ic = op1.gmp*v(xdut.zg) + op1.gmn*v(xdut.zg)
 let lg = ic/(2 - ic)
+let lgm = mag(lg)
+meas ac f_unity_gm when lgm=1 fall=1
+let pmv = 180 + 180/pi*cph(lg)
+meas ac pm_gm_deg find pmv when lgm=1 fall=1
+
+* --- CM loop gain by double injection at the probe point VPRB/IPRB on the CM feedback line
+* --- (Middlebrook): voltage injection Tv = -v(z)/v(zg), current injection
+* --- Ti = -i(vprb)/(i(vprb) + 1), T = (Tv Ti - 1)/(Tv + Ti + 2). No DC path is broken.
+alter @ivp[acmag] = 0
+alter @ivn[acmag] = 0
+alter @v.xdut.vprb[acmag] = 1
+ac dec 20 100 100meg
+let tv = -v(xdut.z)/v(xdut.zg)
+alter @v.xdut.vprb[acmag] = 0
+alter @i.xdut.iprb[acmag] = 1
+ac dec 20 100 100meg
+let ipr = v.xdut.vprb#branch
+let ti = -ipr/(ipr + 1)
+let lg = (ac2.tv*ti - 1)/(ac2.tv + ti + 2)
+alter @i.xdut.iprb[acmag] = 0
 let lgm = mag(lg)
 let lgdb = db(lg)
 meas ac lg_dc_db find lgdb at=100
@@ -93,8 +108,6 @@ let fu = f_unity/1e3
 echo "f_unity_khz = $&fu"
 
 * --- sink noise: differential noise voltage at the nodes times j*w*C = differential current
-alter @ivp[acmag] = 0
-alter @ivn[acmag] = 0
 alter @vnref[acmag] = 1
 noise v(intp,intn) VNREF dec 40 20 10k
 setplot previous
