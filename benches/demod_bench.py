@@ -1,41 +1,4 @@
-"""The demodulator's bench: rtl/lufsd_demod.sv under Icarus, fed OUT edge lists from the model.
-
-signoff runs this once (`no_corners`: the counts do not depend on the analog corner). In
-$SIGNOFF_DIR it
-  1. makes each case's OUT edge list with lufsd.model.simulate and writes it with
-     lufsd.model.write_edges (CASE.edges, seconds), reads it back (read_edges) and writes
-     the testbench's copy (CASE.ps: whole picoseconds);
-  2. compiles rtl/tb/lufsd_demod_tb.sv with the RTL (iverilog -g2012), at the product's
-     counter width CW = 26 and at CW = 16 (the saturation case: the same RTL, so that a
-     window of a few hundred periods saturates);
-  3. runs each case (vvp, two at a time) with its clock phase and command list (start,
-     second start while busy, reset in a window, waits), and reads the testbench's log;
-  4. computes each window's exact expectation from the edge list and the clock phase, in
-     Python (below, `expect`), and compares.
-
-The expectation. The clock's rising edges are at t_k = phase + k * 10 ns. The bench gives
-phases of x.5 ps and the edges lie on whole picoseconds, so no edge falls on a clock edge
-and the sample q[k] = OUT(t_k) is defined. A sampled rising edge is a k with q[k] = 1,
-q[k-1] = 0 (after a reset the synchroniser reads 1, so q before the reset's release counts
-as 1). For a start sampled at edge k_s, after the last reset released at edge r:
-  j0 = the first sampled rising edge >= max(k_s - 1, r + 1); j1 = the N-th one after j0
-  total = j1 - j0,  high = q[j0] + ... + q[j1 - 1],  done at edge j1 + 2
-and the time-out: if the block waits more than 4096 cycles (at edges k_s + 1 ... and after
-each rising edge acted on at edge j + 2) for the next one, done and stuck come at that edge
-m, stuck_high = q[m - 2], the counts holding q[j0 .. m - 3]. Counts above 2^CW - 1 hold
-there and set sat. n_periods = 0: done at edge j0 + 2 with both counts 0.
-
-A window passes when done comes, busy is low, sat, stuck and stuck_high are as expected,
-and high, total and the done edge are each within 2 cycles of the expectation: the real
-synchroniser's +-1 clock at each window edge (a sample within a flop's metastability
-window of an edge may go either way). The simulator has no metastability, so the exact
-expectation should hold too: `inexact` counts windows that differ at all. A window with no
-done within its bound (hang), a done before a reset that was to abort the window (early),
-or outputs not cleared by that reset are failures as well. Prints `cases`, `windows`,
-`failures`, `inexact` and per case its windows and the duty the counts give against the
-edge list's own duty over the same window; exits non-zero if a compile or a run fails or
-its log has a line it cannot place.
-"""
+"""The demodulator's bench."""
 
 from __future__ import annotations
 

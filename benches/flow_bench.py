@@ -1,23 +1,4 @@
-"""The demodulator's flow: rtl/lufsd_demod.sv through OpenROAD-flow-scripts on ihp-sg13g2.
-
-signoff runs this once (`no_corners`: the flow closes at its own slow and fast Liberty
-corners, flow/config.mk). It runs the whole flow, synthesis to the final GDS, with
-flow/config.mk in $SIGNOFF_DIR/orfs (never inside the repository's tracked tree), then
-times the routed design at each Liberty corner alone (flow/report.tcl: the final database,
-SDC and the flow's extracted parasitics) and prints `name = number` lines:
-
-  setup_slack_slow_ns, setup_slack_fast_ns   worst setup slack after routing, ns
-  hold_slack_slow_ns, hold_slack_fast_ns     worst hold slack after routing, ns
-  drc_violations                             the detailed router's DRC count after its last pass
-  check_setup_warnings                       lines check_setup prints (unconstrained endpoints,
-                                             clocks missing, loops), both corners
-  core_area_um2, cell_count                  the routed core's area and its cells (fill cells
-                                             not counted; fill_cells is printed beside)
-  flow_wall_s                                the flow's wall time
-
-Anything the flow does not finish, a report it cannot read or a figure missing exits
-non-zero.
-"""
+"""The demodulator's flow and timing."""
 
 from __future__ import annotations
 
@@ -75,6 +56,8 @@ def corner_timing(folder: Path, results: Path, corner: str, env: dict) -> tuple[
     block = re.search(r"^check_setup begin\n(.*?)^check_setup end$", text, re.M | re.S)
     if not (setup and hold and block) or f"corner = {corner}" not in text:
         raise FlowError(f"{log}: worst slack or check_setup not found")
+    if "derate early = 0.95 late = 1.05" not in text:
+        raise FlowError(f"{log}: the 5 % derate was not set")
     values = float(setup.group(1)), float(hold.group(1))
     if any(abs(v) > 1e6 for v in values):
         raise FlowError(f"{log}: no constrained path ({values})")
@@ -121,7 +104,8 @@ def main() -> int:
         return 1
     print(f"flow: ORFS on {PLATFORM}, {DESIGN} at 100 MHz (flow/constraint.sdc), corners slow "
           f"({CORNER_LIBS['slow']}) and fast ({CORNER_LIBS['fast']}), {cores} cores; "
-          f"slack after routing with the flow's extracted parasitics, one corner a session")
+          f"slack after routing with the flow's extracted parasitics and a 5 % derate (early 0.95, "
+          f"late 1.05), one corner a session")
     for name, value in figures.items():
         fig(name, value)
     fig("drc_violations", drc)

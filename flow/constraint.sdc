@@ -6,6 +6,9 @@ set clk_period 10.0
 create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
+# 5 % derate (lufsd specification, section 5): every step's repair and the report see it.
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
 
 # Liberty's fanout limit (8) and a drive and load at every port.
 set_max_fanout 8 [current_design]

@@ -7,6 +7,10 @@ read_db $::env(LUFSD_RESULTS)/6_final.odb
 read_sdc $::env(LUFSD_RESULTS)/6_final.sdc
 read_spef $::env(LUFSD_RESULTS)/6_final.spef
 set_propagated_clock [all_clocks]
+# the 5 % derate of the specification, set again in case the written SDC dropped it
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+puts "derate early = 0.95 late = 1.05"
 puts "corner = $::env(LUFSD_CORNER)"
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4

@@ -1,39 +1,4 @@
-// lufsd_demod: the demodulator of lufsd's OUT (release 0.3).
-//
-// Counts the cycles of a 100 MHz clock at which OUT is high, and all cycles, over a window
-// of n_periods whole periods of OUT. The window starts and ends on OUT's synchronised
-// rising edge, so no period is truncated: duty = high_count / total_count, and the mean
-// limit-cycle frequency = n_periods * 100 MHz / total_count.
-//
-// OUT is the only asynchronous input. It passes a two-flop synchroniser (s1, s2); s3 holds
-// s2's previous value for the rising-edge detector. Everything else (start, n_periods,
-// rst) is synchronous to clk.
-//
-// The window, in samples: let q[k] be OUT sampled at clock edge k (s1 after edge k). A
-// sampled rising edge is an index j with q[j] = 1 and q[j-1] = 0. A start sampled at edge
-// k_s arms the block; the window begins at the first sampled rising edge j0 >= k_s - 1 and
-// ends at the n_periods-th sampled rising edge j1 after it:
-//   total_count = j1 - j0,   high_count = q[j0] + ... + q[j1-1].
-// done rises at edge j1 + 2 (the synchroniser's two cycles). n_periods = 0 ends the window
-// at its first edge: done with both counts 0.
-//
-// Sizing: counters of CW = 26 bits hold 2^26 - 1 = 67,108,863 cycles, more than the
-// longest window, 2^16 - 1 periods, at the slowest limit cycle supported, 0.1 MHz (1000
-// cycles a period: 65,535,000 cycles). Beyond it both counts saturate at 2^CW - 1 and
-// sat is set; the window still ends on its n_periods-th rising edge.
-//
-// OUT stuck: if no sampled rising edge arrives within 2^SW = 4096 cycles (40.96 us, four
-// times the slowest supported period) of the start or of the last rising edge, the
-// window ends: done and stuck are set, stuck_high gives OUT's synchronised level then
-// (high: OUT stuck high, the input beyond +full scale or the loop stopped high). The
-// counts then hold the partial window and are no measurement.
-//
-// Reset: rst is synchronous and active high. It clears the counts, flags and state, and
-// sets the synchroniser and s3 to 1, so that the first rising edge counted after reset is
-// one whose low level was seen after reset (OUT high at reset gives no false edge).
-// start: sampled while not busy, it clears the counts and flags, latches n_periods and
-// arms the block; a start while busy is ignored (rst aborts a window). done, the counts
-// and the flags hold until the next accepted start or rst.
+// lufsd_demod: OUT's duty and period counter
 
 module lufsd_demod #(
     parameter int unsigned PW = 16,  // window length: up to 2^16 - 1 OUT periods

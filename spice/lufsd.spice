@@ -1,8 +1,4 @@
-* lufsd: top of the asynchronous sigma-delta converter macro (IHP SG13G2, sg13_lv).
-* Ports: lufsd architecture, "Ports of lufsd"; internal lines: doc/interfaces.md.
-* lufsd_core wires the seven leaf blocks and gives each block its own supply pin, so
-* that the power bench can read the current by block; lufsd ties them to one VDD.
-* Only wiring here: every device is in a leaf block of its own file.
+* lufsd: top of the converter macro
 
 .subckt lufsd_core VDD_BIAS VDD_VI VDD_INT VDD_CMP VDD_FT VDD_FB VDD_OS VSS
 + VINP VINN IBIAS EN OS5 OS4 OS3 OS2 OS1 OS0 FT3 FT2 FT1 FT0 OUT

@@ -1,23 +1,5 @@
-* lufsd_bias: bias lines of lufsd from the 1.00 uA into IBIAS, the enable, and the start-up
-* one-shot that charges the NBE line.
-* Ports: VDD VSS IBIAS EN ENI ENIB NBE PBE (lufsd internal interfaces, "Bias lines").
-*   IBIAS  gate and drain of the master NMOS diode (two NMOS units), always on: with EN low
-*          the pin current flows to VSS and the pin stays at its operating voltage (R4).
-*   NBE    IBIAS through a transmission gate; pulled to VSS with EN low.
-*   PBE    gate and drain of a diode of two PMOS units fed by two NMOS units on NBE (1 uA);
-*          pulled to VDD with EN low.
-*   ENI    buffered EN (VDD when running), ENIB its complement.
-* Start-up (design review R3): connected straight to IBIAS at EN's edge, the NBE line (its
-* unit gates in every block, at VSS) took about 0.1 of the reference node's charge: IBIAS
-* dipped 60 to 70 mV and came back with the master diode's time constant (about 0.4 us),
-* so every unit current, hence I_fb, I0 and the tail feeds, settled only 1.5 to 2.5 us after
-* EN. Now a one-shot (BST, 0.3 to 0.8 us after EN over the corners) drives NBE from a
-* follower of IBIAS, and only then the IBIAS-NBE switch closes (NSW), when NBE already sits at
-* V(IBIAS). Block bench: NBE and PBE within 2 mV 0.5 to 1.0 us after EN (1.1 to 1.5 us
-* before), IBIAS moves by 3 to 8 mV (90 to 108 mV before).
-* VDD current: 1 uA (the PBE branch) with EN high, plus 2 to 5 uA during the one-shot (the
-* follower's tail and the timer); leakage only with EN low: 1.7 nA at tt (0.7 nA before:
-* the one-shot's gates and switches add their off currents).
+* lufsd_bias: bias lines, enable and start-up one-shot
+
 .subckt lufsd_bias VDD VSS IBIAS EN ENI ENIB NBE PBE
 
 * master diode: two NMOS units as separate instances (each its own mismatch draw)

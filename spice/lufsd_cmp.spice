@@ -1,22 +1,5 @@
-* lufsd_cmp: hysteretic comparator with resistor-set thresholds (design review F1).
-* Ports: VDD VSS INP INN IH Q QB OUT NBE HLD.
-*   IH   the hysteresis current I_H from lufsd_ftdac (sourced into this node).
-*   HLD  high: parked (OUT, Q low, QB high). lufsd_int's start-up hold OR EN low (F3).
-*
-* Stage 1: NMOS pair with a rppd resistor R from each source to the common tail node. I_H
-* is steered by a PMOS pair on Q/QB into the source of one side: with I_H into s1 (Q low)
-* the two drain currents are equal where V(INP) - V(INN) = +I_H*R; with I_H into s2 (Q high)
-* at -I_H*R. The thresholds are +-eps, eps = I_H*R, independent of gm and of the tail
-* current; I_H is a share of a PBE unit current, so eps moves only with rppd (+-10 %,
-* +170 ppm/K) and the bias. The steering after each decision is the regenerative switch.
-* Loads: PMOS diode plus a smaller cross-coupled PMOS (W ratio 0.75 < 1, no latch, no
-* hysteresis of its own): the differential load conductance is gm_d*(1 - 0.75), which
-* boosts the drains' difference about four times at no extra current.
-* Stage 2: current comparator; X high when I(M1) > I(M2).
-* Chain: X -> three inverters -> N; N -> inverter -> NB and N -> transmission gate -> ND
-* (same delay); Q, OUT from ND and QB from NB: Q, QB and OUT at equal depth from N.
-* HLD high pulls X low; with EN low the bias lines are off (NBE at VSS, PBE at VDD), so the
-* tail, the loads and I_H carry no current.
+* lufsd_cmp: hysteretic comparator
+
 .subckt lufsd_cmp VDD VSS INP INN IH Q QB OUT NBE HLD
 
 * --- tail: two NMOS units on NBE (0.94 uA), separate instances. I_T must exceed I_H at

@@ -1,7 +1,5 @@
-* lufsd_fbdac: the feedback DAC. One I_fb sink (one NMOS unit on NBE, 0.5 uA; 0.47 uA with
-* the bench source's 10 MOhm loss) steered by an NMOS pair: out of INTP while Q is high,
-* out of INTN while QB is high. One source both ways, so the up and down currents match by
-* construction. Ports: VDD VSS INTP INTN Q QB NBE. VDD is unused (no static current).
+* lufsd_fbdac: feedback DAC
+
 .subckt lufsd_fbdac VDD VSS INTP INTN Q QB NBE
 
 * I_fb sink: one NMOS unit (w=0.3u l=16u, strong inversion, low gm/I_D: low noise; high rout,

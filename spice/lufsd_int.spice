@@ -1,38 +1,4 @@
-* lufsd_int: cap_cmim integrating pair with a plain common-mode loop, and its start-up hold.
-*
-* 2.5 pF from each of INTP and INTN to VSS. The CM loop compares (V(INTP)+V(INTN))/2 with
-* V(IBIAS) (gates only: no DC current from IBIAS) in an NMOS pair whose sense half is split
-* between the two nodes. The reference half's drain current I_R is taken from a PBE unit
-* current I_P at node Z; the rest, I_P - I_R, flows in the NMOS diode XNZ, which drives two
-* equal sinks, one on each node, at 1.44 times its own current:
-*   CM up -> I_R down -> more current in XNZ -> more sink current -> CM down.
-* The nodes (2 x 2.5 pF) set the one dominant pole; Z is a diode node (low impedance), so the
-* loop is one-pole: 140 kHz, 78 deg at tt (77 to 80 deg, 100 to 170 kHz over the corners),
-* measured by the block bench from the sinks' return ratio.
-* Centring: in the loop each node receives the V-I's 0.65 uA and loses I_fb/2 (0.235 uA) and
-* the osdac's 16 nA, so the sinks must take 0.40 uA at V_CMI = V(IBIAS) (0.414 uA with the
-* ideal reference of the block bench). At balance the reference half takes ~0.21 uA, a little
-* under half the tail (the sense half's drains sit at ~0.7 V, the reference half's at Z,
-* ~0.5 V), XNZ carries I_P - I_R = 0.29 uA and each sink 1.44 times that. (With 1:1 sinks the
-* loop was centred at 0.27 uA, and V_CMI sat 36 mV above V(IBIAS).)
-* The CM error is (I_sink - 0.40 uA) / (the loop's gm per node, ~2.2 uS) plus the pair's
-* offset; over the corners V_CMI - V(IBIAS) stays within -4 to +22 mV (ff_hot, where the
-* V-I's common-mode current is largest).
-* Supply: I_P 0.47 uA + sense half 0.24 uA = 0.71 uA at tt.
-* ENI low (ENIB high): tail and I_P switched off, Z pulled to VSS (sinks off), INTP and INTN
-* shorted together and to IBIAS; no VDD current.
-*
-* Start-up hold (design review R3): the fbdac sinks I_fb as soon as NBE is up, while the V-I's
-* current arrives ~1.2 us later; the sink-only CM loop cannot hold the nodes, and the CM
-* fell 0.16 V and took 3 to 4 us to return. From EN's edge until about 1.7 us after it (PRE
-* high), a unity-gain amplifier drives both nodes to V(IBIAS) through transmission gates: it
-* senses the nodes themselves (the switches' drop is inside its loop), sources what the V-I
-* does not yet give and sinks what it gives in excess, and draws 6 to 15 uA only while PRE
-* is high. The CM loop runs meanwhile, so at the release its sinks are at their balance and the
-* V-I is up: the CM stays within a few mV. V(INTP) - V(INTN) is held near zero during the
-* hold; the loop's first ramp starts at the release.
-* The window: TM is held at VSS while EN is low and charged after EN by a quarter of a PBE
-* unit on 0.3 pF of cap_cmim; PRE = ENI AND (TM below the inverter's threshold).
+* lufsd_int: integrating pair, CM loop and start-up hold
 
 .subckt lufsd_int VDD VSS INTP INTN IBIAS NBE PBE ENI ENIB HLD
 

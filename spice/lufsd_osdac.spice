@@ -1,37 +1,5 @@
-* lufsd_osdac: 6-bit offset DAC. I(into INTP) - I(into INTN) = (code - 32) x 1 nA,
-* code = OS[5:0] (design review R1): 64 units of 0.5 nA sunk from the two nodes, split
-* k : 64 - k (k units from INTN, 64 - k from INTP), from an NMOS M-2M current divider.
-* Ports: VDD VSS OS5 OS4 OS3 OS2 OS1 OS0 INTP INTN NBE PBE (NBE unused).
-*
-* Feed: two PMOS units in series on PBE source about 0.25 uA into node XG. XG is the gate of
-* every ladder device and the drain of the dump leg (8 units in parallel from VSS), so
-* the dump leg is diode-connected and takes the whole feed; the ladder beside it, whose
-* input is VSS, carries feed/8 (about 31 nA). All ladder outputs (XG and the two
-* integrator nodes, near 0.5-0.6 V) lie well above the pinch-off voltage of the ladder
-* devices (about 0.1 V). Each leg ends in a cascode (gate XG, W/L 4x the unit's, binary-scaled
-* so that every leg's cascode runs at the same current density): every leg top then sits at
-* the same voltage, just below pinch-off, so the ladder is an exact M-2M network (MOS ladder
-* divider) whatever the inversion level, and the saturated cascodes take the drain voltage:
-* without them the legs' top units, saturated at 0.6 V, carry 14 % more than a pinched-off
-* unit (channel-length modulation at 16 nA) and bit 5 came out 4.6 % heavy (DNL 1.35 LSB).
-* Currents: about 0.25 uA from VDD plus 32 nA from INTP and INTN (16 nA common mode each).
-*
-* Matching at the carries (design review F2): in weak inversion a unit's current spreads by
-* sigma_Vt/(n U_T), about 7 % for a 0.3u x 8u unit, whatever its current, so only area helps.
-* With 0.3u x 8u units the 30 tt samples spread the 31/32 step by sigma 0.94 nA (-1.08 to
-* +2.55 nA; 26 of 30 over 0.5 LSB DNL). The units are now 0.6u x 16u (4x the area, same W/L)
-* and the top sections are series-parallel composites of them: S units in series, S in
-* parallel (separate instances) have the unit's W/L and S^2 its area. A bigger single
-* device of the same W/L is no composite: at equal W/L a 0.3u x 48u device carries 1.65x
-* a 0.3u x 8u one in weak inversion (reverse short-channel effect), so every ladder and
-* dump device is this one unit. Sections: bit 5 3x3 (36x the old unit's area), bits 4 and 3
-* 2x2 (16x), bits 2 to 0 and the termination one unit (4x); with 6x6/4x4/3x3/2x2 old
-* units the 31/32 sigma stopped at 0.22 nA (the lower sections weigh in), with bit 5 at
-* 2x2 it was 0.34 nA. Result (30 tt samples): 31/32 sigma 0.18 nA, 15/16 and 47/48 0.12 nA,
-* DNL at most 0.34 LSB, all monotonic. Cost: about 810 um2 of gate and a ladder that
-* settles slower (the gate XG and the ladder's inner nodes charge with nA currents): XG
-* is within 1 % of its current about 7 us after EN (release 0.1: 1 us), and at code 32 the
-* loop's duty starts about 4e-3 high and is within 2e-4 about 8 us after EN (release 0.1 loop).
+* lufsd_osdac: 6-bit offset DAC
+
 .subckt lufsd_osdac VDD VSS OS5 OS4 OS3 OS2 OS1 OS0 INTP INTN NBE PBE
 
 * feed: two PMOS units in series on PBE (half a unit current, >= 0.25 uA branch of R1)

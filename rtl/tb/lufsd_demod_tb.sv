@@ -1,31 +1,5 @@
-// Testbench of lufsd_demod, driven by benches/demod_bench.py.
-//
-// Plusargs: +edges=FILE   OUT's edges, one a line: `time_ps level` (whole picoseconds,
-//                         strictly increasing; OUT is low before the first)
-//           +cmds=FILE    the sequence of commands below
-//           +log=FILE     what happened, one event a line, in clock cycles
-//           +phase_ps=R   time of clock edge 0, ps (the bench gives x.5 ps, so that no OUT
-//                         edge, on whole picoseconds, falls on a clock edge)
-//
-// Clock: 100 MHz, rising edges at phase_ps + 10000 k ps, k = 0, 1, ...; `cycle` is the index
-// of the last rising edge. Inputs change 1 ps after a rising edge, so a value set after
-// edge k is sampled at edge k + 1. rst is high at edges 0 to 3.
-//
-// Commands (one a line):
-//   start N GAP POKE MAXWAIT   wait GAP cycles, pulse start with n_periods = N; if POKE > 0,
-//                              pulse start again POKE cycles later with another n_periods
-//                              (it must be ignored); wait for done at most MAXWAIT cycles
-//   abort N GAP AFTER LEN      start as above, then AFTER cycles later hold rst for LEN
-//                              cycles; log whether every output is cleared after it
-//   wait K                     let K cycles pass
-// Log lines:
-//   reset A B                  rst sampled high at edges A..B
-//   start K N                  start sampled at edge K with n_periods = N
-//   poke K                     the second start sampled at edge K
-//   done K HIGH TOTAL SAT STUCK STUCK_HIGH BUSY   done first seen after edge K
-//   hang K                     no done within MAXWAIT cycles
-//   early K                    done before the abort's reset
-//   cleared K C                after the reset ending at edge K: C = 1 if all outputs are 0
+// lufsd_demod testbench
+
 `timescale 1ps / 100fs
 
 module lufsd_demod_tb #(
