@@ -1,15 +1,4 @@
-* lufsd_bias block bench: lines, enable, start-up one-shot, settling and supply current
-* Test conditions of the specification, section 3: IBIAS = ideal 1.00 uA in parallel with
-* 10 MOhm and 1 pF to VSS; EN from a 0-to-VDD source with 1 ns edges through 10 kOhm,
-* 0.2 pF at the pin, rising at 1 us. Load, with drains at fixed voltages on their own
-* supplies, so that I(VDD) is the block's:
-*   NBE: 6 NMOS unit gates (the loop has 4 outside lufsd_bias: fbdac sink, comparator tail,
-*        ftdac reference, integrator CM tail);
-*   PBE: 13 PMOS unit gates (V-I tail feed 6, integrator 5, osdac 2) and the ftdac's 46
-*        divider legs, NMOS w=1u l=4u on PBE at their operating point (sources on a
-*        0.47 uA sink, as the ftdac's NBE unit).
-* One unit of each kind is measured through a 0 V source.
-
+* lufsd_bias block bench
 VDD  vdd 0 {vdd}
 VDDL vddl 0 {vdd}
 IIB  0 ibias 1u

@@ -1,33 +1,4 @@
-lufsd comparator and ftdac block bench
-* lufsd_cmp + lufsd_ftdac (+ the real lufsd_fbdac in the mini loop) on one bias fixture,
-* each copy on its own supply ammeter (comparator and ftdac; the fbdac draws nothing from VDD).
-* Bias fixture: an ideal 1.00 uA into two NMOS units (as lufsd_bias's master diode) is NBE and
-* V(IBIAS), which is the loop's V_CMI at this corner: every input common mode is V(nbe).
-*  1 open loop, FT = 8: a slow triangle of the differential input (1e4 V/s, +-100 mV, 0-41 us)
-*    gives the thresholds (eps_mv, eps_asym_mv); then a +-120 mV triangle at the loop's slope
-*    2e5 V/s (41-45.9 us) gives t_d (input crossing of a threshold to OUT at VDD/2). The
-*    spans hold a threshold with the comparator's mismatch offset (sigma 11 mV over 30 tt
-*    samples, up to 27 mV) with room: +-70/+-80 mV missed sample 7's +67.6 mV threshold.
-*  2 mini loop: 2.5 pF from each input to VSS, the real lufsd_fbdac sinking I_fb out of INTP
-*    (Q high) or INTN (QB high) through ammeters VFP, VFN; an ideal common-mode loop puts equal
-*    currents into both nodes (0.25 uA + 20 uS x CM error), so dVd/dt = -+I_fb/C = K
-*    (2e5 V/s), zero input. 0-5 us FT = 8: frequency over two whole periods after 0.8 us
-*    (freq_ft8_mhz), supply current over the same periods (i_vdd_ua), the DAC-to-OUT skew
-*    (the fbdac's branch-current crossing against OUT at VDD/2, rise minus fall) and the
-*    ftdac output device's least Vds (V(CS) - V(IH)). With ftsweep = 1 (default): FT steps
-*    0..15 from 5 us, 5 us a code: frequency from the first whole period of OUT after 0.8 us
-*    of each code and the least Vds; then (85-87.5 us) the inputs clamped (ideal switches),
-*    first to -60 mV then to 0 V: the same copy held at FT 8 again, its static current
-*    i_static_ua. With ftsweep = 0 (the mismatch row: about 3 times shorter) no sweep: the clamp comes
-*    at 5 us and the copy is held at FT 8 (tstop 45.9 us, copy 1's end).
-*    i_dyn_ua = i_vdd_ua - i_static_ua is the crowbar figure.
-*  3 EN low (NBE = VSS, PBE = VDD, HLD = VDD): supply current and output levels.
-* The branch-current difference is read through a 1 ns RC (BID, RID, CID): the ammeters'
-* currents ring from one time point to the next under trapezoidal integration (gear stopped
-* with "timestep too small" at nbe); the filter delays both edges alike, so the skew holds
-* and the DAC-to-OUT delays read 1 ns short.
-* Maximum step {tmax} (5 ns; the frequencies read about 1 % high at 5 ns against 2 ns).
-
+lufsd_cmp and lufsd_ftdac block bench
 .param tmax = 5n
 * ftsweep = 1: the FT sweep 0..15 (every corner); 0: FT 8 only (mismatch samples)
 .param ftsweep = 1

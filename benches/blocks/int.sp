@@ -1,19 +1,4 @@
-lufsd_int block bench: V_CMI, CM loop phase margin, supply, sink current, sink noise, start-up hold
-* Bias fixture as doc/interfaces.md: an ideal 1.00 uA into two NMOS units in parallel
-* (IBIAS = NBE), with the pin's 1 pF (specification, section 3), two NMOS units on NBE
-* feeding a diode of two PMOS units (PBE); PBE pulled to VDD while ENI is low, as
-* lufsd_bias parks it (the block's PBE-fed parts then carry nothing).
-* Stand-ins, each at the value its own block bench states with the ideal 1.00 uA reference:
-*   V-I: 0.68 uA into each node (vi bench, icm_p_ua / icm_n_ua);
-*   osdac at code 32: 16 nA out of each node (its ladder sinks k x 0.5 nA from INTN and
-*   (64 - k) x 0.5 nA from INTP);
-*   fbdac: 0.5 uA out of INTP or INTN, steered at 1 MHz (the loop's zero-input limit cycle),
-*   0.25 uA out of each node for the operating point, AC and noise.
-* Transient: ENI steps at ton. As in the loop, the fbdac sinks from ENI's edge on while the
-* V-I's current ramps in from ton + 0.3 us to ton + 1.3 us (its tail line and loads settling,
-* loop start-up at tt): the start-up hold has to carry the nodes through that.
-* The sinks must take 0.68 - 0.25 - 0.016 = 0.414 uA a node at V_CMI = V(IBIAS).
-
+lufsd_int block bench
 .param ton=0.5u
 * maximum step of the transient; benches/run_deck.py reruns a 'timestep too small' stop
 * with it 10 % shorter, then 10 % longer

@@ -1,19 +1,4 @@
-"""lufsd_osdac block bench: python3 benches/blocks/osdac.py (a command bench).
-
-Runs benches/blocks/osdac.sp (one fresh operating point a code, 0-63) through
-benches/ngspice_runner.py and prints the DAC's figures:
-
-    lsb_na          end-point step, (I(63) - I(0)) / 63
-    step_min_na, step_max_na, dnl_max_lsb, monotonic (1 or 0)
-    step_15_16_na, step_31_32_na, step_47_48_na and dnl_15_16_lsb ... : the carries
-    zero_na         I_d at code 32 (0.5 mV is 1 nA into the 2 uS V-I)
-    i_vdd_ua        largest supply current over the codes
-    id_code_0_na, id_code_63_na
-
-A point ngspice solved by its transient fallback (gmin and source stepping failed) fails
-the run: its value is a transient's end, not the DAC's operating point. So do a missing
-point, an unparsed line and any ngspice error.
-"""
+"""lufsd_osdac block bench."""
 
 from __future__ import annotations
 

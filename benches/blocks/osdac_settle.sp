@@ -1,18 +1,4 @@
-* lufsd_osdac start-up settling bench: how long after EN the offset DAC's gate line XG and
-* its output currents take to come within 1 % of their final values (architecture, "Blocks
-* and budgets": all lines and the osdac settled <= 2 us after EN).
-* The real lufsd_bias makes NBE and PBE from the specification's bias and enable conditions
-* (IBIAS 1.00 uA in parallel with 10 MOhm and 1 pF; EN through 10 kOhm, 0.2 pF, rising at
-* 1 us), loaded as in the loop (the lufsd_bias block bench's load: 6 NMOS unit gates, 11 PMOS
-* unit gates besides the osdac's and the ftdac's divider legs). Two osdac copies on those
-* lines: XA at code 32 (mid scale, I_d near zero) and XB at code 0 (far from it, I_d about
-* -30 nA). I_d = I(into INTP) - I(into INTN), as in the osdac block bench; c32_ip and c32_in
-* are the currents the DAC sinks from each node. INTP and INTN of each are held at 0.60 V by 0 V-referenced sources.
-* Final value: the value at the end of the run, 20 us after EN; *_drift_pct is each signal's
-* change over the last 2 us, in % of its final value, so that a reader sees the reference
-* has settled. Settling time: the last time the signal lies outside +-1 % of its final
-* value, in us after EN's step (I_d at code 32: outside +-1 % of one side's current).
-
+* lufsd_osdac settling bench
 .param tmax=5n
 .csparam tmaxv={tmax}
 
