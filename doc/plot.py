@@ -1,10 +1,4 @@
-"""Small line and point plots for the datasheet, written as SVG and turned into PNG.
-
-The datasheet's generator (doc/datasheet.py) draws its curves with this module: axes with
-ticks, lines, points and a legend, as an SVG text, which ImageMagick (`magick`, a machine
-tool) renders to PNG. Lines are drawn as thin filled polygons and markers as circles, the
-elements ImageMagick's own SVG renderer draws as written. No plotting package is needed.
-"""
+"""Line and point plots for the datasheet."""
 
 from __future__ import annotations
 
