@@ -282,73 +282,92 @@ for s in (-1, 1):
 
 # =========================== load row (n-well) ===========================================
 YP = 43.0
-# XS1 | IH | XS2 on one diffusion, IH contact on the axis
-xs1 = mos("pmos", 0.15, 0.13, -0.72, YP)            # S1 | Q | IH
-xs2 = mos("pmos", 0.15, 0.13, 0.72, YP, mirror=True)  # IH | QB | S2
+DX = 0.30                                           # outer devices moved out by DX
+# cross-coupled pair on the axis, one diffusion VDD | dummy | A | XX1 | VDD | XX2 | B | dummy |
+# VDD: contacts shared at a pitch of 0.88 (W = 0.35 is one finger: halves of 0.175 are off the
+# PCell's 10 nm finger grid)
+XPITCH = 0.88
+xx = {}
+for k, name in enumerate(("DUM1", "XX1", "XX2", "DUM2")):
+    xl = -1.91 + k * XPITCH                         # diffusion 1.18 wide, -1.91 to +1.91
+    xx[name] = mos("pmos", 0.35, 0.5, xl + 1.18 if k % 2 else xl, YP, mirror=k % 2 == 1)
+# steering pair beside it, mirror images: XS1 S1 | Q | IH, XS2 IH | QB | S2
+xs1 = mos("pmos", 0.15, 0.13, -2.99, YP)
+xs2 = mos("pmos", 0.15, 0.13, 2.99, YP, mirror=True)
 rows = {}
 for s in (-1, 1):
-    # left half (XX1, XD1, XM6) drawn as the PCells, right half (XX2, XD2, XM7) mirrored
-    xx1 = mos("pmos", 0.35, 0.5, s * 2.40, YP, mirror=s > 0)    # XX1: A | B | VDD
-    xd1 = mos("pmos", 0.5, 0.5, s * 4.08, YP, mirror=s > 0)     # XD1: VDD | A | A
-    xm6 = mos("pmos", 0.5, 0.5, s * 4.96, YP, mirror=s > 0)     # XM6: X | A | VDD
-    rows[s] = (xx1, xd1, xm6)
+    # left half (XD1, XM6) drawn as the PCells, right half (XD2, XM7) mirrored
+    xd1 = mos("pmos", 0.5, 0.5, s * (4.08 + DX), YP, mirror=s > 0)     # XD1: VDD | A | A
+    xm6 = mos("pmos", 0.5, 0.5, s * (4.96 + DX), YP, mirror=s > 0)     # XM6: X | A | VDD
+    rows[s] = (xd1, xm6)
 YLG = YP - 0.30                                     # load gate contacts below
 YVDD1 = 44.15                                       # load row VDD rail centre
+XTR = 3.5                                           # both tracks span +-XTR
 for s in (-1, 1):
-    xx1, xd1, xm6 = rows[s]
+    xd1, xm6 = rows[s]
     def inner(d):                                   # the contact nearer the axis
         return d["c"][1] if s < 0 else d["c"][0]
 
     def outer(d):
         return d["c"][0] if s < 0 else d["c"][1]
 
-    # own side's node (A left, B right): XM6 gate, XD gate, XD drain, XX drain
-    g6, gd, gx = cx(xm6["gate"]), cx(xd1["gate"]), cx(xx1["gate"])
+    # own side's node (A left, B right): XM6 gate, XD gate, XD drain
+    g6, gd = cx(xm6["gate"]), cx(xd1["gate"])
     gcon(xm6, g6, YLG)
     gcon(xd1, gd, YLG)
-    gcon(xx1, gx, YLG)
     xdd = cx(inner(xd1))                            # XD drain
-    xxd = cx(outer(xx1))                            # XX drain
     box(METAL1, g6 + s * 0.13, YLG - 0.08, xdd - s * 0.08, YLG + 0.08)
     vwire(METAL1, xdd, YLG - 0.08, YP + 0.2)
-    box(METAL1, xdd + s * 0.08, YP + 0.02, xxd - s * 0.08, YP + 0.30)
     # drop of the own node: left A to the A track, right B to the B track
     vwire(METAL1, xdd, YA if s < 0 else YBT, YLG)
     v1(xdd, YA if s < 0 else YBT)
-    # XX gate: the other side's node, joined to the pair's drain stub of that node (B left at
-    # x -1.38, A right at +2.18) on its track's via
-    yj, xj = (YBT, xb_a) if s < 0 else (YA, xa_b)
-    vwire(METAL1, gx, yj - 0.105, YLG)
-    box(METAL1, gx, yj - 0.105, xj, yj + 0.105)
-    # VDD: shared XD/XM6 source and XX source up to the rail
-    for c in (outer(xd1), inner(xx1)):
-        vwire(METAL1, cx(c), YP + 0.2, YVDD1)
+    # VDD: shared XD/XM6 source up to the rail
+    vwire(METAL1, cx(outer(xd1)), YP + 0.2, YVDD1)
     rows[s] = rows[s] + (cx(outer(xm6)),)           # X (left), Y (right)
-box(METAL2, -3.2, YA - 0.1, 3.2, YA + 0.1)
-box(METAL2, -3.2, YBT - 0.1, 3.2, YBT + 0.1)
-box(METAL1, -6.4, YVDD1 - 0.15, 9.3, YVDD1 + 0.15)
+# cross pair: drains A (-0.88) and B (+0.88) down to their tracks, gates down to the other
+# node's track, VDD contacts up to the rail, dummy gates up to VDD
+xa_x, xb_x = cx(xx["XX1"]["c"][0]), cx(xx["XX2"]["c"][1])
+vwire(METAL1, xa_x, YA, YP + 0.2)
+v1(xa_x, YA)
+vwire(METAL1, xb_x, YBT, YP + 0.2)
+v1(xb_x, YBT)
+for name, yy in (("XX1", YBT), ("XX2", YA)):
+    gx = cx(xx[name]["gate"])
+    gcon(xx[name], gx, YLG)
+    vwire(METAL1, gx, yy, YLG)
+    v1(gx, yy)
+for xc in (cx(xx["DUM1"]["c"][0]), cx(xx["XX1"]["c"][1]), cx(xx["DUM2"]["c"][1])):
+    vwire(METAL1, xc, YP + 0.2, YVDD1)
+YDG = YP + 0.65                                     # dummy gate contacts above the diffusion
+for name in ("DUM1", "DUM2"):
+    gx = cx(xx[name]["gate"])
+    gcon(xx[name], gx, YDG)
+    vwire(METAL1, gx, YDG, YVDD1)
+box(METAL2, -XTR, YA - 0.1, XTR, YA + 0.1)
+box(METAL2, -XTR, YBT - 0.1, XTR, YBT + 0.1)
+box(METAL1, -6.4 - DX, YVDD1 - 0.15, 9.3, YVDD1 + 0.15)
 ntap = pcell("ntap1", w="1u", l="1u")
 for s in (-1, 1):
-    place(ntap, s * 5.85 - 0.5, YP - 0.05)
-    box(METAL1, s * 5.85 - 0.42, YP, s * 5.85 + 0.42, YVDD1)
-box(NWELL, -6.6, YP - 0.31, 6.6, YVDD1 + 0.6)
-box(PSD, -4.96 - 0.18, YP - 0.30, 4.96 + 0.18, YP + 0.80)   # one pSD over the row (pSD.b)
-# steering pair: S1, S2 on mirror-equal Metal3 from their tracks; IH on Metal3 up
+    place(ntap, s * (5.85 + DX) - 0.5, YP - 0.05)
+    box(METAL1, s * (5.85 + DX) - 0.42, YP, s * (5.85 + DX) + 0.42, YVDD1)
+box(NWELL, -6.6 - DX, YP - 0.31, 6.6 + DX, YVDD1 + 0.6)
+box(PSD, -4.96 - DX - 0.18, YP - 0.30, 4.96 + DX + 0.18, YP + 0.80)   # one pSD (pSD.b)
+# steering pair: S1, S2 on mirror-equal Metal3 from their tracks; IH on Metal3 up from both
 xS1, xS2 = cx(xs1["c"][0]), cx(xs2["c"][1])
+xI1, xI2 = cx(xs1["c"][1]), cx(xs2["c"][0])
 YSC = YP + 0.15
-place(via12_3, xS1, YSC)
-place(via12_3, xS2, YSC)
-for xx in (xS1, 0.0, xS2):                  # M1.d, M2.d
-    box(METAL1, xx - 0.145, YP - 0.02, xx + 0.145, YP + 0.30)
-    box(METAL2, xx - 0.145, YP - 0.28, xx + 0.145, YSC + 0.1)
+for xx_ in (xS1, xI1, xI2, xS2):
+    place(via12_3, xx_, YSC)
+    box(METAL1, xx_ - 0.145, YP - 0.02, xx_ + 0.145, YP + 0.30)     # M1.d
+    box(METAL2, xx_ - 0.145, YP - 0.28, xx_ + 0.145, YSC + 0.1)      # M2.d
 place(via2, xS1, YS1)
 place(via2, xS2, YS2)
 vwire(METAL3, xS1, YS1, YSC, 0.1)
 vwire(METAL3, xS2, YS2, YSC, 0.1)
-place(via12_3, 0.0, YSC)
 YIH = 45.2
-vwire(METAL3, 0.0, YSC, YIH + 0.1, 0.1)
-box(METAL3, -0.1, YIH - 0.1, XE, YIH + 0.1)
+for xx_ in (xI1, xI2):
+    vwire(METAL3, xx_, YSC, YIH + 0.1, 0.1)
+box(METAL3, xI1 - 0.1, YIH - 0.1, XE, YIH + 0.1)
 pin(METAL3, METAL3_PIN, "IH", XE - 0.5, YIH - 0.1, XE, YIH + 0.1)
 # Q, QB gate contacts above the steering pair
 YQC = YP + 0.6
@@ -357,20 +376,20 @@ gcon(xs1, gq, YQC)
 gcon(xs2, gqb, YQC)
 v1(gq, YQC)
 v1(gqb, YQC)
-for xx in (gq, gqb):                        # M1.d
-    box(METAL1, xx - 0.145, YQC - 0.105, xx + 0.145, YQC + 0.215)
+for xx_ in (gq, gqb):                       # M1.d
+    box(METAL1, xx_ - 0.145, YQC - 0.105, xx_ + 0.145, YQC + 0.215)
 
 # =========================== stage 2 =====================================================
 YS2R = 46.6
-xm9 = mos("nmos", 0.3, 0.5, -4.96, YS2R)                 # XM9: X | Y | VSS
-xmh = mos("nmos", 0.3, 0.5, -4.96 - 0.88, YS2R)          # XMH: VSS | HLD | X
-xm8 = mos("nmos", 0.3, 0.5, 4.96, YS2R, mirror=True)     # XM8: VSS | Y | Y
+xm9 = mos("nmos", 0.3, 0.5, -4.96 - DX, YS2R)            # XM9: X | Y | VSS
+xmh = mos("nmos", 0.3, 0.5, -4.96 - DX - 0.88, YS2R)     # XMH: VSS | HLD | X
+xm8 = mos("nmos", 0.3, 0.5, 4.96 + DX, YS2R, mirror=True)  # XM8: VSS | Y | Y
 YG2 = YS2R - 0.30
 YVSS2 = 47.65
 gcon(xm9, cx(xm9["gate"]), YG2)
 gcon(xm8, cx(xm8["gate"]), YG2)
 gcon(xmh, cx(xmh["gate"]), YG2)
-xX, xY = rows[-1][3], rows[1][3]
+xX, xY = rows[-1][2], rows[1][2]
 box(METAL1, cx(xm9["gate"]) - 0.13, YG2 - 0.08, xY + 0.08, YG2 + 0.08)   # Y: gates, XM8 drain
 vwire(METAL1, xY, YG2 - 0.08, YS2R + 0.2)
 for c in (xmh["c"][0], xm9["c"][1], xm8["c"][0]):

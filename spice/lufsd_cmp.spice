@@ -44,6 +44,10 @@ XD1 A A VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 XD2 B B VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 XX1 A B VDD VDD sg13_lv_pmos w=0.35u l=0.5u
 XX2 B A VDD VDD sg13_lv_pmos w=0.35u l=0.5u
+* --- dummies of the cross pair, one at each end of its diffusion (layout), gate and source
+* --- on VDD: off, each adds the same junction and leakage to A and to B
+XDM1 A VDD VDD VDD sg13_lv_pmos w=0.35u l=0.5u
+XDM2 B VDD VDD VDD sg13_lv_pmos w=0.35u l=0.5u
 
 * --- stage 2: replicas of the diodes (same W/L: same current as each diode, ~0.21 uA);
 * --- NMOS mirror 0.5/1 um. X high when I(M6) > I(M9), i.e. I(M1) > I(M2)

@@ -1,26 +1,10 @@
 lufsd_cmp alone: thresholds, delay at the loop's slope and DAC-to-OUT skew
-* The row bench of signoff/lufsd_cmp.toml: the drawn comparator, extracted, on its own
-* (--schematic: the schematic), one copy, at the corner's V_CMI.
-* Bias fixture as benches/blocks/cmp.sp: an ideal 1.00 uA into two NMOS units (the master
-* diode of lufsd_bias) is NBE and V(IBIAS), the loop's V_CMI at this corner; every input
-* common mode is V(nbe). HLD low. I_H: an ideal 0.21 uA into IH (the ftdac's FT = 8 current),
-* so that eps is the comparator's own: eps = n I_H R.
-* Loads: 5 fF on Q and on QB (the fbdac's steering gates), 50 fF on OUT (specification).
-*   0 - 9.5 us   thresholds, Vd = V(INP) - V(INN) held at -60 mV (OUT low), then at 1e4 V/s
-*                from +20 to +60 mV (1 - 5 us) and from -20 to -60 mV (5.5 - 9.5 us), with fast
-*                steps between that cross no threshold: vthr (OUT rises) and vthf (OUT falls),
-*                eps = (vthr - vthf)/2, offset eps_asym = (vthr + vthf)/2. A delay of 50 ns
-*                moves each by 0.5 mV. A threshold beyond +-60 mV fails its measure.
-*   9.5 - 12.75 us  triangle at the loop's slope, 2e5 V/s (K = I_fb/C), +-80 mV: on its second
-*                rising and falling ramps, t_d = Vd crossing the threshold to OUT at VDD/2, and
-*                the DAC-to-OUT delays: the Q/QB crossing (where the fbdac's pair steers I_fb)
-*                to OUT at VDD/2, rising and falling; skew = rise - fall (delta).
-* Each measure is used once; a measure that fails voids the run.
-* Maximum step {tmax}: 1 ns. At 5 ns the delays read up to 2 ns off (tt, schematic: 21.9
-* against 24.1 ns at 0.5 ns); at 1 ns within 0.1 ns of 0.5 ns.
 
 .param tmax = 1n
 .csparam tmaxv = {tmax}
+* edge windows of the second transient: 20 ps breakpoints from tbr and from tbf (75 periods
+* of 80 ps, 6 ns); the first transient starts them beyond its end
+.param tbr = 1 tbf = 1
 
 VSUP vdd 0 {vdd}
 * bias fixture: 1.00 uA into two NMOS units = NBE = V_CMI, 1 pF at the pin
@@ -40,11 +24,31 @@ XDUT vdd 0 inp inn ih q qb out nbe 0 lufsd_cmp
 CQ q 0 5f
 CQB qb 0 5f
 CO out 0 50f
+VBR br 0 pulse(0 1 {tbr} 20p 20p 20p 80p 75)
+VBF bf 0 pulse(0 1 {tbf} 20p 20p 20p 80p 75)
 * Q - QB, its zero is the steering pair's crossing
 BDQ dq 0 v = v(q) - v(qb)
 
 .save v(vdd) v(nbe) v(vd) v(out) v(dq)
 .control
+* first transient: where OUT's edges on the second ramps fall, to 10 ps
+tran $&tmaxv 12.75u
+let vh = v(vdd)[0]/2
+meas tran tor1 when v(out)=$&vh rise=1 from=11.15u to=11.95u
+meas tran tof1 when v(out)=$&vh fall=1 from=11.95u to=12.75u
+let tbr_s = tor1 - 3n
+let tbf_s = tof1 - 3n
+let tbr_us = tbr_s*1e6
+let tbf_us = tbf_s*1e6
+echo "edge_window_rise_us = $&tbr_us"
+echo "edge_window_fall_us = $&tbf_us"
+* second transient: the same, with 20 ps breakpoints 3 ns either side of both edges
+* the first transient's vectors are gone after reset: keep the times as variables
+set tbr_v = $&tbr_s
+set tbf_v = $&tbf_s
+alterparam tbr = $tbr_v
+alterparam tbf = $tbf_v
+reset
 tran $&tmaxv 12.75u
 let vh = v(vdd)[0]/2
 meas tran vcmi avg v(nbe) from=1u to=12.75u
@@ -61,21 +65,28 @@ echo "vthr_mv = $&vthr_mv"
 echo "vthf_mv = $&vthf_mv"
 echo "eps_mv = $&eps_mv"
 echo "eps_asym_mv = $&eps_asym_mv"
-* delay at the loop's slope: second rising (11.15-11.95 us) and falling (11.95-12.75 us) ramps
-meas tran tvr when v(vd)=$&vthr rise=1 from=11.15u to=11.95u
-meas tran tor when v(out)=$&vh rise=1 from=11.15u to=11.95u
-meas tran tqr when v(dq)=0 rise=1 from=11.15u to=11.95u
-meas tran tvf when v(vd)=$&vthf fall=1 from=11.95u to=12.75u
-meas tran tof when v(out)=$&vh fall=1 from=11.95u to=12.75u
-meas tran tqf when v(dq)=0 fall=1 from=11.95u to=12.75u
-let td_rise_ns = (tor - tvr)*1e9
-let td_fall_ns = (tof - tvf)*1e9
+* delays on the second rising (11.15-11.95 us) and falling (11.95-12.75 us) ramps, each as
+* one trig-targ difference: meas prints an absolute time to 7 digits, 10 ps at 12 us
+meas tran tdr trig v(vd) val=$&vthr rise=1 td=11.15u targ v(out) val=$&vh rise=1 td=11.15u
+meas tran tdf trig v(vd) val=$&vthf fall=1 td=11.95u targ v(out) val=$&vh fall=1 td=11.95u
+meas tran dor trig v(dq) val=0 rise=1 td=11.15u targ v(out) val=$&vh rise=1 td=11.15u
+meas tran dof trig v(dq) val=0 fall=1 td=11.95u targ v(out) val=$&vh fall=1 td=11.95u
+* the edges measured must lie inside the windows
+meas tran tor2 when v(out)=$&vh rise=1 from=11.15u to=11.95u
+meas tran tof2 when v(out)=$&vh fall=1 from=11.95u to=12.75u
+let in_win = (abs(tor2 - $tbr_v - 3e-9) lt 2e-9) and (abs(tof2 - $tbf_v - 3e-9) lt 2e-9)
+if in_win = 0
+  echo "edge outside its fine-step window"
+  quit 1
+end
+let td_rise_ns = tdr*1e9
+let td_fall_ns = tdf*1e9
 let td_ns = td_rise_ns
 if td_fall_ns > td_rise_ns
   let td_ns = td_fall_ns
 end
-let dac_out_rise_ns = (tor - tqr)*1e9
-let dac_out_fall_ns = (tof - tqf)*1e9
+let dac_out_rise_ns = dor*1e9
+let dac_out_fall_ns = dof*1e9
 let skew_ns = dac_out_rise_ns - dac_out_fall_ns
 echo "td_rise_ns = $&td_rise_ns"
 echo "td_fall_ns = $&td_fall_ns"
