@@ -1,38 +1,4 @@
-# lufsd_cmp layout (spice/lufsd_cmp.spice): the hysteretic comparator.
-#
-#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/lufsd_cmp.py
-#
-# writes build/gds/lufsd_cmp.gds. The kit's PCells (library SG13_dev) are placed one at a
-# time; the wires are drawn here. Units are um, the cell's axis of symmetry is x = 0.
-#
-#   y 53.5  VDD rail (Metal1), n-well taps
-#   y 48-53 logic row: the inverter chain, PMOS over NMOS, one column a stage (gates joined
-#           by poly across the gap, the input contact in the gap): I1 I2 I3 TG QINV OINV SINV
-#           QBINV, I1's input right over X (X is the slowest node: its wire is one straight
-#           Metal2 line). In the gap Metal1 joins neighbours, Metal2 carries N (I3 -> SINV)
-#           and ND (TG -> OINV); the TG's gates reach VDD and VSS on Metal3
-#   y 47.6  VSS rail (Metal1) over a substrate-tap strip
-#   y 46.6  stage 2: XMH | XM9 on one diffusion (X shared) left, XM8 its mirror image right;
-#           Y joins the two gates on Metal1 below them
-#   y 45    Q and QB on Metal2 down to the steering gates; IH on Metal3 to the right edge
-#   y 43    load row in one n-well, mirror images about the axis:
-#             XM6 XD1 (VDD shared) | XX1 | XS1 IH XS2 | XX2 | XD2 XM7 (VDD shared)
-#           A and B reach their devices by mirror-image Metal1 drops from two Metal2 tracks
-#           (extracted: A 2.6 fF, B 2.7 fF)
-#   y 42    A and B tracks (Metal2), 0.45 apart (their coupling), both the same span (+-3.2)
-#   y 40.2  input pair, common centroid XM1a | XM2a XM2b | XM1b (XM1 and XM2 each two
-#           parallel 1/1 um devices; XM2's halves share S2 on the axis), poly dummies to VSS
-#           at both ends; S1 and S2 reach XS1 and XS2 on mirror-image Metal3 wires (S2's
-#           0.5 um longer, its track being lower; extracted: S1 6.0 fF, S2 5.65 fF)
-#   y 38-39.5  INN, S2, S1, INP tracks (Metal2); S1 and S2 both span +-7.65
-#   y 0-37  XR1, XR2: 9 + 9 rppd segments of 0.5 x 37 um (333 um each), interleaved
-#           A BB AA BB AA BB AA BB AA B (A = XR1 from S1, B = XR2 from S2, mirror images
-#           about the axis: common centroid), a dummy segment at each end with both ends on VSS
-#   y -1.75 T (Metal2) from both resistor ends to the tail
-#   y -4    tail XT1 over XT2 (0.3 x 16 um each), NBE between them on the axis
-#   y -4.6  VSS rail over a substrate-tap strip; VSS rails with taps up both sides
-#
-# Ports are labelled on metal in the top cell, with the subcircuit's names.
+# lufsd_cmp layout
 import os
 import klayout.db as db
 

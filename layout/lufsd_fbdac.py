@@ -1,23 +1,4 @@
-# lufsd_fbdac layout (spice/lufsd_fbdac.spice): the I_fb sink and its NMOS steering pair.
-#
-#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/lufsd_fbdac.py
-#
-# writes build/gds/lufsd_fbdac.gds. The kit's PCells (library SG13_dev) are placed one at a
-# time; the wires are drawn here. Units are um, the cell's axis of symmetry is x = 0.
-#
-#   y 17.0  steering pair on one diffusion:  INTP | Q | TAIL | QB | INTN, the QB device the
-#           mirror image of the Q device, so both gates see the same surroundings and INTP
-#           and INTN get mirror-equal wires (Metal2 to the left and right edges); a dummy
-#           poly stripe beyond each end at about the inner gate spacing, tied to VSS
-#   y 0-17  sink XSNK (w = 0.3 l = 16), gate length vertical, its drain (TAIL) on the axis
-#           right under the pair's shared source: the tail wire is one straight Metal1 strip
-#           on the axis; NBE contacts the gate on both sides at mid-length
-#   y -0.5  substrate tap row (VSS), joined by Metal1 rails along both sides to a tap beside
-#           each end of the pair
-#   y -1.1  VDD rail (Metal2): the port exists for the level above; the block draws no VDD
-#           current
-#
-# Ports are labelled on metal in the top cell, with the subcircuit's names.
+# lufsd_fbdac layout
 import os
 import klayout.db as db
 

@@ -1,9 +1,4 @@
-# Picture of a drawn cell for the docs: build/gds/CELL.gds -> doc/layout_CELL.png.
-#
-#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -rd cell=CELL -r layout/png.py
-#
-# KLayout in batch mode with the kit's layer colours (sg13g2.lyp), all levels of the
-# hierarchy, 4 px a um (at most 900 px on the long side), white background.
+# Layout pictures for the docs
 import os
 import klayout.lay as lay
 

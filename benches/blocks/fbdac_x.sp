@@ -1,18 +1,4 @@
-lufsd_fbdac at the loop's node voltages: I_fb up and down, copy error, match, glitch
-* The row bench of signoff/lufsd_fbdac.toml (the drawn cell, extracted, on its own).
-* Bias as in the loop (benches/conditions.inc): 1.00 uA with 10 MOhm and 1 pF into the
-* master diode of two NMOS units (lufsd_bias XMD1, XMD2); NBE = IBIAS (in the loop through a
-* closed switch that carries no DC current). I_unit = (1 uA - V(IBIAS)/10 MOhm)/2 is the
-* current the sink copies, about 0.47 uA.
-* INTP and INTN are held at V_CMI = V(IBIAS) (the integrator's CM target) plus offsets:
-*   A  0.0 -1.2 us   both at V_CMI; Q rises at 0.4 us, falls at 0.8 us
-*   B  1.2 -2.0 us   INTP +25 mV, INTN -25 mV (Vd = +50 mV, where the loop turns Q on);
-*                    Q rises at 1.6 us
-*   C  2.0 -2.8 us   INTP -25 mV, INTN +25 mV (Vd = -50 mV, where the loop turns QB on);
-*                    Q falls at 2.4 us
-* Q and QB: 2 ns edges crossing at mid-rail. Each settled level is the mean of the last
-* 180 ns of a state; a glitch is the charge out of a node from te - 20 ns to te + 180 ns
-* beyond an ideal step of the settled levels at the edge's midpoint te.
+lufsd_fbdac alone at the loop's node voltages: I_fb, copy error, match, glitch
 
 VDD vdd 0 {vdd}
 IBIAS 0 ibias 1u
