@@ -160,3 +160,80 @@ Release 0.1 figures (the netlist is unchanged). One sink serves both nodes, and 
 holds both at 0.60 V, so the two currents are equal by construction there
 (ifb_mismatch_pct = 0). The drawn cell's own row bench (fbdac_x, at each corner's V_CMI and
 +-25 mV a node, extracted) is in doc/layout.md and the README's table.
+
+## Crossings
+
+The specification asks each block's shortest bench once, outside CI, at the crossings its
+ranges allow beyond the five corners. You run them with the crossings configurations
+(signoff/lufsd_crossings.toml for the loop's block benches; signoff/lufsd_cmp_crossings.toml
+and signoff/lufsd_fbdac_crossings.toml, each the drawn cell's own configuration with the same
+three corners added, for the row benches on the extracted cells):
+
+    signoff sim signoff/lufsd_crossings.toml BENCH --corner C --samples 0 --out build/crossings/BENCH-C -j 2
+    signoff sim signoff/lufsd_cmp_crossings.toml cmp_x --corner C --samples 0 --out build/crossings/cmp_x-C
+    signoff sim signoff/lufsd_fbdac_crossings.toml fbdac_x --corner C --samples 0 --out build/crossings/fbdac_x-C
+
+Corners: ss_cold (ss, 1.08 V, 0 C, wcs passives); ff_hot_lv (ff, 1.08 V, 105 C, bcs);
+ss_bcs_cold_lv (ss MOS, bcs passives, 1.08 V, 0 C); ff_wcs_hot_hv (ff MOS, wcs passives,
+1.32 V, 105 C). Without `--samples 0` the benches that carry a mismatch row (cmp, osdac) run
+their 30 samples at the crossing as well. Run by helper C on 2026-12-22 on the netlists of
+commit f9cb6bc (drawn comparator with its release 0.4 load row, both drawn cells extracted);
+one corner of one bench at a time, every run at its first attempt (no "timestep too small",
+no rerun). The int bench was not run (the lead is changing it). Figures are the benches' own
+names; "miss" is against the block's row or its budget (lufsd architecture, Blocks and
+budgets).
+
+| block, bench | figure | budget or row | ss_cold | ff_hot_lv | ss_bcs_cold_lv | ff_wcs_hot_hv | verdict |
+|---|---|---|---|---|---|---|---|
+| V-I, vi | G, uS (g_us) | full scale I_fb/G >= 220 mV | 1.794 (277 mV) | 1.905 (263 mV) | 2.084 (239 mV) | 1.668 (300 mV) | met |
+| | HD3 at -6 dBFS, dB (hd3_db), vcm 0.75 V | <= -66 | -70.6 | -67.7 | -66.9 | -71.7 | met |
+| | same at vcm 0.80 V (`--at vcm=0.8`) | <= -66 | -69.5 | -67.5 | -66.5 | not run | met |
+| | least input Vds, V, vcm 0.80 V (vds_in_min_v) | >= 0.1 | 0.176 | 0.281 | 0.184 | 0.552 (vcm 0.75) | met |
+| | least tail Vds, V, vcm 0.70 V (vds_tail_min_v) | >= 0.12 | 0.239 | 0.329 | 0.243 | 0.370 (vcm 0.75) | met |
+| | noise 20 Hz-10 kHz, uV rms (noise_uv) | <= 50 | 53.5 | 55.1 | 49.0 | 60.0 | miss but ss_bcs_cold_lv (pending budget.vi.noise) |
+| | output resistance, MOhm (rout_mohm) | >= 20 | 118 | 113 | 108 | 163 | met |
+| | supply, uA (i_vdd_ua) | <= 3.0 | 6.92 | 7.15 | 6.92 | 7.26 | miss (pending budget.vi.supply) |
+| bias, bias | supply running, uA (ivdd_on_ua) | <= 2.0 | 0.931 | 1.062 | 0.931 | 1.189 | met |
+| | NBE / PBE within 2 mV after EN, us | <= 2 | 0.50 / 0.65 | 0.91 / 0.57 | 0.44 / 0.64 | 1.05 / 0.94 | met |
+| | one-shot, us (bst_us) | <= 1.5 | 0.50 | 0.61 | 0.43 | 0.58 | met |
+| | V(IBIAS) with EN low, V / VDD current, nA | below VDD / leakage | 0.619 / 0.22 | 0.548 / 54.2 | 0.619 / 0.22 | 0.548 / 66.9 | met |
+| | NMOS unit, uA (iunit_n_ua) | 0.47 with the 10 MOhm | 0.468 | 0.468 | 0.468 | 0.468 | met |
+| comparator with ftdac and fbdac, cmp (extracted comparator) | V_CMI, V (vcmi_v) | | 0.630 | 0.565 | 0.630 | 0.565 | |
+| | epsilon at FT 8, mV (eps_mv) | 40 +-15 % at tt only | 43.83 | 38.70 | 35.93 | 47.38 | (tt only) |
+| | t_d rise / fall, ns (5 ns step) | <= 50 | 26.7 / 26.8 | 26.1 / 28.5 | 26.0 / 26.4 | 28.0 / 28.5 | met |
+| | mini-loop f at FT 0 / 8 / 15, MHz | | 0.648 / 1.008 / 1.471 | 0.726 / 1.122 / 1.623 | 0.779 / 1.201 / 1.738 | 0.601 / 0.935 / 1.357 | 1.05 MHz inside at each |
+| | largest / smallest FT step, % | <= 6 | 5.93 / 5.44 | 5.94 / 5.17 | 5.80 / 5.33 | 5.96 / 5.23 | met |
+| | span f(0)/f(8), f(15)/f(8) | <= 0.65, >= 1.45 | 0.643, 1.460 | 0.648, 1.448 | 0.647, 1.444 | 0.645, 1.455 | miss at ff_hot_lv and ss_bcs_cold_lv (f(15)/f(8) 0.002 and 0.006 short) |
+| | ftdac output device's least Vds, V | saturated | 0.212 | 0.326 | 0.212 | 0.545 | met (as ss_cold in release 0.3) |
+| | supply oscillating / crowbar, uA | <= 2.0 / <= 1 | 1.401 / -0.03 | 1.737 / 0.17 | 1.452 / -0.01 | 1.896 / 0.33 | met |
+| | EN low, nA (i_off_na) | leakage | 0.23 | 44.7 | 0.23 | 53.1 | |
+| comparator alone, cmp_x (extracted) | epsilon, mV (cmp_eps) | 34-46 at tt only | 45.85 | 38.52 | 37.65 | 46.34 | (tt only; signoff sim prints "missed" at ff_wcs_hot_hv) |
+| | threshold offset, mV (eps_asym_mv) | | 2.13 | 4.88 | 1.90 | 6.46 | |
+| | t_d, ns (cmp_td) | <= 50 | 29.09 | 31.70 | 28.37 | 34.38 | met |
+| | skew delta, ps (cmp_skew) | within +-1000 | -7.60 | -5.86 | -7.81 | -4.04 | met |
+| feedback DAC, fbdac | I_fb out of INTP = INTN, uA | 0.5 | 0.497 | 0.501 | 0.497 | 0.501 | met |
+| | glitch an edge, fC (glitch_fc) | <= 2 | 0.217 | 0.089 | 0.217 | 0.494 | met |
+| feedback DAC alone, fbdac_x (extracted) | copy error, % (fbdac_ifb_copy) | <= 2 | 0.52 | 0.30 | 0.52 | 0.28 | met |
+| | up/down match, % (fbdac_updown_match) | within +-0.1 | 0.0000 | -0.0001 | 0.0000 | 0.0000 | met |
+| | glitch, fC (fbdac_glitch) | <= 2 | 0.206 | 0.174 | 0.206 | 0.573 | met |
+| offset DAC, osdac (`--samples 0`) | LSB, nA (mV at that corner's G) | 0.35-0.7 mV | 0.909 (0.51) | 1.000 (0.52) | 0.909 (0.44) | 1.007 (0.60) | met |
+| | smallest / largest step, nA | 0.7-1.4 nA; 0.35-0.7 mV | 0.906 / 0.944 | 0.980 / 1.146 | 0.906 / 0.944 | 0.928 / 1.424 (0.56 / 0.85 mV) | miss at ff_wcs_hot_hv (as ff_hot, pending budget.osdac.ff_hot) |
+| | DNL, LSB (dnl_max_lsb) | <= 0.5 | 0.038 | 0.146 | 0.038 | 0.414 | met |
+| | code 32, nA (zero_na) | +-0.5 (+-0.25 mV) | 0.019 | 0.077 | 0.019 | 0.210 | met |
+| | monotonic / supply, uA | yes / <= 0.3 | 1 / 0.248 | 1 / 0.285 | 1 / 0.248 | 1 / 0.290 | met |
+| offset DAC settling, osdac_settle | XG / I_d at code 32 / code 0 within 1 %, us after EN | <= 2 | 4.5 / 10.8 / 10.3 | 5.9 / 11.4 / 10.9 | 4.5 / 10.7 / 10.2 | 5.9 / 11.4 / 10.8 | miss (pending budget.osdac.settle) |
+
+No block stopped working at a crossing. The V-I's noise and supply, the osdac's largest step
+at ff and its settling miss their budgets as at the five corners (each already in
+signoff/pending); the new misses are the FT span's upper end at ff_hot_lv (1.448) and
+ss_bcs_cold_lv (1.444) against 1.45, where f(15) is still 1.62 and 1.74 MHz, far above the
+1.05 MHz the trim aims at, and the V-I's noise at ff_wcs_hot_hv (60.0 uV, the largest seen).
+ss_cold and ss_bcs_cold_lv give the same figures wherever a bench has no rppd or cap_cmim
+(bias, fbdac, osdac). The bias, fbdac and osdac benches do not depend on the passives, so
+ff_hot_lv and ff_wcs_hot_hv differ there only by supply.
+
+The mismatch runs that the first attempt made without `--samples 0` (30 samples at each
+crossing): osdac DNL at most 0.363 LSB at ff_hot_lv and 0.357 LSB at ss_bcs_cold_lv and
+ss_cold; at ff_wcs_hot_hv sample 5 the bench refused code 45, whose operating point ngspice
+found only by its transient fallback after gmin and source stepping failed, so that corner's
+sampled run has no figure. The cmp bench's sampled runs were stopped unread.
