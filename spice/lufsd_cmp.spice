@@ -21,8 +21,8 @@ XR2 S2 T VSS rppd w=0.5u l=333u
 * --- tens of mV on S1, and OUT chattered at the loop's slowest slope (-200 mV, 4e4 V/s)
 XS1 S1 Q  IH VDD sg13_lv_pmos w=0.15u l=0.13u
 XS2 S2 QB IH VDD sg13_lv_pmos w=0.15u l=0.13u
-* --- loads: diode 1/1 um, cross-coupled 0.75/1 um (ratio 0.75: gain x4, stays below 1
-* --- with mismatch and corners)
+* --- loads: diode 0.5/0.5 um, cross-coupled 0.35/0.5 um (ratio 0.7: gain about x3, stays
+* --- below 1 with mismatch and corners)
 XD1 A A VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 XD2 B B VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 XX1 A B VDD VDD sg13_lv_pmos w=0.35u l=0.5u

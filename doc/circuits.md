@@ -122,9 +122,11 @@ the two drain currents are equal where V(INP) - V(INN) = +I_H*R; with I_H into s
 at -I_H*R. The thresholds are +-eps, eps = I_H*R, independent of gm and of the tail
 current; I_H is a share of a PBE unit current, so eps moves only with rppd (+-10 %,
 +170 ppm/K) and the bias. The steering after each decision is the regenerative switch.
-Loads: PMOS diode plus a smaller cross-coupled PMOS (W ratio 0.75 < 1, no latch, no
-hysteresis of its own): the differential load conductance is gm_d*(1 - 0.75), which
-boosts the drains' difference about four times at no extra current.
+Loads: PMOS diode plus a smaller cross-coupled PMOS (W ratio 0.7 < 1, no latch, no
+hysteresis of its own): the differential load conductance is gm_d*(1 - 0.7), which
+boosts the drains' difference about three times at no extra current. The two
+cross-coupled devices are drawn on one diffusion on the cell's axis with a dummy at each
+end (XDM1, XDM2, off: gate at VDD), which the schematic carries for LVS (doc/layout.md).
 Stage 2: current comparator; X high when I(M1) > I(M2).
 Chain: X -> three inverters -> N; N -> inverter -> NB and N -> transmission gate -> ND
 (same delay); Q, OUT from ND and QB from NB: Q, QB and OUT at equal depth from N.
