@@ -20,6 +20,7 @@ from pathlib import Path
 import numpy as np
 
 MIN_PERIODS = 10
+DEMOD_CLOCK_HZ = 100e6  # rtl/lufsd_demod.sv's counting clock
 
 
 class MeasureError(ValueError):
@@ -174,3 +175,27 @@ def offset(duty_zero: float, duty_at: float, vd_at: float) -> tuple[float, float
     if gain <= 0:
         raise MeasureError(f"duty gain {gain:g} per volt: the duty does not rise with the input")
     return (0.5 - duty_zero) / gain, gain
+
+
+def count_noise_density(freq_hz: float, clock_hz: float = DEMOD_CLOCK_HZ,
+                        samples_per_clock: int = 1) -> float:
+    """One-sided density (duty^2/Hz) of the duty error of OUT counted by a sampling clock:
+    each edge of each high pulse lands up to one sample late, independently (a clock not
+    locked to OUT), so each pulse's count errs by a triangular error of variance 1/6
+    sample^2: f / (6 fs^2) of duty^2 over each second, f / (3 fs^2) one-sided, fs the samples
+    per second."""
+    if not (freq_hz > 0 and clock_hz > 0 and samples_per_clock >= 1):
+        raise MeasureError(f"count noise needs a positive frequency and clock (f {freq_hz!r} Hz, "
+                           f"clock {clock_hz!r} Hz, {samples_per_clock!r} samples a clock)")
+    fs = clock_hz * samples_per_clock
+    return freq_hz / (3 * fs * fs)
+
+
+def count_noise_window(periods: int, freq_hz: float, clock_hz: float = DEMOD_CLOCK_HZ,
+                       samples_per_clock: int = 1) -> float:
+    """Rms duty error of one window of whole periods counted by a sampling clock: the mean of
+    the white error over the window's time periods / f, sqrt(density f / (2 periods))."""
+    if periods < 1:
+        raise MeasureError(f"a window of {periods!r} periods")
+    density = count_noise_density(freq_hz, clock_hz, samples_per_clock)
+    return float(np.sqrt(density * freq_hz / (2 * periods)))

@@ -70,6 +70,8 @@ from typing import Union
 import numpy as np
 from scipy.optimize import brentq
 
+from lufsd.measure import DEMOD_CLOCK_HZ
+
 NOISE_STEP = 50e-9  # s: noise and bracket grid, short against the limit cycle (~1 us)
 XTOL = 1e-15  # s: threshold crossings to a femtosecond
 MAX_HALVINGS = 48  # bisections of an undecided step before it is an error
@@ -184,6 +186,20 @@ class Tone:
 
 
 Input = Union[float, Tone]
+
+
+@dataclass(frozen=True)
+class Readout:
+    """OUT sampled by the demodulator's clock: samples_per_clock samples a clock period, the
+    first at phase (s). Release 0.4's demodulator takes one sample a clock."""
+
+    clock_hz: float = DEMOD_CLOCK_HZ
+    samples_per_clock: int = 1
+    phase: float = 0.0
+
+    def label(self) -> str:
+        return (f"OUT sampled {self.samples_per_clock} time(s) a period of a "
+                f"{self.clock_hz / 1e6:g} MHz clock")
 
 
 def _as_tone(vd: Input) -> Tone:
@@ -600,6 +616,38 @@ class Sndr:
     t_record: tuple
 
 
+def readout_edges(rise: np.ndarray, fall: np.ndarray,
+                  readout: Readout) -> tuple[np.ndarray, np.ndarray]:
+    """OUT as the sampling read-out holds it: each edge moved to the first sample instant at or
+    after it (phase + k / fs); a pulse or gap that no sample sees vanishes with both its edges.
+    The held waveform's spectrum is the samples' times a zero-order hold (sinc, 1 - 2e-8 at
+    10 kHz), so in band it is the counts' own."""
+    if not (readout.clock_hz > 0 and math.isfinite(readout.clock_hz)
+            and isinstance(readout.samples_per_clock, int) and readout.samples_per_clock >= 1
+            and math.isfinite(readout.phase)):
+        raise ModelError(f"read-out {readout}: needs a positive clock and a whole number of "
+                         "samples a clock")
+    fs = readout.clock_hz * readout.samples_per_clock
+    rise, fall = np.asarray(rise, dtype=float), np.asarray(fall, dtype=float)
+    _check_alternate(rise, fall, "OUT before the read-out")
+    times = np.empty(len(rise) + len(fall))
+    times[0::2][:len(rise)] = rise
+    times[1::2][:len(fall)] = fall
+    k = np.ceil((times - readout.phase) * fs)
+    # a pulse (or gap) inside one sample interval: its two edges land on one sample; drop both
+    # (a stack, so that what remains still alternates)
+    keep: list[int] = []
+    for i in range(len(k)):
+        if keep and k[keep[-1]] == k[i]:
+            keep.pop()
+        else:
+            keep.append(i)
+    idx = np.array(keep, dtype=int)
+    t_q = readout.phase + k[idx] / fs
+    is_rise = idx % 2 == 0
+    return t_q[is_rise], t_q[~is_rise]
+
+
 def fourier_bins(rise: np.ndarray, fall: np.ndarray, t0: float, t_len: float, vdd: float,
                  k_max: int) -> np.ndarray:
     """Exact c_k = (1/T) int_t0^{t0+T} out(t) exp(-j 2 pi k (t - t0) / T) dt, k = 0..k_max,
@@ -629,8 +677,10 @@ def fourier_bins(rise: np.ndarray, fall: np.ndarray, t0: float, t_len: float, vd
 
 
 def sndr(p: Params, amp: float = 0.125, f_tone: float = 2e3, tone_periods: int = 40,
-         bw: float = 10e3, seed: int = 1, noise: bool = True) -> Sndr:
-    """SNDR of a tone at OUT through an ideal low-pass at bw (specification, model.sndr_db)."""
+         bw: float = 10e3, seed: int = 1, noise: bool = True,
+         readout: Readout | None = None) -> Sndr:
+    """SNDR of a tone at OUT through an ideal low-pass at bw (specification, model.sndr_db);
+    with a readout, of OUT as that sampling read-out sees it (model.sndr_readout_db)."""
     if tone_periods < MIN_TONE_PERIODS:
         raise ModelError(f"{tone_periods} tone periods: the record needs at least {MIN_TONE_PERIODS}")
     if not (f_tone > 0 and bw >= f_tone):
@@ -644,8 +694,13 @@ def sndr(p: Params, amp: float = 0.125, f_tone: float = 2e3, tone_periods: int =
     settle = (SETTLE_PERIODS + 2) * nominal_period(p, v_peak)
     t0 = math.ceil(settle * f_tone) / f_tone
     edges = simulate(p, tone, t0 + t_len, seed=seed, noise=noise)
+    label = edges.noise_label
+    rise, fall = edges.rise, edges.fall
+    if readout is not None:
+        rise, fall = readout_edges(rise, fall, readout)
+        label = f"{label}; {readout.label()}"
     k_bw = int(math.floor(bw * t_len + 1e-9))
-    c = fourier_bins(edges.rise, edges.fall, t0, t_len, p.vdd, k_bw + 1)
+    c = fourier_bins(rise, fall, t0, t_len, p.vdd, k_bw + 1)
     # Hann window in the frequency domain: a_k = c_k / 2 - (c_{k-1} + c_{k+1}) / 4
     c_ext = np.concatenate(([np.conj(c[1])], c))  # c_{-1} = conj(c_1)
     a = 0.5 * c_ext[1:-1] - 0.25 * (c_ext[:-2] + c_ext[2:])  # k = 0..k_bw
@@ -673,12 +728,11 @@ def sndr(p: Params, amp: float = 0.125, f_tone: float = 2e3, tone_periods: int =
     p_other = p_harm - 3 * per_bin * len(harm) + p_noise
     db = lambda x: 10 * math.log10(x) if x > 0 else -math.inf  # noqa: E731
     sig_db = db(p_sig / (p.vdd ** 2 / 8))
-    in_rec = edges.rise[(edges.rise >= t0) & (edges.rise <= t0 + t_len)]
-    duty, freq = duty_freq(edges.rise, edges.fall, len(in_rec) - 1,
-                           skip=int(np.count_nonzero(edges.rise < t0)))
+    in_rec = rise[(rise >= t0) & (rise <= t0 + t_len)]
+    duty, freq = duty_freq(rise, fall, len(in_rec) - 1, skip=int(np.count_nonzero(rise < t0)))
     return Sndr(sndr_db=db(p_sig / p_other), sig_db=sig_db, thd_db=db(p_harm / p_sig),
                 noise_db=db(p_noise / p_sig), freqs=np.arange(k_bw + 1) / t_len, power=power,
-                label=edges.noise_label, hd_db=hd_db, duty=duty, freq_hz=freq,
+                label=label, hd_db=hd_db, duty=duty, freq_hz=freq,
                 t_record=(t0, t0 + t_len))
 
 
@@ -755,6 +809,11 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--no-noise", action="store_true", help="leave the noise out")
     ap.add_argument("--edges", help="write OUT's edges to this file (with --t-stop)")
     ap.add_argument("--t-stop", type=float, help="run length for --edges, s")
+    ap.add_argument("--clock", type=float, metavar="MHZ",
+                    help="with --tone, also the SNDR of OUT sampled by a clock of this "
+                         "frequency (the demodulator's: 100)")
+    ap.add_argument("--samples-per-clock", type=int, default=1, metavar="N",
+                    help="with --clock, samples a clock period (default 1)")
     ap.add_argument("--power", type=float, metavar="UW",
                     help="the macro's supply power, uW (the power bench's figure at tt): "
                          "with --tone, the Schreier figure of merit")
@@ -763,6 +822,8 @@ def main(argv: list[str] | None = None) -> int:
         ap.error("--edges and --t-stop go together")
     if args.power is not None and not args.tone:
         ap.error("--power goes with --tone")
+    if args.clock is not None and not args.tone:
+        ap.error("--clock goes with --tone")
     noise = not args.no_noise
     try:
         p = Params.load(args.params)
@@ -780,6 +841,11 @@ def main(argv: list[str] | None = None) -> int:
             print(f"signal = {r.sig_db:.2f} dBFS {tag}")
             print(f"thd = {r.thd_db:.2f} dBc {tag}")
             print(f"noise = {r.noise_db:.2f} dBc {tag}")
+            if args.clock is not None:
+                ro = Readout(args.clock * 1e6, args.samples_per_clock)
+                rr = sndr(p, amp=args.tone[0], f_tone=args.tone[1], seed=args.seed, noise=noise,
+                          readout=ro)
+                print(f"sndr_readout = {rr.sndr_db:.2f} dB ({ro.label()}) {tag}")
             if args.power is not None:
                 fom = schreier_fom(r.sndr_db, args.power * 1e-6)
                 print(f"fom = {fom:.1f} dB (Schreier: SNDR + 10 log10(10 kHz / P), "

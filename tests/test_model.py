@@ -12,16 +12,19 @@ from scipy.integrate import solve_ivp
 from scipy.signal import welch
 
 from lufsd import model
+from lufsd.measure import count_noise_density, count_noise_window
 from lufsd.model import (
     NOISE_STEP,
     Edges,
     ModelError,
     Params,
+    Readout,
     Tone,
     dc_point,
     duty_freq,
     noise_sequence,
     read_edges,
+    readout_edges,
     simulate,
     sndr,
     write_edges,
@@ -305,11 +308,86 @@ def test_cli(tmp_path):
     fom = [ln for ln in out if ln.startswith("fom =")]
     assert fom and float(fom[0].split()[2]) == pytest.approx(
         sndr_db + 10 * math.log10(10e3 / 30e-6), abs=0.06)
+    ro = _cli(tmp_path / "p.json", "--tone", "0.125", "2e3", "--no-noise", "--clock", "100")
+    assert ro.returncode == 0, ro.stderr
+    line = next(ln for ln in ro.stdout.splitlines() if ln.startswith("sndr_readout ="))
+    assert 48 < float(line.split()[2]) < 52 and "100 MHz" in line
     ideal(eps_hi=0.0).save(tmp_path / "bad.json")
     b = _cli(tmp_path / "bad.json", "--vd", "0")
     assert b.returncode != 0 and "threshold" in b.stderr
     c = _cli(tmp_path / "p.json", "--vd", "0.3")
     assert c.returncode != 0 and "|v| >= 1" in c.stderr
+
+
+# ---- the read-out: OUT sampled by the demodulator's clock (review of release 0.3, G1)
+
+
+def test_readout_edges_land_on_the_next_sample():
+    """Each edge moves to the first sample at or after it, at most one sample late; a pulse
+    and a gap that no sample sees vanish with both their edges; the rest still alternate."""
+    ro = Readout(100e6, 1, phase=3e-9)
+    rise = np.array([1.000e-6, 2.0004e-6, 3.0e-6, 4.0e-6])
+    fall = np.array([1.5e-6, 2.0009e-6, 3.50001e-6, 4.5e-6])  # pulse 2: no sample in it
+    fall[2], rise[3] = 3.500001e-6, 3.500005e-6  # a gap of 4 ns between samples
+    r, f = readout_edges(rise, fall, ro)
+    assert np.allclose(r, [1.003e-6, 3.003e-6]) and np.allclose(f, [1.503e-6, 4.503e-6])
+    # every remaining edge lies on a sample instant
+    for t in np.concatenate([r, f]):
+        assert ((t - ro.phase) * 1e8) == pytest.approx(round((t - ro.phase) * 1e8), abs=1e-6)
+    with pytest.raises(ModelError):
+        readout_edges(rise, fall, Readout(0.0))
+    with pytest.raises(ModelError):
+        readout_edges(rise, fall, Readout(100e6, 0))
+
+
+def test_readout_high_time_is_the_count_of_high_samples():
+    """The held waveform's high time over a span of whole samples is exactly the number of
+    samples that see OUT high over the sample rate: the demodulator's count."""
+    p = ideal(td_rise=25e-9, td_fall=25e-9)
+    e = simulate(p, Tone(0.125, 2e3), 60e-6, noise=False)
+    for n in (1, 2, 4):
+        ro = Readout(100e6, n, phase=1.7e-9)
+        fs = 100e6 * n
+        r, f = readout_edges(e.rise, e.fall, ro)
+        k = np.arange(1000, int(55e-6 * fs))
+        ts = ro.phase + k / fs
+        high = np.zeros(len(ts), bool)
+        for a, b in zip(e.rise, e.fall):  # OUT at each sample: high from a rising edge
+            high |= (ts >= a) & (ts < b)
+        t0, t1 = ts[0], ts[-1] + 1 / fs  # each sample holds until the next
+        held = np.sum(np.clip(f, t0, t1) - np.clip(r, t0, t1))
+        assert held * fs == pytest.approx(np.count_nonzero(high), abs=1e-6)
+
+
+@pytest.mark.parametrize("n", [1, 2, 4])
+def test_readout_noise_is_white_at_f_over_3_fs_squared(n):
+    """Counting quantises both edges of every high pulse: a white error of one-sided density
+    f / (3 fs^2) in duty, fs = n x 100 MHz (review of release 0.3, G1). The noiseless ideal
+    loop at the -6 dBFS tone: the read-out's noise over 10 kHz is the density at the record's
+    mean frequency within 1 dB, and it halves in power with each doubling of n."""
+    p = ideal(td_rise=25e-9, td_fall=25e-9)
+    plain = sndr(p, noise=False)
+    r = sndr(p, noise=False, readout=Readout(100e6, n))
+    assert "sampled" in r.label
+    density = count_noise_density(plain.freq_hz, 100e6, n)
+    p_sig = 10 ** (r.sig_db / 10) * p.vdd ** 2 / 8
+    expect_db = 10 * math.log10(density * 10e3 * p.vdd ** 2 / p_sig)
+    assert r.noise_db == pytest.approx(expect_db, abs=1.0)
+    # white: the lower and upper halves of the band hold the same noise within 2 dB
+    keep = [k for k in range(2, len(r.power)) if abs(k - 40) > 1 and k % 40 not in (0, 1, 39)]
+    lo = np.mean([r.power[k] for k in keep if k < 100])
+    hi = np.mean([r.power[k] for k in keep if k >= 100])
+    assert abs(10 * math.log10(lo / hi)) < 2.0
+    assert r.sndr_db == pytest.approx(-expect_db, abs=1.0)
+
+
+def test_count_noise_formula():
+    """5.9e-4 rms of duty in 10 kHz at 1.05 MHz and 100 MHz; 1.4e-4 over a 1,000-period
+    window, 1.4e-3 over 10 periods (the review's figures)."""
+    assert math.sqrt(count_noise_density(1.05e6) * 10e3) == pytest.approx(5.92e-4, rel=0.01)
+    assert count_noise_window(1000, 1.05e6) == pytest.approx(1.36e-4, rel=0.01)
+    assert count_noise_window(10, 1.05e6) == pytest.approx(1.36e-3, rel=0.01)
+    assert count_noise_window(10, 1.05e6, samples_per_clock=4) == pytest.approx(3.39e-4, rel=0.01)
 
 
 def test_schreier_fom():
