@@ -53,6 +53,8 @@ import sys
 from dataclasses import dataclass
 from typing import Callable, Iterable, Sequence
 
+from lufsd.measure import DEMOD_CLOCK_HZ, count_noise_window
+
 OS_MID, OS_MAX = 32, 63
 FT_MID, FT_MAX = 8, 15
 DUTY_PER_OS_CODE = 0.001  # 1 nA / (2 x 0.5 uA)
@@ -75,6 +77,16 @@ RATIO_BOUNDS = (1.01, 1.15)
 # twice outside that is a wrong measurement (a wrong channel, a counter overflow, a stalled
 # loop read as a glitch), not this macro.
 FREQ_BOUNDS_HZ = (0.25e6, 4.0e6)
+
+# Measurement noise (review of release 0.3, G4). The loop's own duty noise over a window of
+# 10 whole periods: 2.2e-4 rms (the model at tt, release 0.3's CI parameters, noise an
+# estimate from .noise); it averages as white noise over longer windows.
+LOOP_DUTY_NOISE_10 = 2.2e-4
+# A duty difference is a wrong measurement only beyond this many sigmas of its noise.
+NOISE_SIGMAS = 4.0
+# A measured OS step is used only where its noise is at most this share of a nominal step:
+# records this far apart, or the nominal step.
+STEP_NOISE_MAX = 0.1
 
 
 class TrimError(ValueError):
@@ -101,6 +113,31 @@ class Step:
     duty_step: float  # duty per OS code used for the decision
     ft_ratio: float  # frequency ratio per FT code used for the decision
     clamped: bool  # a predicted code was held at its range's end
+    duty_noise: float = 0.0  # rms duty noise of one measurement the decision allowed for
+    step_span: int = 0  # OS codes between the records the step came from; 0: nominal step
+
+
+def window_noise(periods: int, freq_hz: float = TARGET_HZ, clock_hz: float | None = DEMOD_CLOCK_HZ,
+                 samples_per_clock: int = 1) -> float:
+    """Rms duty noise of one measurement over a window of whole periods: the loop's own
+    (LOOP_DUTY_NOISE_10 over 10 periods, averaging as white) and, with a counting clock, the
+    count's quantisation (lufsd.measure.count_noise_window); clock_hz None: exact edge times."""
+    if not (isinstance(periods, int) and periods >= 1):
+        raise TrimError(f"a window of {periods!r} periods: a whole number, at least 1")
+    if not (freq_hz > 0 and math.isfinite(freq_hz)):
+        raise TrimError(f"window noise at {freq_hz!r} Hz: not a frequency")
+    var = LOOP_DUTY_NOISE_10 ** 2 * 10 / periods
+    if clock_hz is not None:
+        if not (clock_hz > 0 and math.isfinite(clock_hz)):
+            raise TrimError(f"counting clock {clock_hz!r} Hz: not a frequency")
+        var += count_noise_window(periods, freq_hz, clock_hz, samples_per_clock) ** 2
+    return math.sqrt(var)
+
+
+def step_span_min(noise: float) -> int:
+    """OS codes two records must lie apart for their step's noise, sqrt(2) noise / span, to be
+    at most STEP_NOISE_MAX of a nominal step (1 without noise)."""
+    return max(1, math.ceil(math.sqrt(2) * noise / (STEP_NOISE_MAX * DUTY_PER_OS_CODE) - 1e-9))
 
 
 def _check(m: Measurement) -> None:
@@ -121,20 +158,28 @@ def _clamp(code: int, top: int) -> int:
     return min(max(code, 0), top)
 
 
-def duty_step(a: Measurement, b: Measurement) -> float:
-    """Duty per OS code from two measurements at one FT and unequal OS codes (either order)."""
+def duty_step(a: Measurement, b: Measurement, noise: float = 0.0) -> float:
+    """Duty per OS code from two measurements at one FT and unequal OS codes (either order).
+    A step outside STEP_BOUNDS, or the wrong way, by more than NOISE_SIGMAS of its noise
+    (sqrt(2) noise over the codes between) is bad data; within that the step is returned held
+    to STEP_BOUNDS."""
     if a.ft != b.ft:
         raise TrimError("the step is taken at one FT code only (FT moves the duty)")
     if a.os == b.os:
         raise TrimError("the step needs two unequal OS codes")
     step = (b.duty - a.duty) / (b.os - a.os)
-    if step <= 0.0:
+    tol = NOISE_SIGMAS * math.sqrt(2) * noise / abs(b.os - a.os)
+    if step <= 0.0 and step < STEP_BOUNDS[0] - tol:
         raise TrimError(f"the duty moved the wrong way with OS between OS {a.os} ({a.duty:g}) "
-                        f"and OS {b.os} ({b.duty:g}) at FT {a.ft}: it rises with OS")
-    if not (STEP_BOUNDS[0] <= step <= STEP_BOUNDS[1]):
+                        f"and OS {b.os} ({b.duty:g}) at FT {a.ft}: it rises with OS"
+                        + (f" (beyond {NOISE_SIGMAS:g} sigma of a duty noise of {noise:.3g})"
+                           if noise else ""))
+    if not (STEP_BOUNDS[0] - tol <= step <= STEP_BOUNDS[1] + tol):
         raise TrimError(f"measured duty step {step:g} a code between OS {a.os} and {b.os} "
-                        f"at FT {a.ft} is outside {STEP_BOUNDS}")
-    return step
+                        f"at FT {a.ft} is outside {STEP_BOUNDS}"
+                        + (f" by more than {NOISE_SIGMAS:g} sigma of a duty noise of {noise:.3g}"
+                           if noise else ""))
+    return min(max(step, STEP_BOUNDS[0]), STEP_BOUNDS[1])
 
 
 def ft_ratio(records: Sequence[Measurement]) -> float | None:
@@ -166,13 +211,17 @@ def next_step(
     target_hz: float = TARGET_HZ,
     step: float = DUTY_PER_OS_CODE,
     ratio: float = FT_RATIO,
+    noise: float = 0.0,
 ) -> Step:
-    """The codes to measure next, or the trimmed codes, from the records so far (any order)."""
+    """The codes to measure next, or the trimmed codes, from the records so far (any order).
+    noise: the rms duty noise of one measurement (window_noise); 0 takes them as exact."""
     ms = list(records)
     for m in ms:
         _check(m)
+    if not (noise >= 0 and math.isfinite(noise)):
+        raise TrimError(f"duty noise {noise!r}: not a noise")
     if not ms:
-        return Step(OS_MID, FT_MID, False, step, ratio, False)
+        return Step(OS_MID, FT_MID, False, step, ratio, False, noise)
     seen = {(m.os, m.ft) for m in ms}
     if len(seen) != len(ms):
         raise TrimError("the same codes were measured twice; give one record a code pair")
@@ -184,7 +233,7 @@ def next_step(
     for code in {m.ft for m in ms}:
         at_code = sorted((m for m in ms if m.ft == code), key=lambda m: m.os)
         for a, b in zip(at_code, at_code[1:]):
-            duty_step(a, b)
+            duty_step(a, b, noise)
 
     # FT first: the measured code nearest the target, or the next one to measure.
     measured_ratio = ft_ratio(ms)
@@ -202,22 +251,24 @@ def next_step(
         # OS for that measurement from the duty nearest 0.5 (any FT, nominal step)
         os_next, os_clamped = _os_guess(min(ms, key=lambda m: (abs(m.duty - 0.5), m.os)), step)
         if (os_next, ft_next) not in seen:
-            return Step(os_next, ft_next, False, step, r, clamped or os_clamped)
+            return Step(os_next, ft_next, False, step, r, clamped or os_clamped, noise)
     ft = ft_best.ft
 
     # then OS, at the final FT only
     at = sorted((m for m in ms if m.ft == ft), key=lambda m: m.os)
     best = min(at, key=lambda m: (abs(m.duty - 0.5), m.os))
-    s = step
-    if len(at) >= 2:
-        # the step nearest the best point: from it to its nearest measured OS code
-        other = min((m for m in at if m is not best), key=lambda m: (abs(m.os - best.os), m.os))
-        s = duty_step(best, other)
+    s, span = step, 0
+    far = [m for m in at if abs(m.os - best.os) >= step_span_min(noise)]
+    if far:
+        # the step nearest the best point: from it to its nearest measured OS code far
+        # enough away for the noise (the next one without noise)
+        other = min(far, key=lambda m: (abs(m.os - best.os), m.os))
+        s, span = duty_step(best, other, noise), abs(other.os - best.os)
     resid = (best.duty - 0.5) / s  # in codes; duty rises with OS
     sign = 1 if resid > 0 else -1
 
     def done(clamp: bool = False) -> Step:
-        return Step(best.os, ft, True, s, r, clamped or clamp)
+        return Step(best.os, ft, True, s, r, clamped or clamp, noise, span)
 
     if resid == 0.0:
         return done()
@@ -225,7 +276,8 @@ def next_step(
         return done()  # bracketed: the neighbour toward 0.5 is measured and lies beyond it
     os_raw = best.os - round(resid)
     if os_raw == best.os:
-        if abs(resid) < UNCERTAIN:
+        # certain only where the residual with two sigmas of noise stays under UNCERTAIN
+        if abs(resid) + 2 * noise / s < UNCERTAIN:
             return done()
         os_raw = best.os - sign  # near half a step: the neighbour decides
     os_next = _clamp(os_raw, OS_MAX)
@@ -233,20 +285,22 @@ def next_step(
         return done(clamp=True)
     if (os_next, ft) in seen or len(ms) >= MAX_MEASUREMENTS:
         return done()
-    return Step(os_next, ft, False, s, r, clamped or os_next != os_raw)
+    return Step(os_next, ft, False, s, r, clamped or os_next != os_raw, noise, span)
 
 
 def search(
     measure: Callable[[int, int], tuple[float, float]],
     target_hz: float = TARGET_HZ,
+    noise: float = 0.0,
 ) -> tuple[Step, list[Measurement]]:
-    """Run the procedure against a die: measure(os, ft) -> (duty, freq_hz).
+    """Run the procedure against a die: measure(os, ft) -> (duty, freq_hz), each with an rms
+    duty noise `noise` (window_noise; 0: exact).
 
     Returns the trimmed codes and every measurement made, in order.
     """
     records: list[Measurement] = []
     for _ in range(MAX_MEASUREMENTS + 1):
-        st = next_step(records, target_hz=target_hz)
+        st = next_step(records, target_hz=target_hz, noise=noise)
         if st.done:
             return st, records
         duty, freq = measure(st.os, st.ft)
@@ -286,8 +340,11 @@ def main(argv: Sequence[str] | None = None) -> int:
     python3 -m lufsd.trim DUTY FREQ_HZ [OS FT DUTY FREQ_HZ ...]: the first pair is measured
     at mid codes (OS 32, FT 8), the records after it at their codes; or --records FILE,
     one record 'OS FT DUTY FREQ_HZ' a line ('#' starts a comment). With no record it names
-    the mid codes. Prints `os = N`, `ft = N` and `status = measure` (measure there and run
-    again with every record) or `status = trimmed`.
+    the mid codes. --periods N: each measurement's window in whole periods, counted by a
+    clock of --clock-mhz (100, the demodulator's; 0: exact edge times); without it the
+    records are taken as exact. Prints `os = N`, `ft = N`, `status = measure` (measure there
+    and run again with every record) or `status = trimmed`, and `duty_noise = X`, the rms
+    duty noise of one measurement the decision allowed for.
     """
     import argparse
 
@@ -295,13 +352,16 @@ def main(argv: Sequence[str] | None = None) -> int:
     p.add_argument("values", nargs="*", help="DUTY FREQ_HZ [OS FT DUTY FREQ_HZ ...]")
     p.add_argument("--records", help="file of records, one 'OS FT DUTY FREQ_HZ' a line")
     p.add_argument("--target-hz", type=float, default=TARGET_HZ)
+    p.add_argument("--periods", type=int, help="whole periods in each measurement's window")
+    p.add_argument("--clock-mhz", type=float, default=DEMOD_CLOCK_HZ / 1e6,
+                   help="the counting clock, MHz (0: exact edge times)")
     # A value may be negative ('-1e6', bad data that must get its own error): everything
     # that is not an option or an option's argument goes behind '--'.
     words = list(sys.argv[1:] if argv is None else argv)
     opts, values = [], []
     while words:
         w = words.pop(0)
-        if w in ("--records", "--target-hz") and words:
+        if w in ("--records", "--target-hz", "--periods", "--clock-mhz") and words:
             opts += [w, words.pop(0)]
         elif w.startswith("--") or w in ("-h",):
             opts.append(w)
@@ -323,13 +383,21 @@ def main(argv: Sequence[str] | None = None) -> int:
                 raise TrimError("the first record is DUTY FREQ_HZ at mid codes")
             records = _parse_records([str(OS_MID), str(FT_MID), *args.values[:2]], "mid codes")
             records += _parse_records(args.values[2:], "records")
-        st = next_step(records, target_hz=args.target_hz)
+        noise = 0.0
+        if args.periods is not None:
+            if args.clock_mhz < 0:
+                raise TrimError(f"counting clock {args.clock_mhz!r} MHz: not a frequency")
+            noise = window_noise(args.periods, args.target_hz,
+                                 args.clock_mhz * 1e6 if args.clock_mhz else None)
+        st = next_step(records, target_hz=args.target_hz, noise=noise)
     except (TrimError, OSError) as exc:
         print(f"trim: {exc}", file=sys.stderr)
         return 1
     print(f"os = {st.os}")
     print(f"ft = {st.ft}")
     print(f"status = {'trimmed' if st.done else 'measure'}")
+    print(f"duty_noise = {st.duty_noise:.3g}" + ("" if args.periods is not None else
+                                                 " (no --periods: the records taken as exact)"))
     if st.clamped:
         print("note: a code reached the end of its range", file=sys.stderr)
     return 0

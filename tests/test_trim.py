@@ -8,6 +8,7 @@ import pytest
 from lufsd.trim import (
     DUTY_PER_OS_CODE,
     FT_RATIO,
+    LOOP_DUTY_NOISE_10,
     MAX_MEASUREMENTS,
     Measurement,
     TrimError,
@@ -15,6 +16,8 @@ from lufsd.trim import (
     main,
     next_step,
     search,
+    step_span_min,
+    window_noise,
 )
 
 
@@ -294,3 +297,94 @@ def test_bad_tester_data_in_a_records_file(capsys, tmp_path):
     path.write_text("32 8 0.5 1.0e6 7\n")
     assert main(["--records", str(path)]) == 1
     assert "four numbers" in capsys.readouterr().err
+
+
+# ---- measurement noise (review of release 0.3, G4)
+
+# The windows a tester may use and the duty noise each implies (window_noise at 1.05 MHz):
+# 10 periods with exact edge times (the loop's own noise only), 10 and 1,000 periods counted
+# by the demodulator's 100 MHz clock; and the review's two synthetic levels.
+NOISE_CASES = [
+    ("10 periods, exact edges", window_noise(10, clock_hz=None)),
+    ("10 periods, 100 MHz count", window_noise(10)),
+    ("1,000 periods, 100 MHz count", window_noise(1000)),
+    ("review level 3e-4", 3e-4),
+    ("review level 1e-3", 1e-3),
+]
+
+
+def noisy_trim(die, noise, rng, assume):
+    """The procedure against a die whose duty readings carry Gaussian noise of rms `noise` and
+    whose frequency readings carry 1e-3 relative; the procedure told `assume`."""
+    def measure(os, ft):
+        duty, freq = die.measure(os, ft)
+        return duty + noise * rng.standard_normal(), freq * (1 + 1e-3 * rng.standard_normal())
+    return search(measure, noise=assume)
+
+
+def test_window_noise():
+    """The loop's 2.2e-4 over 10 periods averages as white; the count adds f / (fs sqrt(6 N))."""
+    assert window_noise(10, clock_hz=None) == pytest.approx(LOOP_DUTY_NOISE_10)
+    assert window_noise(1000, clock_hz=None) == pytest.approx(LOOP_DUTY_NOISE_10 / 10)
+    assert window_noise(1000) == pytest.approx(math.hypot(2.2e-5, 1.36e-4), rel=0.01)
+    assert window_noise(10) == pytest.approx(math.hypot(2.2e-4, 1.36e-3), rel=0.01)
+    assert step_span_min(0.0) == 1 and step_span_min(1.36e-4) == 2 and step_span_min(3e-4) == 5
+    with pytest.raises(TrimError):
+        window_noise(0)
+    with pytest.raises(TrimError):
+        next_step([], noise=-1.0)
+
+
+def test_a_noisy_step_is_no_bad_data():
+    """A step that noise took below 0.25 of nominal, or the wrong way, is no error when the
+    procedure knows the noise; beyond four sigmas it still is."""
+    a = Measurement(32, 8, 0.5040, 1.05e6)
+    b = Measurement(31, 8, 0.5041, 1.05e6)  # the wrong way by 1e-4
+    with pytest.raises(TrimError, match="wrong way"):
+        next_step([a, b])
+    st = next_step([a, b], noise=3e-4)
+    assert st.duty_noise == 3e-4 and st.step_span == 0  # one code apart: the nominal step
+    assert not st.done and st.os < 31
+    c = Measurement(31, 8, 0.5040 + 4 * math.sqrt(2) * 3e-4 + 1e-5, 1.05e6)
+    with pytest.raises(TrimError, match="wrong way"):
+        next_step([a, c], noise=3e-4)
+
+
+@pytest.mark.parametrize("harsh", [False, True])
+def test_noisy_dies_keep_their_codes(harsh, capsys):
+    """Dies measured with noise at each window: the procedure told the noise returns codes
+    for every die (a production trim loses no die to a noisy step). Printed, a listed figure
+    and no bar: the share that ends within +-1 mV of zero offset, and how many dies the
+    procedure loses when it takes the same noisy records as exact (release 0.3's)."""
+    n = 1000
+    lines = []
+    for name, noise in [("exact records", 0.0)] + NOISE_CASES:
+        rng = np.random.default_rng(11)
+        within, lost_exact, counts = 0, 0, []
+        for die in population(np.random.default_rng(7), n, harsh):
+            st, records = noisy_trim(die, noise, rng, noise)  # never a TrimError
+            counts.append(len(records))
+            # the input-referred offset at the final codes, FT's duty shift included
+            within += abs(die.duty(st.os, st.ft) - 0.5) / die.gain <= 1e-3
+            try:
+                noisy_trim(die, noise, rng, 0.0)
+            except TrimError:
+                lost_exact += 1
+        lines.append(f"trim with noise ({'harsh' if harsh else 'realistic'} dies, {n}): {name}, "
+                     f"duty noise {noise:.3g} rms: {within / n:.1%} within +-1 mV, "
+                     f"{np.mean(counts):.2f} measurements a die (at most {max(counts)}); "
+                     f"taken as exact, {lost_exact} lost")
+    with capsys.disabled():
+        print("\n" + "\n".join(lines))
+
+
+def test_tester_command_states_its_noise(capsys):
+    """--periods gives the window; the answer states the duty noise it implies."""
+    assert main(["--periods", "1000", "0.503", "0.95e6"]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(out["duty_noise"]) == pytest.approx(window_noise(1000), rel=1e-3)
+    assert main(["--periods", "10", "--clock-mhz", "0", "0.503", "0.95e6"]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(out["duty_noise"]) == pytest.approx(LOOP_DUTY_NOISE_10, rel=1e-3)
+    assert main(["--periods", "0", "0.503", "0.95e6"]) == 1
+    assert "trim:" in capsys.readouterr().err
