@@ -47,6 +47,7 @@ from __future__ import annotations
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -58,8 +59,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import loop_bench  # noqa: E402
 import trim_bench  # noqa: E402
-from lufsd.measure import MeasureError  # noqa: E402
-from lufsd.model import ModelError, Params, dc_point, sndr  # noqa: E402
+from lufsd.measure import DEMOD_CLOCK_HZ, MeasureError, count_noise_density  # noqa: E402
+from lufsd.model import ModelError, Params, Readout, dc_point, sndr  # noqa: E402
 from lufsd.trim import FT_MID, OS_MID, TrimError, best_record  # noqa: E402
 from ngspice_runner import (  # noqa: E402
     SimError,
@@ -82,7 +83,11 @@ LEAK_RESIDUAL_MAX = 0.05e-9  # A: the straight line through the +-30 mV sweep of
 NOISE_BAND = (20.0, 10e3)  # Hz (specification: the 10 kHz band; the V-I's budget from 20 Hz)
 NOISE_FIT_MAX = 0.05  # largest relative residual of the white-plus-1/f fit
 RPPD_NOISE = (0.8, 1.5)  # rppd's current noise at 10 kHz over 4kT/R: thermal noise present
-DC_PERIODS = 40  # whole periods the model's duty is taken over (the transistors': 7 to 64)
+DC_PERIODS = 40  # whole periods the model's duty is taken over
+# whole periods of the model's frequency in each transistor window: at least 10 are measured
+# (specification, section 4) with the model's frequency 1 % off and a period lost at each end
+DC_TR_PERIODS = 13
+READOUT = Readout(DEMOD_CLOCK_HZ, 1)  # rtl/lufsd_demod.sv: OUT sampled once a 100 MHz clock
 SEED = 1  # the model's noise record
 KB = 1.380649e-23
 NOISE_PARTS = ("vi", "int", "fb", "os")
@@ -213,6 +218,19 @@ def noise(folder: Path, g: float, temp_c: float, rppd_ohm: float) -> dict:
     return out
 
 
+def dc_windows(deck: Path, model: dict) -> list[str]:
+    """The dc deck's windows at this corner: DC_TR_PERIODS periods at the model's frequency at
+    each input, never longer than the deck's own (sized for the slowest corner)."""
+    own = {k: float(v) * 1e-6 for k, v in re.findall(r"\b(tw[012])=([\d.]+)u\b",
+                                                        deck.read_text())}
+    if sorted(own) != ["tw0", "tw1", "tw2"]:
+        raise SimError(f"{deck.name}: windows tw0, tw1, tw2 not found in microseconds")
+    slowest = {"tw2": min(model[-0.2][1], model[0.2][1]),
+               "tw1": min(model[-0.1][1], model[0.1][1]), "tw0": model[0.0][1]}
+    return [f".param {k}={min(own[k], DC_TR_PERIODS / f) * 1e6:.3f}u"
+            for k, f in sorted(slowest.items())]
+
+
 def cmp_run(runs: Runs, ft: int, vcmi: float, slope: float, cnode: float,
             i_fb: float) -> dict[str, float]:
     figs = runs.deck("cmp", f"cmp_ft{ft}", [f".param ftc={ft}", f".param vcmi={vcmi!r}",
@@ -308,22 +326,26 @@ def run() -> int:
         p_mid.save(folder / "params_mid.json")
         p_trim.save(folder / "params_trim.json")
 
-        # ---- 3. the transistor loop at the five DC inputs, mid codes
+        # ---- 3. the model at the five DC inputs, mid codes
+        model = {vd: dc_point(p_mid, vd, periods=DC_PERIODS, seed=SEED, noise=False)
+                 for vd in VDS}
+
+        # ---- 4. the transistor loop at the five DC inputs, mid codes
         dc_dir = folder / "dc"
         dc_dir.mkdir(exist_ok=True)
         deck = ROOT / "benches" / "dc.sp"
-        text, how_dc = run_batch(lambda tmax: write_deck(deck, dc_dir, "run", tmax), dc_dir,
-                                 "run", deck_steps(deck))
+        windows = dc_windows(deck, model)
+        text, how_dc = run_batch(lambda tmax: write_deck(deck, dc_dir, "run", tmax, windows),
+                                 dc_dir, "run", deck_steps(deck))
         runs.temps.update(analysis_temps(text))
         tr = {round(vd, 6): s for vd, s in loop_bench.dc_points(dc_dir)}
         if sorted(tr) != sorted(VDS):
             raise MeasureError(f"the dc deck's inputs are {sorted(tr)}, not {VDS}")
 
-        # ---- 4. the model
-        model = {vd: dc_point(p_mid, vd, periods=DC_PERIODS, seed=SEED, noise=False)
-                 for vd in VDS}
+        # ---- 5. the tone at the trim codes, at OUT and through the read-out
         s_noise = sndr(p_trim, seed=SEED, noise=True)
         s_clean = sndr(p_trim, seed=SEED, noise=False)
+        s_read = sndr(p_trim, seed=SEED, noise=True, readout=READOUT)
     except (SimError, MeasureError, ModelError, TrimError, OSError, ValueError,
             KeyError) as exc:
         print(f"error: model bench at {corner}: {exc}", file=sys.stderr)
@@ -404,6 +426,20 @@ def run() -> int:
         fig("thd_noiseless_db", s_clean.thd_db)
         fig("noise_db", s_noise.noise_db)
         fig("noise_uv", nz["fit_uv"])
+        # the read-out: the same tone and noise record, OUT sampled by the 100 MHz clock
+        # (review of release 0.3, G1); the count's white density f / (3 fs^2) beside it
+        print(f"sndr_readout: {s_read.label}; the count's noise from the formula at the "
+              "record's mean frequency")
+        fig("sndr_readout_db", s_read.sndr_db)
+        fig("readout_noise_db", s_read.noise_db)
+        ro_rms = math.sqrt(count_noise_density(s_noise.freq_hz, READOUT.clock_hz,
+                                               READOUT.samples_per_clock) * 10e3)
+        fig("readout_rms_duty", ro_rms)
+        sig_rms = 0.5 / math.sqrt(2) * 10 ** (s_read.sig_db / 20)  # duty (full scale 0..1)
+        fig("readout_formula_db", 20 * math.log10(ro_rms / sig_rms))
+        for line in windows:  # ".param twN=Xu"
+            name, value = line.split()[1].split("=")
+            fig(f"dc_window_{name}_us", float(value.rstrip("u")))
         fig("cpu_s", cpu_s)
     except SimError as exc:
         print(f"error: model bench at {corner}: {exc}", file=sys.stderr)

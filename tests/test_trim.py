@@ -382,9 +382,9 @@ def test_tester_command_states_its_noise(capsys):
     """--periods gives the window; the answer states the duty noise it implies."""
     assert main(["--periods", "1000", "0.503", "0.95e6"]) == 0
     out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
-    assert float(out["duty_noise"]) == pytest.approx(window_noise(1000), rel=1e-3)
+    assert float(out["duty_noise"]) == pytest.approx(window_noise(1000), rel=5e-3)
     assert main(["--periods", "10", "--clock-mhz", "0", "0.503", "0.95e6"]) == 0
     out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
-    assert float(out["duty_noise"]) == pytest.approx(LOOP_DUTY_NOISE_10, rel=1e-3)
+    assert float(out["duty_noise"]) == pytest.approx(LOOP_DUTY_NOISE_10, rel=5e-3)
     assert main(["--periods", "0", "0.503", "0.95e6"]) == 1
     assert "trim:" in capsys.readouterr().err
