@@ -137,7 +137,8 @@ FTSKEW_CODES = (0, 15)  # the FT codes of the ftskew bench, one transient (and f
 
 
 def ftskew(folder: Path) -> None:
-    """Zero-input duty and frequency at FT 0 and FT 15; the duty's slope against frequency."""
+    """Zero-input duty and frequency at FT 0 and FT 15; the loop's equivalent skew, minus the
+    duty's slope against frequency (doc/interfaces.md, "Skew")."""
     got = {}
     for ft in FTSKEW_CODES:
         cond = read_pairs(folder / f"ft{ft}" / "sk_conditions.txt")
@@ -152,8 +153,9 @@ def ftskew(folder: Path) -> None:
     d_duty = got[15].duty - got[0].duty
     d_freq = got[15].freq_hz - got[0].freq_hz
     fig("duty_change", d_duty)
-    # measured duty = true duty + delta * f: the slope is the loop's equivalent skew
-    fig("skew_eq_ns", d_duty / d_freq * 1e9)
+    # skew = (OUT rise - DAC rise) - (OUT fall - DAC fall), so OUT's duty = the DAC's duty
+    # - skew * f (the model's sign): the equivalent skew is minus the slope
+    fig("skew_eq_ns", -d_duty / d_freq * 1e9)
 
 
 def power(folder: Path) -> None:

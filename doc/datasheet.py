@@ -315,13 +315,15 @@ FT[3:0] from zero-input measurements of OUT at 27 C and 1.2 V, each at the codes
 1. Power the die at 1.20 V and 27 C, 1.00 uA into IBIAS, VINP = VINN = 0.75 V, codes at
    OS = 32, FT = 8. Raise EN and wait 10 us (the offset DAC settles 8-13 us after EN).
 2. Measure OUT's duty (high time over whole periods, rising edge to rising edge) and
-   frequency over a window of whole periods (below), then run
-   `python3 -m lufsd.trim DUTY FREQ_HZ`. It prints `os = N`, `ft = N` and
-   `status = measure` or `status = trimmed`.
+   frequency over a window of 1,000 whole periods (below), then run
+   `python3 -m lufsd.trim --periods 1000 DUTY FREQ_HZ`. It prints `os = N`, `ft = N`,
+   `status = measure` or `status = trimmed`, and `duty_noise`, the rms duty noise of one
+   measurement that the window implies and the decision allowed for.
 3. While the status is `measure`: set the printed codes on the pins, wait one whole period
    (the codes settle within it), measure again, and run the command again with every
-   record so far: `python3 -m lufsd.trim DUTY0 FREQ0 OS1 FT1 DUTY1 FREQ1 ...`, or keep the
-   records in a file (`OS FT DUTY FREQ_HZ` a line) and run `python3 -m lufsd.trim --records FILE`.
+   record so far: `python3 -m lufsd.trim --periods 1000 DUTY0 FREQ0 OS1 FT1 DUTY1 FREQ1 ...`,
+   or keep the records in a file (`OS FT DUTY FREQ_HZ` a line) and run
+   `python3 -m lufsd.trim --periods 1000 --records FILE`.
 4. At `status = trimmed`, the printed codes are the die's: store them in its fuses or
    registers. The procedure stops at {trim.MAX_MEASUREMENTS} measurements at most; in the
    trim bench ({run}) the {len(counts)} dies (five corners and 30 tt mismatch samples) took
@@ -332,15 +334,23 @@ after drift), then OS at the final FT, and returns the codes of the measurement 
 duty 0.5 at that FT: never a code measured worse than another (design review of release
 0.1, F2).
 
-Measurement accuracy it needs: an OS code moves the duty by about 0.001 (0.5 mV at the
-input) and the decision between two codes rests on {trim.UNCERTAIN} of that, so the duty
-must be known to 1e-4 (0.05 mV) or better; an FT code moves the frequency by about 5.5 %,
-so 0.5 % frequency resolution is enough. With the demodulator below (100 MHz clock, about
-100 clock periods per OUT period at 1 MHz) a window of at least 1,000 whole OUT periods
-(about 1 ms) gives the duty to about 1e-4 when the clock is not locked to OUT: each edge
-is counted to one clock period, and the errors of the periods average over the window
-(a window locked to the clock could err by 1/100 a period and must not be used). The
-simulated trim in the trim bench reads exact edge times over 10 whole periods.
+Measurement noise: an OS code moves the duty by about 0.001 (0.5 mV at the input); an FT
+code moves the frequency by about 5.5 %, so 0.5 % frequency resolution is enough. A window
+of N whole periods reads the duty with two errors: the loop's own noise, about
+{trim.LOOP_DUTY_NOISE_10:.1e} rms over 10 periods and falling as 1/sqrt(N) (the model at tt,
+its noise an estimate), and, counted by the demodulator below, the count's quantisation,
+f / (f_clk sqrt(6 N)) rms (the demodulator's "Resolution"). With the 100 MHz clock not
+locked to OUT, 1,000 periods (about 1 ms) give {trim.window_noise(1000):.1e} rms in all and
+10 periods {trim.window_noise(10):.1e}; a window locked to the clock does not average and
+must not be used. Give the window with `--periods` (and `--clock-mhz` for another clock, 0
+for exact edge times): the procedure then takes an OS step only from codes far enough apart
+for that noise, and calls a step bad data only beyond {trim.NOISE_SIGMAS:g} sigma of it, so
+no die is lost to a noisy step. Synthetic dies (tests/test_trim.py,
+test_noisy_dies_keep_their_codes, 1,000 dies each, fixed seeds) all get codes at every
+window; within +-1 mV of zero offset end 100 % at 1,000 counted periods and at 10 periods
+with exact edges, and 86-90 % at 10 counted periods: keep the 1,000-period windows. The
+simulated trim in the trim bench reads exact edge times of a noiseless transient over 10
+whole periods, with no window given.
 
 Bad tester data get an error on stderr, exit status 1 and no codes: a field that is not a
 number, codes that are not whole or out of range (OS 0-63, FT 0-15), a duty outside (0, 1),
@@ -487,8 +497,8 @@ def demod_section(run: str) -> str:
 
 def model_section(mod: dict, run: str) -> str:
     rows = ["| corner | G (uS) | I_fb (uA) | C (pF) | eps_hi / eps_lo (mV) | t_d rise / fall (ns) "
-            "| skew (ns) | noise (uV, estimate) | duty_err | SNDR (dB) |",
-            "|---|---|---|---|---|---|---|---|---|---|"]
+            "| skew (ns) | noise (uV, estimate) | duty_err | SNDR (dB) | SNDR, 100 MHz read-out (dB) |",
+            "|---|---|---|---|---|---|---|---|---|---|---|"]
     for c in CORNERS:
         m = mod[c]
         w = f"model bench, {c}"
@@ -497,7 +507,8 @@ def model_section(mod: dict, run: str) -> str:
             f"{need(m, 'c_pf', w):.3f} | {need(m, 'eps_hi_mv', w):.2f} / {need(m, 'eps_lo_mv', w):.2f} | "
             f"{need(m, 'td_rise_ns', w):.1f} / {need(m, 'td_fall_ns', w):.1f} | "
             f"{need(m, 'skew_ns', w):.3f} | {need(m, 'noise_uv', w):.1f} | "
-            f"{need(m, 'duty_err', w):.5f} | {need(m, 'sndr_db', w):.1f} |")
+            f"{need(m, 'duty_err', w):.5f} | {need(m, 'sndr_db', w):.1f} | "
+            f"{need(m, 'sndr_readout_db', w):.1f} |")
     return f"""## The loop model
 
 `lufsd/model.py` is an event-driven model of the loop: the integrator's differential
@@ -513,6 +524,14 @@ Use: `python3 -m lufsd.model PARAMS.json --vd 0.1` (duty and frequency at a DC i
 edge list for a demodulator bench); with `--tone`, `--power UW` adds the Schreier figure of
 merit. The model bench (benches/model_bench.py) writes each
 corner's parameter files into its run folder.
+
+The read-out: the model bench also runs the same tone and noise record with OUT sampled by
+the demodulator's 100 MHz clock (each edge moved to the next clock edge, the counts' own
+signal in band), `sndr_readout_db` in the last column (project row sndr_readout, stretch
+in release 0.4). Counting quantises both edges of every high pulse: a white error of
+f / (3 f_clk^2) in duty, 5.9e-4 rms in 10 kHz at 1.05 MHz, which sets the SNDR of a counted
+read-out near 50 dB, below the loop's own; release 0.5 samples OUT four times a clock
+(the demodulator's "Resolution").
 
 Limits of the model: its noise is an estimate (from small-signal `.noise` at the operating
 point, not the switching loop's own noise; 1/f extrapolated as fitted); the V-I's curve is

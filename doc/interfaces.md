@@ -40,6 +40,37 @@ current into a diode of its own.
 Signs in the loop: with Q high, I_fb leaves INTP and V(INTP) − V(INTN) falls at K(1 − v);
 with Q low it leaves INTN and the difference rises at K(1 + v); K = I_fb/C, v = G·vd/I_fb.
 
+## Skew
+
+The DAC-to-OUT skew is
+
+    delta = (OUT's rising edge − the fbdac's switching to Q high)
+          − (OUT's falling edge − the fbdac's switching to Q low),
+
+so OUT's high pulse is delta shorter than the fbdac's, and OUT's duty is the fbdac's duty
+minus delta·f (f the limit-cycle frequency). A positive delta lowers OUT's duty. Every
+figure of a skew takes this sign:
+
+- the comparator's benches (benches/blocks/cmp.sp, the extracted cell's row cmp_skew, and
+  the model bench's comparator deck benches/model/cmp.sp) measure it at the fbdac's current
+  crossing: `skew_ns = dac_out_rise_ns − dac_out_fall_ns`;
+- the model (lufsd/model.py, parameter `skew`) puts OUT's rising edge delta/2 after the
+  fbdac's and its falling edge delta/2 before;
+- the loop's ftskew bench (row ft_skew) prints the equivalent skew of the whole loop,
+  `skew_eq_ns = −(duty at FT 15 − duty at FT 0) / (f at FT 15 − f at FT 0)`: the delta that
+  alone would move the zero-input duty with frequency as the loop does. Release 0.3's
+  bench printed the slope itself, of the other sign (0.118 ns at tt in the CI run of
+  commit f0931f6 is −0.118 ns here).
+
+The loop's equivalent skew is more than delta. The integrator nodes leak (g_leak, 52 nS at
+tt) and the thresholds are unequal (+42.2 / −35.0 mV at tt), so Vd's mean sits a few mV off
+zero and the leak takes a current that offsets the duty; FT scales both thresholds, so that
+offset moves with frequency too. The model at tt's parameters (model bench, params_mid.json,
+thresholds scaled to 0.73 and 1.57 MHz, noiseless): equivalent skew −0.138 ns, of which
+delta is +0.060 ns and the leak against the thresholds' asymmetry −0.198 ns; without the
+leak the model gives exactly −delta's slope. The transistors' −0.118 ns at tt agrees in
+sign and size.
+
 ## The demodulator, `lufsd_demod` (rtl/lufsd_demod.sv)
 
 Digital logic beside the macro, in the user's clock domain: it turns OUT into a duty and a
@@ -74,8 +105,32 @@ periods only:
 
 Each window edge is placed by the synchroniser to within one clock, so each count is the
 exact count from OUT's edge times within ±1 cycle at each end (the `demod` bench checks
-every count against this bound). The quantisation of one window is about 1/total_count in
-duty; a 10 kHz read-out (100 us, about 36 to 120 periods) gives 1e-4 of duty.
+every count against this bound).
+
+**Resolution.** The counts are sums of OUT sampled once a clock, so both edges of every high
+pulse are quantised to a clock period, not only the window's two ends. With a clock not
+locked to OUT each pulse's count errs by a triangular error of 1/6 cycle² variance,
+independently, and the duty read from the counts carries a white error of one-sided density
+
+    S = f / (3 f_clk²)   (duty²/Hz; f the limit-cycle frequency, f_clk = 100 MHz)
+
+- In a 10 kHz band at f = 1.05 MHz: sqrt(S · 10 kHz) = 5.9e-4 rms of duty, 49.5 dB below a
+  −6 dBFS tone (0.177 rms of duty). The read-out, not the loop, then sets the SNDR. The
+  model with OUT sampled by the 100 MHz clock (model bench, `sndr_readout_db`, project row
+  sndr_readout) gives 50.4 dB at tt against 62.7 dB at OUT itself (`signoff sim` of the
+  model bench at tt on the helper-b branch; the review of release 0.3 found 48.6 to 51.4 dB
+  over the five corners on the CI run's parameters). Release 0.4 states this; release 0.5
+  samples OUT four times a clock (both edges of `clk` and of a quadrature clock), which
+  divides S by 16 (12 dB).
+- Over a window of N whole periods the duty errs by f / (f_clk · sqrt(6 N)) rms. A duty
+  resolution sigma needs N ≥ (f / (sigma · f_clk))² / 6 periods: at 1.05 MHz, 1e-4 needs
+  1,840 periods (1.75 ms), 1.4e-4 needs 1,000 (the trim's windows, about 1 ms), and a
+  10-period window errs by 1.4e-3, more than an OS code (0.001).
+- A clock locked to OUT does not average: each edge keeps its error, up to one cycle.
+
+The loop's own noise adds about 2.2e-4 rms of duty over 10 periods (the model at tt, its
+noise an estimate from .noise), averaging as white noise over longer windows (2.2e-5 over
+1,000 periods); the trim procedure takes both (lufsd.trim.window_noise).
 
 **Sizing.** 26-bit counts hold 67,108,863 cycles, more than the longest window: 65,535
 periods of the slowest limit cycle the block supports, 0.1 MHz (1000 cycles a period),
