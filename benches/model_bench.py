@@ -1,47 +1,4 @@
-"""lufsd model bench: the loop model's parameters from block runs, judged against the transistors.
-
-signoff runs this once a corner (`command = "python3 benches/model_bench.py"`, bench
-`model`), from the project's root, with $SIGNOFF_HEADER (models, .temp, vdd),
-$SIGNOFF_NETLIST (the leaf cells: the drawn comparator and fbdac extracted, the other
-blocks' schematics) and $SIGNOFF_DIR (its run folder: everything it writes goes there).
-Every ngspice run goes through benches/ngspice_runner.py. Per corner (lufsd specification,
-sections 3 to 5; architecture, "Verification", row "model"):
-
-1. The 27 C trim: the product's trim in transistors at 27 C and 1.2 V, exactly as the trim
-   bench does it (benches/trim_bench.py, Bench.trim27: one ngspice process); the log must
-   show that ngspice ran at 27 C, at the hot corners too. -> os_code, ft_code.
-2. Block runs at the corner (plain decks in benches/model/, the corner's header and cells),
-   each block fed by the real lufsd_bias at the test conditions (1.00 uA with 10 MOhm and
-   1 pF into IBIAS, EN high) and every block on the integrator nodes, whose common mode the
-   integrator's own CM loop holds at the loop's V_CMI:
-     currents.sp  V_CMI; the V-I's I_d(vd) over +-300 mV, fitted over +-250 mV by a
-                  polynomial of degree VI_DEGREE (vi_poly); I_fb in each state (i_fb, their
-                  mean); the offset DAC's differential current at OS 32 and at the trim's
-                  code; the nodes' differential conductance from a +-30 mV sweep of Vd
-                  (g_leak, and each block's part).
-     cap.sp       each node's capacitance with the static blocks on it (AC).
-     noise.sp     .noise of the V-I, the integrator's sinks, the fbdac and the offset DAC,
-                  each a differential current at the nodes; referred to the input with this
-                  corner's G, summed and fitted as white plus 1/f over 20 Hz - 10 kHz; and
-                  the check that rppd makes noise in .noise.
-     cmp.sp       the comparator with its frequency DAC at FT 8 and at the trim's FT code,
-                  at V_CMI and the loop's slope K = I_fb / C: thresholds, delays to the
-                  fbdac's switching, DAC-to-OUT skew, its input capacitance (added to c_f).
-   Two parameter sets (lufsd.model.Params), saved as JSON in the run folder:
-   params_mid.json (OS 32, FT 8) and params_trim.json (the 27 C trim's codes). The model's
-   parameters come from these block runs only: nothing is fitted to the loop's duty.
-3. The transistor loop at the five DC inputs, mid codes, vcm 0.75 V: the dc deck
-   (benches/dc.sp) run by this bench in its own folder, measured as the dc bench does
-   (benches/loop_bench.py, dc_points) -> duty_tr_m200 ... and freq_tr_..._mhz.
-4. The model (lufsd/model.py): at mid codes, noiseless, the same five inputs ->
-   duty_model_..., freq_model_..._mhz, and duty_err, the largest |model - transistor| duty
-   (row model_match). At the trim codes: sndr_db with noise (fixed seed), an estimate: its
-   noise comes from .noise; sndr_noiseless_db, thd_db, noise_uv.
-
-Prints `name = number` figures and one `simulated:` line; exits non-zero on any ngspice
-error, failed measure, operating point solved by ngspice's transient fallback, fit whose
-residual is too large, or model error. cpu_s is the ngspice CPU time of the whole run.
-"""
+"""lufsd model bench."""
 
 from __future__ import annotations
 

@@ -1,1 +1,1 @@
-"""lufsd: product code of the asynchronous sigma-delta converter macro (measure, trim)."""
+"""lufsd product code."""

@@ -1,16 +1,4 @@
-"""Edges, duty, frequency and polarity of lufsd's OUT, as the specification defines them.
-
-Definitions (lufsd specification, section 4):
-
-    duty      = time OUT spends above VDD/2 over whole periods (rising edge to rising
-                edge), averaged over at least 10 periods after the loop has settled
-    frequency = whole periods between the first and last rising edge of the window,
-                over the time between them
-
-Every function refuses what it cannot measure: a waveform that stops before its window
-ends (a truncated run), or a window with fewer whole periods than asked for, raises
-MeasureError. Nothing here returns a default value in place of a measurement.
-"""
+"""OUT's edges, duty and frequency."""
 
 from __future__ import annotations
 

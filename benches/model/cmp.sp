@@ -1,26 +1,4 @@
-lufsd model bench: comparator thresholds, delays to the fbdac's switching, DAC-to-OUT skew, input capacitance
-* The comparator and its frequency DAC at code ftc, at the loop's V_CMI (vcmi, from
-* benches/model/currents.sp at this corner) and the loop's slope K = I_fb / c_f (slope,
-* V/s, from currents.sp and cap.sp); benches/model_bench.py writes those parameters behind
-* the body. Each copy has its own lufsd_bias fed as the test conditions say (1.00 uA with
-* 10 MOhm and 1 pF, EN high), so its I_H, tail and I_fb are the loop's.
-*  1 open loop: the differential input vd1 (common mode vcmi, ideal sources through
-*    ammeters) is a slow triangle +-70 mV at 1e4 V/s (0-29 us): the thresholds eps_hi,
-*    eps_lo where OUT crosses VDD/2 (a 30 ns delay moves them 0.3 mV); then a +-120 mV
-*    triangle at the loop's slope: td_rise, td_fall from vd1's crossing of the threshold to
-*    the crossing of the real fbdac's two branch currents (its drains held at vcmi).
-*    On the fast ramps, away from a decision, the comparator's differential input charge
-*    over the input's change is its input capacitance (it adds to the nodes' c_f).
-*  2 mini loop at zero input: 2 x cnode (the other blocks' part of c_f, from cap.sp) on the
-*    comparator's inputs, the real fbdac sinking I_fb out of INTP (Q high) or INTN, an ideal
-*    CM loop at vcmi putting I_fb/2 (ifbh) + 20 uS x CM error into each node: the skew
-*    delta = (OUT rise - fbdac switching) - (OUT fall - fbdac switching), averaged over two
-*    periods after 0.8 us, and the mini loop's frequency (clamped again from 5 us) (a check of eps, t_d and c_f).
-* The fbdac's branch-current difference is read through a 1 ns RC (as benches/blocks/cmp.sp:
-* the ammeters' currents ring from one step to the next under trapezoidal integration); the
-* filter delays both edges alike, so the skew holds; for t_d its delay (RC, for an edge
-* slower than it) is taken off.
-* Maximum step {tmax} (5 ns).
+lufsd model bench: comparator
 
 .param tmax=5n
 .param vcmi=0.58 ftc=8 slope=1.8e5 cnode=2.64p ifbh=0.235u

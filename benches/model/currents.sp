@@ -1,20 +1,4 @@
-lufsd model bench: the static currents into the integrator nodes (V-I curve, I_fb, offset DAC, leak)
-* Every block on the nodes at the test conditions (benches/model/nodes.inc): the real
-* lufsd_bias fed as the specification says, the integrator's own CM loop holding the nodes'
-* common mode at the loop's V_CMI, V(INTP) - V(INTN) held by VSET. Fresh operating points
-* (no figure of a latch: the comparator is not in this deck, its inputs are gates).
-*  1 q = 1 (Q high), vd = 0, Vd = 0: V_CMI, V(IBIAS), I_fb out of INTP, each block's
-*    differential current (the V-I's offset, the sinks', the offset DAC's at code os).
-*  2 q = 0: I_fb out of INTN (the two states' mean is the model's i_fb, their difference
-*    an offset current).
-*  3 q = 1: the V-I's I_d(vd), vd swept -300..+300 mV in 5 mV steps (the model's vi_poly
-*    is fitted over +-250 mV by benches/model_bench.py) -> mb_vi_up.txt, mb_vi_dn.txt.
-*  4 each state: Vd swept -30..+30 mV (the loop's triangle is +-eps_eff, about 50 mV peak):
-*    each block's differential current against Vd -> mb_leak_q{0,1}_{up,dn}.txt; the
-*    slope is the nodes' differential conductance (the model's g_leak).
-*  5 q = 1, the offset DAC at code ostrim (the 27 C trim's): its differential current.
-* Figures: `name = number` lines; a point ngspice solved by its transient fallback fails
-* the bench (benches/model_bench.py counts them).
+lufsd model bench: node currents
 .param vcm=0.75 os=32 q=1 ostrim=32
 .csparam ostrimv={ostrim}
 

@@ -1,11 +1,4 @@
-* lufsd model bench fixture: every block of the macro on the integrator nodes INTP and INTN,
-* at the specification's test conditions (section 3), EN high, each block's current into
-* the nodes read by its own ammeter. Included by the static decks of benches/model/
-* (currents.sp, cap.sp, noise.sp); benches/model_bench.py runs them.
-* The deck sets .param vcm (input common mode), os (OS code, through VOSC), q (the fbdac's
-* state: 1 = Q high, I_fb out of INTP; 0 = QB high, out of INTN); vdd comes from the corner.
-* Ammeters, each `VMxy BLOCK_PORT NODE 0`: i(VMxy) is the current from the block into the
-* node (the fbdac's and the sinks' are negative).
+* lufsd model bench fixture: every block on INTP and INTN
 
 VDD VDD 0 {vdd}
 

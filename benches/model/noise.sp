@@ -1,20 +1,4 @@
-lufsd model bench: noise of each block as a differential current at the nodes (.noise)
-* Every block but the comparator on the nodes at the test conditions
-* (benches/model/nodes.inc), the nodes held at AC ground by 1 F each (open at DC, so the
-* integrator's CM loop still sets the common mode): each block's ammeter pair then reads
-* its short-circuit noise current, I(into INTP) - I(into INTN), made a voltage of 1 V per A
-* by a CCVS pair. One .noise (10 Hz - 10 kHz, 20 points a decade, so that 10 kHz is a point;
-* the bench integrates from 20 Hz; no KLU) a block:
-*   vi   the V-I with its 1 kOhm input resistors and the bias lines' noise on its tails
-*   int  the integrator's CM sinks (the CM loop's own noise is common mode and cancels)
-*   fb   the feedback DAC with Q high: its sink's noise all goes to INTP (steered by +-1,
-*        the white part is the same in both states; the flicker part is chopped by the
-*        steering at the limit cycle, so this is its upper bound)
-*   os   the offset DAC at code os
-* and a check that rppd makes noise in .noise (kit-notes): one rppd of the V-I's R_S size
-* with 0.1 V across it, its short-circuit noise current against 4kT/R.
-* Each spectrum (V/sqrt(Hz) = A/sqrt(Hz)) goes to mb_noise_NAME.txt; benches/model_bench.py
-* refers them to the input with this corner's G, sums and fits them.
+lufsd model bench: node noise
 .param vcm=0.75 os=32 q=1
 
 .include benches/model/nodes.inc
