@@ -3,6 +3,8 @@ lufsd model bench: node capacitance
 
 .include benches/model/nodes.inc
 
+* No comparator: an operating point of its latch fell back to a transient and failed at
+* tt; cmp.sp measures its input capacitance in a transient instead.
 * AC injection, I_d = 1 A
 IACP 0 INTP dc 0 ac 0.5
 IACN INTN 0 dc 0 ac 0.5

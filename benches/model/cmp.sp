@@ -39,6 +39,8 @@ XFB1 VDD 0 FP1 FN1 Q1 QB1 NBE1 lufsd_fbdac
 VH1 H1 0 {vcmi}
 VFP1 H1 FP1 0
 VFN1 H1 FN1 0
+* The ammeters' currents ring from step to step under trapezoidal integration: read
+* their difference through a 1 ns RC, which delays both edges alike (t_d takes it off).
 BID1 IDR1 0 v = 1e6*(i(vfp1) - i(vfn1))
 RID1 IDR1 IDF1 1k
 CID1 IDF1 0 1p
