@@ -117,9 +117,10 @@ independently, and the duty read from the counts carries a white error of one-si
 - In a 10 kHz band at f = 1.05 MHz: sqrt(S · 10 kHz) = 5.9e-4 rms of duty, 49.5 dB below a
   −6 dBFS tone (0.177 rms of duty). The read-out, not the loop, then sets the SNDR. The
   model with OUT sampled by the 100 MHz clock (model bench, `sndr_readout_db`, project row
-  sndr_readout) gives 50.4 dB at tt against 62.7 dB at OUT itself (`signoff sim` of the
-  model bench at tt on the helper-b branch; the review of release 0.3 found 48.6 to 51.4 dB
-  over the five corners on the CI run's parameters). Release 0.4 states this; release 0.5
+  sndr_readout) gives 48.7 (ss_hot) to 51.6 dB (ff_cold), 50.4 dB at tt, against 61.7 to
+  62.9 dB at OUT itself, and the formula at each record's mean frequency within 0.5 dB of it
+  (`signoff sim signoff/lufsd.toml model --corner C -j 1` at each corner, commit 261f7e7;
+  the review of release 0.3 found 48.6 to 51.4 dB on the CI run's parameters). Release 0.4 states this; release 0.5
   samples OUT four times a clock (both edges of `clk` and of a quadrature clock), which
   divides S by 16 (12 dB).
 - Over a window of N whole periods the duty errs by f / (f_clk · sqrt(6 N)) rms. A duty

@@ -182,6 +182,20 @@ Per corner (specification, sections 3 to 5; architecture, "Verification", row "m
    stretch in release 0.4), readout_noise_db, and beside it the formula's readout_rms_duty
    (sqrt(f / (3 fs²) · 10 kHz) at the record's mean frequency) and readout_formula_db.
 
+Figures of this bench at commit 261f7e7 (`signoff sim signoff/lufsd.toml model --corner C
+-j 1`, one corner at a time):
+
+| corner | sndr_db | sndr_readout_db | readout_formula_db | duty_err | dc deck | cpu_s |
+|---|---|---|---|---|---|---|
+| tt | 62.67 | 50.38 | −50.24 | 0.000172 | attempt 2 of 3 | 337 |
+| ss_hot | 61.72 | 48.71 | −48.90 | 0.000168 | attempt 1 | 341 |
+| ss_cold | 62.59 | 49.68 | −49.64 | 0.000106 | attempt 1 | 383 |
+| ff_hot | 62.09 | 50.37 | −50.29 | 0.000237 | attempt 2 of 3 | 477 |
+| ff_cold | 62.90 | 51.57 | −51.13 | 0.000266 | attempt 1 | 348 |
+
+The dc deck's first attempt stops with "timestep too small" at node ibias at tt (at 31 us,
+with the deck's own windows too) and at ff_hot; its rerun at a 4.5 ns step passes.
+
 It prints `name = number` figures and one `simulated:` line; it exits non-zero on any
 ngspice error, failed measure, operating point solved by ngspice's transient fallback, fit
 whose residual is too large, or model error. cpu_s is the ngspice CPU time of the whole run.
