@@ -174,7 +174,7 @@ Per corner (specification, sections 3 to 5; architecture, "Verification", row "m
    frequency at that input (at least 10 are measured, with the model's frequency 1 % off and
    a period lost at each end), never longer than the deck's own (sized for the slowest
    corner): dc_window_tw0_us, _tw1_us, _tw2_us. Release 0.3 ran the deck's own windows
-   (19–23 periods at tt); at tt the bench's ngspice CPU fell from 403 s to 346 s (both with
+   (19–23 periods at tt); at tt the bench's ngspice CPU fell from 403 s to 337 s (both with
    the dc deck's 'timestep too small' rerun) and duty_err moved from 0.000161 to 0.000172.
 5. At the trim codes, the specification's tone: sndr_db with noise (seed 1; an estimate, its
    noise from .noise), sndr_noiseless_db, thd_db, noise_db, noise_uv; and the same tone and
