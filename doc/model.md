@@ -200,6 +200,33 @@ It prints `name = number` figures and one `simulated:` line; it exits non-zero o
 ngspice error, failed measure, operating point solved by ngspice's transient fallback, fit
 whose residual is too large, or model error. cpu_s is the ngspice CPU time of the whole run.
 
+### Planted fault
+
+The [[fault]] `vi_degeneration_rhigh` (tests/faults/vi_degeneration_rhigh.patch) draws the
+V-I's degeneration resistor R_S in rhigh, the kit's high-resistance poly, instead of rppd at
+the same size: about five times the resistance. It is a slip the model's figures show: G
+falls about four times, the -6 dBFS tone swings the duty about a quarter as far, and the
+input-referred noise rises about four times, so `sndr` (56 dB) must fail. signoff reruns
+the model bench at every corner with the patch applied to a copy. Checked by applying the
+patch to a scratch copy of commit 7946bb9's tree and running `signoff sim
+signoff/lufsd.toml model --corner C` there (the bench's figures are the same at 261f7e7):
+
+| corner | sndr_db with the fault | without (261f7e7) | G with the fault (uS) | noise_uv with the fault |
+|---|---|---|---|---|
+| tt | 50.82 | 62.67 | 0.440 | 282 |
+| ss_hot | 50.10 | 61.72 | 0.403 | 302 |
+| ss_cold | 49.35 | 62.59 | 0.361 | 337 |
+| ff_hot | 53.42 | 62.09 | 0.612 | 205 |
+| ff_cold | 52.43 | 62.90 | 0.538 | 234 |
+
+Rejected candidates, each run the same way: the N half's mirror degeneration four or two
+times long (the halves' symmetry broken, HD3 −48 dB at ss_cold in the vi block bench) made
+the model bench fail rather than give a figure (the V-I fit's residual 0.45 and 0.08 nA at
+ss_hot, over its 0.05 nA; "timestep too small" in currents.sp's .dc at ss_cold, node ibias);
+half the tail current (two tail units of four, or three of the six PBE units feeding the tail
+diode) gave HD3 −56.5 dB at tt in the vi block bench, too near 56 dB to be a clear catch, and
+the 27 C trim at ss_hot then met a frequency falling with FT (ratio 0.98 a code).
+
 ### The decks (`benches/model/`)
 
 `nodes.inc` is the fixture the static decks include: every block of the macro on the
