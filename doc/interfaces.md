@@ -68,8 +68,9 @@ zero and the leak takes a current that offsets the duty; FT scales both threshol
 offset moves with frequency too. The model at tt's parameters (model bench, params_mid.json,
 thresholds scaled to 0.73 and 1.57 MHz, noiseless): equivalent skew −0.138 ns, of which
 delta is +0.060 ns and the leak against the thresholds' asymmetry −0.198 ns; without the
-leak the model gives exactly −delta's slope. The transistors' −0.118 ns at tt agrees in
-sign and size.
+leak the model gives exactly −delta's slope. The transistors give −0.118 ns at tt (duty
+0.499868 at 0.659 MHz, FT 0, and 0.499966 at 1.494 MHz, FT 15: `signoff sim
+signoff/lufsd.toml ftskew --corner tt`, commit cc79553), the model's sign and size.
 
 ## The demodulator, `lufsd_demod` (rtl/lufsd_demod.sv)
 
