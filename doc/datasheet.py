@@ -301,6 +301,12 @@ CONDITIONS = """| condition | value |
 """
 
 
+def _sci(x: float) -> str:
+    """2.2e-4, not 2.2e-04."""
+    mant, exp = f"{x:.1e}".split("e")
+    return f"{mant}e{int(exp)}"
+
+
 def trim_section(logs: Logs, run: str) -> str:
     lo, hi = trim.FREQ_BOUNDS_HZ
     counts = [need(f, "trim_measurements", f"trim bench, {k}")
@@ -337,11 +343,11 @@ duty 0.5 at that FT: never a code measured worse than another (design review of 
 Measurement noise: an OS code moves the duty by about 0.001 (0.5 mV at the input); an FT
 code moves the frequency by about 5.5 %, so 0.5 % frequency resolution is enough. A window
 of N whole periods reads the duty with two errors: the loop's own noise, about
-{trim.LOOP_DUTY_NOISE_10:.1e} rms over 10 periods and falling as 1/sqrt(N) (the model at tt,
+{_sci(trim.LOOP_DUTY_NOISE_10)} rms over 10 periods and falling as 1/sqrt(N) (the model at tt,
 its noise an estimate), and, counted by the demodulator below, the count's quantisation,
 f / (f_clk sqrt(6 N)) rms (the demodulator's "Resolution"). With the 100 MHz clock not
-locked to OUT, 1,000 periods (about 1 ms) give {trim.window_noise(1000):.1e} rms in all and
-10 periods {trim.window_noise(10):.1e}; a window locked to the clock does not average and
+locked to OUT, 1,000 periods (about 1 ms) give {_sci(trim.window_noise(1000))} rms in all and
+10 periods {_sci(trim.window_noise(10))}; a window locked to the clock does not average and
 must not be used. Give the window with `--periods` (and `--clock-mhz` for another clock, 0
 for exact edge times): the procedure then takes an OS step only from codes far enough apart
 for that noise, and calls a step bad data only beyond {trim.NOISE_SIGMAS:g} sigma of it, so
