@@ -1,7 +1,4 @@
-* lufsd test conditions: lufsd specification, section 3, for every bench of the loop.
-* The deck that includes this sets .param vcm, ten (EN's rising step), os, ft and
-* defines node VDN, the differential input vd as a function of time; vdd comes from
-* the corner. The deck instantiates the macro between these nets.
+* lufsd test conditions (specification, section 3)
 
 * bias: 1.00 uA into IBIAS from an ideal source, in parallel with 10 MOhm and 1 pF
 IBIAS_SRC 0 IBIAS 1u

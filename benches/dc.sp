@@ -1,10 +1,6 @@
 lufsd dc: duty at vd = -200, -100, 0, +100, +200 mV, chained in one transient, mid codes
-* Rows: inl (dc.inl_pct) at vcm 0.70 and 0.80 V. Also prints each duty, the duty gain,
-* the polarity and the zero-input frequency. benches/loop_bench.py dc runs this deck and measures OUT.
 .param vcm=0.75 os=32 ft=8 ten=1u tmax=5n
-* Windows of whole periods: 11 periods at the slowest corner's f(v) (ss_hot: f0 about
-* 0.61 MHz at mid codes, duty gain 2.09 per volt: 5.5 us a period at +-200 mV).
-* tstart: EN to the first window; tsettle: input step to the next window.
+* windows: 11 periods at ss_hot's f(v); tstart: EN to the first window; tsettle: step to the next
 .param tstart=6u tsettle=3u tw2=64u tw1=24u tw0=20u
 .param s1={ten+tstart+tw2} s2={s1+tsettle+tw1} s3={s2+tsettle+tw0}
 .param s4={s3+tsettle+tw1} tend={s4+tsettle+tw2}

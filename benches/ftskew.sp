@@ -1,13 +1,6 @@
 lufsd ftskew: zero-input duty and frequency at FT 0 and FT 15, OS 32: the loop's duty against frequency
-* Design review of release 0.1, F4 (and R5): a rise/fall difference delta between the
-* feedback DAC's switching and OUT's edges moves the measured duty by delta * f, so the
-* duty's slope against the loop frequency, as FT moves it, is an equivalent skew of the whole
-* loop, to hold against the comparator bench's delta (skew_ns). Project row ft_skew.
-* benches/loop_bench.py ftskew runs this deck once at FT 0 and once at FT 15 (`.param ft`
-* behind the body), each in its own folder with its own rerun rule, and measures OUT.
 .param vcm=0.75 os=32 ft=0 ten=1u tmax=5n
-* Windows start 12 us after EN (the offset DAC settles 8-13 us after EN, signoff/pending)
-* and hold about 20 periods at FT 0 at the slowest corner (ss_hot: about 0.55 MHz).
+* windows: from 12 us after EN (the offset DAC settles 8-13 us), 20 periods at ss_hot's FT 0
 .param tstart=12u tw=36u tend={ten+tstart+tw}
 .csparam tmaxv={tmax} vddp={vdd} ten={ten} tstart={tstart} tend={tend}
 

@@ -1,23 +1,4 @@
-"""The loop benches dc, startup and power: run the plain deck benches/BENCH.sp, then measure.
-
-signoff runs this once for each corner (`command = "python3 benches/loop_bench.py BENCH"`),
-from the project's root, with SIGNOFF_DIR the run folder. ngspice is run through
-benches/ngspice_runner.py: the deck gets the corner's header ($SIGNOFF_HEADER: models,
-.temp, vdd) and the leaf cells ($SIGNOFF_NETLIST) in front, `.param tmax=...` and the
-corner's own parameters (SIGNOFF_VCM for the dc bench's `at`) behind.
-
-ngspice stops now and then with "timestep too small" at a comparator decision, whatever
-the integration method, solver or shunt options (design notes, "Benches"). Such a run is
-run again with the maximum step (the deck's `.param tmax=5n`) 10 % shorter, then 10 %
-longer; a third stop, or any other
-ngspice error, fails the bench. Every attempt's log stays in the run folder (run.log is
-the last, run_attemptN.log each).
-
-It prints `name = number` lines (the figures) and one `simulated:` line saying what ran:
-the corner, the temperature ngspice reports, the attempt that gave the figures and the kit
-devices of the netlist signoff supplied. Any waveform it cannot measure (truncated, too
-few periods) exits non-zero.
-"""
+"""Loop benches: dc, startup, power and ftskew."""
 
 from __future__ import annotations
 
@@ -112,7 +93,8 @@ def startup(folder: Path) -> None:
     for vd, tag in ((-0.2, "m200"), (0.0, "0"), (0.2, "p200")):
         name = {-0.2: "-0.2", 0.0: "0", 0.2: "0.2"}[vd]
         t, (out, vib, vp, vn, ivdd) = read_wrdata(folder / f"su_{name}.txt", columns=5)
-        if t[-1] < cond["tend"] * (1 - 1e-9):
+        tend = cond["tend0"] if vd == 0.0 else cond["tend"]
+        if t[-1] < tend * (1 - 1e-9):
             raise MeasureError(f"startup at {name} V: truncated at {t[-1]:g} s")
         # the first edge is the specification's figure; the second is the loop's own
         # (the comparator may settle into its high state at EN, before any ramp)
@@ -127,8 +109,8 @@ def startup(folder: Path) -> None:
         # EN low: what the pin takes (the source's 1 uA less its 10 MOhm) and VDD's leakage
         fig(f"ibias_pin_en_low_{tag}_ua", (IBIAS_A - float(vib[at_en][-1]) / 10e6) * 1e6)
         fig(f"ivdd_en_low_{tag}_na", -float(np.mean(ivdd[at_en])) * 1e9)
-        n = whole_periods(t, out, vdd / 2, ten + 5e-6, ten + 35e-6)
-        fig(f"periods_{tag}", n)
+        if vd:  # the zero-input run ends after its first edges
+            fig(f"periods_{tag}", whole_periods(t, out, vdd / 2, ten + 5e-6, ten + 35e-6))
     fig("first_edge_us", worst * 1e6)
     fig("second_edge_us", worst2 * 1e6)
 

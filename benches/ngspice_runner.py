@@ -1,28 +1,4 @@
-"""The one place the command benches run ngspice from.
-
-Every command bench (loop_bench.py, trim_bench.py, run_deck.py, blocks/osdac.py; the model
-bench of release 0.3) runs ngspice through this module:
-
-- write_deck(): a plain deck with the corner's header ($SIGNOFF_HEADER) and cells
-  ($SIGNOFF_NETLIST) in front and `.param tmax=...` plus the corner's parameters behind
-  the body.
-- run_batch(): `ngspice -b` on a deck, with the bounded rerun rule: a run that ngspice stops
-  with "timestep too small" runs again with another maximum step (TMAX: 10 % shorter,
-  then 10 % longer), at most twice more; every attempt's log stays (NAME_attempt1.log ...).
-  Any other ngspice error, or a third stop, raises SimError.
-- Pipe: one ngspice process in pipe mode (`ngspice -p`), one command at a time, fenced by
-  an echo; errors and stops raise at the command that met them. run_until() runs a
-  transient in stretches (stop when time > T, resume), so a bench can look at the
-  waveform and decide how far to go. with_reruns() gives a pipe-mode job the same
-  rerun rule (the job starts again from its first transient with the next step).
-- errors(), stopped(), analysis_temps(), op_fallbacks(): what a log says.
-- simulated(): the `simulated:` line (corner, netlist, cells and kit device count, the
-  temperatures ngspice used, the attempt). fig() prints a `name = number` figure and
-  refuses a value that is not a finite number; figures() reads them from a log and
-  refuses a line of that form it cannot parse.
-
-Benches share no results and write no cache: everything lives in $SIGNOFF_DIR.
-"""
+"""ngspice runner of the command benches."""
 
 from __future__ import annotations
 

@@ -1,7 +1,5 @@
 lufsd power: analog supply power at zero input, mid codes, after start-up
-* Row: power (power.uw) at tt. The macro is lufsd_core, the top with one supply pin a
-* block, so that the current of each block is read from its own source; all sit at
-* {vdd}. benches/loop_bench.py power runs this deck and averages over whole periods.
+* lufsd_core: one supply source a block, all at {vdd}
 .param vcm=0.75 os=32 ft=8 ten=1u tmax=5n
 * start-up, then at least 10 whole periods at the slowest corner's zero-input f
 .param tstart=6u tw0=16u tend={ten+tstart+tw0}

@@ -1,21 +1,4 @@
-"""Run a plain block deck as a command bench: python3 benches/run_deck.py benches/blocks/vi.sp
-
-signoff runs it once for each corner (and sample). It writes the deck into $SIGNOFF_DIR with
-the corner's header and cells in front and `.param tmax=...` behind the body, runs ngspice
-with the rerun rule of benches/ngspice_runner.py (a "timestep too small" stop runs again
-with another maximum step, at most twice more, every attempt's log kept), and passes the
-deck's `name = number` lines through after a `simulated:` line. The steps are the deck's
-own `.param tmax=X` (X, 0.9 X, 1.1 X).
-
-A deck with transients takes its maximum step from the parameter: `.param tmax=5n` in the
-deck (its value, and its default when run alone), `.csparam tmaxv={tmax}` and `tran 2n 10u 0 $&tmaxv` in
-its .control section, or `.tran 2n 10u 0 {tmax}` in the netlist part; the `.param tmax`
-written behind the body overrides the deck's own. A deck that never names tmax is run
-once: a stop fails it (a rerun would repeat the same run).
-
-Exits non-zero on any ngspice error, a third stop, an operating point ngspice solved by its
-transient fallback, a figure line it cannot parse, or a deck that printed no figure.
-"""
+"""Block deck runner."""
 
 from __future__ import annotations
 

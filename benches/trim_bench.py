@@ -1,36 +1,4 @@
-"""lufsd trim bench: the product's trim at 27 C and 1.2 V, then the figures at the corner.
-
-signoff runs this once for each corner and mismatch sample (a command bench). All the
-simulations of one run happen in one ngspice process, driven through its pipe mode
-(benches/ngspice_runner.py), so the mismatch draw of the sample stays the same from the
-trim to the last figure.
-
-Per run (lufsd specification, section 4; architecture, "Verification"):
-  1. 27 C, 1.2 V, mid codes, one transient: the zero-input window, then +50 mV
-     -> trim.offset_untrimmed_mv, the duty gain, the untrimmed frequency.
-  2. In the same transient, the product's procedure (lufsd.trim.search): at each code pair
-     it asks for, the codes change on their pins (the sources are altered while the
-     transient is paused, as a tester sets pins on a running die) and the zero-input duty
-     and frequency are read; it returns the trimmed codes, FT first, then OS at the final FT.
-  3. trim.offset_mv: the zero-input duty at the trimmed codes (measured in step 2) over the
-     duty gain of step 1 (the same run and conditions; the codes move the duty, not the
-     gain), and trim.freq_27c_mhz.
-  4. At the corner's VDD and temperature with the 27 C codes, a new transient: trim.freq_mhz
-     and the offset there with its own gain; trim.drift_mv = that offset - trim.offset_mv.
-     At tt the corner is the trim condition, so step 3 gives the figures and the drift is 0.
-  5. At tt mismatch samples also (second review of the plan, case 1): the same sample and
-     codes at 1.08 V and 105 C and at 1.32 V and 0 C; trim.drift_mismatch_mv is the
-     larger of the two drifts in magnitude.
-
-Windows are read as the transient runs: the transient is paused, its OUT read, and resumed
-until the window holds exactly 10 whole periods (the specification's least). The window
-begins after the loop has settled: at EN, at the first rising edge 8 us or more after it
-and after at least two earlier rising edges (one whole loop period); after a change of
-codes or input, at the second rising edge after it (one whole period skipped). A stop
-("timestep too small") runs that transient's whole job again with another maximum step
-(at most twice more). Prints `name = number` lines; any simulation or measurement that
-fails exits non-zero.
-"""
+"""lufsd trim bench."""
 
 from __future__ import annotations
 
@@ -74,10 +42,8 @@ F_FIRST = 1.3e6  # frequency the first window is first run for (it is then exten
 HOT_SLOW = 0.8  # the 27 C frequency may fall by a fifth at another supply and temperature
 STRETCHES = 12  # at most this many resumes to fill one window
 TSTOP = 1e-3  # the transient's end; windows pause it long before
-# VDD and temperature for step 5 at tt samples: 0 and 105 C, 1.08 and 1.32 V, paired hot
-# with the low supply and cold with the high one. A full run with all four pairs
-# (design notes) found the supply moving a sample's drift by 0.27 mV at most and the
-# temperature by up to 1.45 mV, so the other two pairs were dropped for CI time.
+# step 5 at tt samples: hot with the low supply, cold with the high one (the other two pairs
+# moved no sample's drift by more than 0.27 mV)
 SAMPLE_CONDITIONS = ((1.08, 105.0), (1.32, 0.0))
 OS_PINS = ("vos5", "vos4", "vos3", "vos2", "vos1", "vos0")
 FT_PINS = ("vft3", "vft2", "vft1", "vft0")

@@ -1,0 +1,207 @@
+# lufsd loop benches
+
+This guide is for you if you run or change the loop benches (dc, startup, power, ftskew,
+trim), the block decks that go through `benches/run_deck.py`, or the runner they share,
+`benches/ngspice_runner.py`. The rows they judge are in the lufsd specification (section 5)
+and the project's own rows in `signoff/lufsd.toml`; the measurement definitions are the
+specification's (section 4).
+
+## Running a bench
+
+signoff runs each bench once for each corner (and each mismatch sample where a row asks for
+samples), from the project's root, with these variables:
+
+| variable | what it holds |
+|---|---|
+| `SIGNOFF_DIR` | the run folder: everything a bench writes goes there |
+| `SIGNOFF_HEADER` | the corner's header: model libraries, solver options (`[spice]`), `.temp`, `.param vdd` |
+| `SIGNOFF_NETLIST` | the leaf cells: the drawn comparator and fbdac extracted, the other blocks' schematics |
+| `SIGNOFF_CORNER`, `_PROCESS`, `_VDD`, `_TEMP` | the corner |
+| `SIGNOFF_SEED` | the mismatch sample's seed (empty for the nominal run) |
+| `SIGNOFF_<NAME>` | a row's `at` parameter, such as `SIGNOFF_VCM` for the dc bench |
+
+While you work, run one bench at one corner:
+
+    signoff sim signoff/lufsd.toml dc --corner ss_cold --at vcm=0.8 -j 2
+    signoff sim signoff/lufsd_crossings.toml dc --corner ff_hot_lv --at vcm=0.7 --out build/crossings -j 2
+
+`signoff sim ... trim --corner tt` also runs the 30 mismatch samples; add `--samples N` for
+fewer. Benches share no results and write no cache.
+
+Every bench prints `name = number` lines (its figures) and one `simulated:` line that says
+what ran: the corner, nominal or the sample's seed, the temperatures ngspice reported, the
+attempt that gave the figures and the subcircuits and kit devices of the netlist signoff
+supplied. A waveform a bench cannot measure (truncated, too few periods), a figure that is
+not a finite number, or a netlist with no kit device makes it exit non-zero.
+
+## The runner (`benches/ngspice_runner.py`)
+
+Every command bench (loop_bench.py, trim_bench.py, run_deck.py, blocks/osdac.py and the model
+bench) runs ngspice through this module.
+
+- `write_deck()` writes a plain deck into the run folder: its title, then the corner's header
+  and cells, then the deck's body (its relative `.include`s of `benches/` and `spice/` made
+  absolute), then `.param tmax=...`, the corner's parameters and any extra lines.
+  A parameter reaches a deck as `.param NAME=VALUE` behind its body when signoff sets
+  `SIGNOFF_NAME` and the deck itself declares NAME with a top-level `.param` (its default).
+  signoff's own variables (corner, process, vdd, temp, seed, dir, header, netlist, tmax) are
+  never deck parameters.
+- `run_batch()` runs `ngspice -b` on a deck with the bounded rerun rule: a run that ngspice
+  stops with "timestep too small" runs again with another maximum step, at most twice more.
+  Every attempt's log stays (`NAME_attempt1.log` ...; `NAME.log` is the last). Any other
+  ngspice error, or a third stop, fails the bench. ngspice runs under `stdbuf -oL` so that
+  its notes on stderr stay in order with the deck's echo lines.
+- The maximum steps of the attempts are the deck's own `.param tmax=X`: X, then 10 % shorter,
+  then 10 % longer. A deck that names no tmax gets one attempt, since a rerun would repeat
+  the same run. The loop decks use 5 ns: 20 ns read the loop frequency 3 % high (design
+  notes, "Benches").
+- `Pipe` is one ngspice process in pipe mode (`ngspice -p`), one command at a time, fenced by
+  an echo; an error or a stop raises at the command that met it. `Pipe.tran()` starts a
+  transient paused at a given time and `run_until()` resumes it to the next pause, so that a
+  bench can look at the waveform and decide how far to go. ngspice keeps `stop when`
+  conditions after `resume`, so each pause first deletes the old one. `with_reruns()` gives
+  a pipe-mode job the same rerun rule: the job starts again from its first transient with
+  the next maximum step.
+- `errors()`, `stopped()`, `analysis_temps()` and `op_fallbacks()` read a log: ngspice's
+  error lines (less the harmless "no simulations run" of a deck whose analyses are all in
+  its control section), a stop, the temperatures of the analyses, and the operating points
+  ngspice solved by its transient fallback (gmin and source stepping failed; the point is a
+  transient's end, possibly a latch left metastable).
+- `simulated()` prints the `simulated:` line, counting the subcircuits and kit devices inline
+  or included (signoff writes a drawn cell's extraction to a file it includes, and with
+  `--schematic` every cell inline). `fig()` prints a figure and refuses a value that is not
+  a finite number; `figures()` reads a deck's figures from its log and refuses a line of
+  that form it cannot parse (a failed measure, an unset vector).
+
+## Solver options
+
+The `[spice]` options of `signoff/lufsd.toml` reach every deck through the header:
+`reltol=1e-4 rshunt=1e12 pivrel=1e-6`, trapezoidal integration.
+
+- `pivrel=1e-6` (release 0.4) ended the "timestep too small" stops (design notes, "Benches").
+  ngspice's sparse solver chooses its pivot order at the transient's first point, with EN
+  low, and keeps it for the whole run unless a pivot becomes exactly zero. With the default
+  relative threshold, 1e-3, runs stopped at the comparator's decisions: Newton failed at
+  every step down to the smallest, whatever the node ngspice named. With 1e-6 the solver
+  keeps diagonal pivots, which the capacitance on every node holds large. The model bench's
+  operating points at ss_cold needed the same setting.
+- `rshunt=1e12` puts 1 TOhm from every node to ground: 1 pA at 1 V, 0.2 % of the offset
+  DAC's 0.5 nA unit.
+
+The bounded rerun stays as a guard; the `simulated:` line says which attempt gave the
+figures, and a run that needed a rerun is worth reading.
+
+## Block decks (`benches/run_deck.py`)
+
+`python3 benches/run_deck.py benches/blocks/vi.sp` runs a plain block deck as a command
+bench: the deck goes into the run folder with the corner's header and cells in front and
+`.param tmax=...` behind, runs with the rerun rule, and its `name = number` lines pass
+through after a `simulated:` line.
+
+A deck with transients takes its maximum step from the parameter: `.param tmax=5n` in the
+deck (its value, and its default when you run the deck alone), `.csparam tmaxv={tmax}` and
+`tran 2n 10u 0 $&tmaxv` in its control section, or `.tran 2n 10u 0 {tmax}` in the netlist
+part; the `.param tmax` written behind the body overrides the deck's own. A deck that never
+names tmax runs once.
+
+run_deck.py fails on any ngspice error, a third stop, an operating point ngspice solved by
+its transient fallback, a figure line it cannot parse, or a deck that printed no figure.
+
+## Test conditions (`benches/conditions.inc`)
+
+Every loop deck includes the specification's test conditions (section 3): the 1.00 uA bias
+with 10 MOhm and 1 pF, EN's 0-to-VDD step through 10 kOhm with 0.2 pF at the pin, the inputs
+VINP = vcm + vd/2 and VINN = vcm - vd/2 each through 1 kOhm, 50 fF on OUT and the static
+codes on OS[5:0] and FT[3:0]. The deck that includes it sets `.param vcm`, `ten` (EN's
+rising step), `os` and `ft`, and defines node VDN, the differential input vd as a function
+of time; vdd comes from the corner. The deck instantiates the macro between these nets.
+
+## dc, startup, power and ftskew (`benches/loop_bench.py BENCH`)
+
+loop_bench.py runs the plain deck `benches/BENCH.sp` through the runner, then measures OUT.
+The deck gets the corner's header and the leaf cells in front, and `.param tmax=...` and the
+corner's own parameters (`SIGNOFF_VCM` for the dc bench's `at`) behind.
+
+| bench | deck | what it runs | rows | also prints |
+|---|---|---|---|---|
+| dc | `dc.sp` | the five DC inputs -200, -100, 0, +100, +200 mV chained in one transient, mid codes, `{vcm}` | inl (`dc.inl_pct`) at vcm 0.70 and 0.80 V; full_scale at tt | each duty, frequency and period count, the duty gain, the full scale (0.5 over the gain), the polarity |
+| startup | `startup.sp` | EN's step at vd = -200, 0, +200 mV | startup_edge (`startup.first_edge_us`), startup_osc_pos and _neg (`startup.periods_p200`, `_m200`) | the second edge, V(INTP), V(INTN), V(IBIAS) at EN's step, the pin current and VDD's current with EN low (design review R3, R4) |
+| power | `power.sp` | zero input, mid codes, each block on its own supply source (`lufsd_core`) | power (`power.uw`) at tt | the current of each block |
+| ftskew | `ftskew.sp` | zero input at FT 0 and at FT 15, OS 32, each a transient of its own | project row ft_skew | duty and frequency at each code |
+
+- dc: the windows hold whole periods, 11 at the slowest corner's f(v) (ss_hot: f0 about
+  0.61 MHz at mid codes, duty gain 2.09 per volt, so 5.5 us a period at +-200 mV): 64 us at
+  +-200 mV, 24 us at +-100 mV, 20 us at zero. The first window starts 6 us after EN, each
+  later one 3 us after its input step. The model bench runs the same deck in its own folder
+  and measures it with `loop_bench.dc_points()`.
+- startup: the first edge is the specification's figure; the second is the loop's own (OUT
+  stays low until the integrator's start-up hold releases, design review of release 0.1, F3).
+  The runs at +-200 mV last 35.5 us after EN's step, to cover the 5 to 35 us window of the
+  period count; the run at zero input, whose period count is no row, stops 20 us after it
+  (its first two edges, with room for a start-up hold that ends late: the planted fault
+  startup_hold_late puts the first edge near 14 us).
+- power: zero input, mid codes; the mean of each current over whole periods (a trapezoid over
+  the solver's steps), after start-up and at least 10 whole periods at the slowest corner's
+  zero-input frequency (6 us, then 16 us).
+- ftskew: a rise/fall difference delta between the feedback DAC's switching and OUT's edges
+  moves the measured duty by delta * f (design review of release 0.1, F4; R5), so the duty's
+  slope against the loop frequency, as FT moves it, is an equivalent skew of the whole loop,
+  to hold against the comparator bench's delta. Each code runs in its own folder with its
+  own rerun rule, so that a stop in one does not make the other run again. The windows start
+  12 us after EN (the offset DAC settles 8 to 13 us after EN, signoff/pending) and hold
+  about 20 periods at FT 0 at the slowest corner (ss_hot: about 0.55 MHz).
+
+Each deck echoes its conditions (VDD, EN's step, the window edges) into a small text file
+beside its waveform; loop_bench.py reads them from there.
+
+## trim (`benches/trim_bench.py`)
+
+The trim bench runs the product's trim at 27 C and 1.2 V, then measures the figures at the
+corner. It runs once for each corner and mismatch sample, and all the simulations of one run
+happen in one ngspice process, driven through pipe mode, so that the sample's mismatch draw
+stays the same from the trim to the last figure.
+
+Each run (lufsd specification, section 4; lufsd architecture, "Verification"):
+
+1. 27 C, 1.2 V, mid codes, one transient: the zero-input window, then +50 mV:
+   `trim.offset_untrimmed_mv`, the duty gain, the untrimmed frequency.
+2. In the same transient, the product's procedure (`lufsd.trim.search`): at each code pair it
+   asks for, the codes change on their pins (the sources are altered while the transient is
+   paused, as a tester sets pins on a running die) and the zero-input duty and frequency are
+   read. It returns the trimmed codes, FT first, then OS at the final FT.
+3. `trim.offset_mv`: the zero-input duty at the trimmed codes (measured in step 2) over the
+   duty gain of step 1 (the same run and conditions; the codes move the duty, not the gain);
+   and `trim.freq_27c_mhz`.
+4. At the corner's VDD and temperature with the 27 C codes, a new transient: `trim.freq_mhz`
+   and the offset there with its own gain; `trim.drift_mv` is that offset minus
+   `trim.offset_mv`. At tt the corner is the trim condition, so step 3 gives the figures and
+   the drift is 0.
+5. At tt mismatch samples also (second review of the plan, case 1): the same sample and codes
+   at 1.08 V and 105 C and at 1.32 V and 0 C; `trim.drift_mismatch_mv` is the larger of the
+   two drifts in magnitude. A full run with all four pairs of 0/105 C and 1.08/1.32 V found
+   the supply moving a sample's drift by 0.27 mV at most and the temperature by up to 1.45 mV,
+   so the hot corner is paired with the low supply and the cold one with the high supply.
+
+Windows are read as the transient runs: the transient is paused, OUT read, and resumed until
+the window holds exactly 10 whole periods (the specification's least). A window begins after
+the loop has settled:
+
+- at EN: at the first rising edge 8 us or more after EN's step and after at least two
+  earlier rising edges (one whole loop period). The offset DAC, sized for matching at its
+  carries, settles slowly: at code 32 the duty starts about 4e-3 high and is within 2e-4 about
+  8 us after EN; the loop itself has settled 3.5 us after EN;
+- after a change of codes or input: at the second rising edge after it (one whole period
+  skipped).
+
+The first window is first run for 1.3 MHz and then extended; later windows are sized from
+the frequency just measured (at another supply and temperature, from 0.8 of the 27 C
+frequency). A window resumed 12 times without 10 periods fails the bench (the loop is not
+running). A stop runs that transient's whole job again with another maximum step, at most
+twice more.
+
+The temperature: `reset` (needed after `alterparam`) restores the header's `.temp`, so the
+bench gives `option temp` after it, and reads the analysis temperature of every transient
+from ngspice's output; it fails when it is not the one asked for. `cpu_s` is the ngspice CPU
+time of the run.
+
+The model bench runs step 1 to 3 with the same code (`trim_bench.Bench.trim27`).
