@@ -22,6 +22,7 @@ from lufsd.measure import (  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import trim_bench  # noqa: E402
 from ngspice_runner import (  # noqa: E402
     SimError,
     analysis_temps,
@@ -29,6 +30,7 @@ from ngspice_runner import (  # noqa: E402
     fig,
     run_batch,
     simulated,
+    with_reruns,
     write_deck,
 )
 
@@ -63,16 +65,53 @@ def dc_tag(vd: float) -> str:
     return ("m" if vd < 0 else "p") + f"{abs(vd) * 1e3:.0f}" if vd else "0"
 
 
-def dc(folder: Path) -> None:
+DC_INPUTS = (-0.2, -0.1, 0.0, 0.1, 0.2)  # V, in this order in one transient
+F_DC_FIRST = 1.3e6 * (1 - 0.8**2)  # first guess of f at -200 mV (the window is then extended)
+
+
+def dc_run(folder: Path) -> tuple[list, str]:
+    """The five inputs in one paused-and-resumed transient at the corner, mid codes: a list
+    of (vd in V, trim_bench.Window of exactly 10 whole periods), and what ran."""
+    vcm = float(os.environ.get("SIGNOFF_VCM", "0.75"))
+    vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    bench = trim_bench.Bench(folder, Path(os.environ["SIGNOFF_HEADER"]),
+                             Path(os.environ["SIGNOFF_NETLIST"]), vcm=vcm, vd=DC_INPUTS[0])
+
+    def job(tmax, attempt):
+        bench.sim.cmd(f"alter vvd dc={DC_INPUTS[0]}")  # a rerun starts at the first input
+        tr = bench._start(tmax, vdd, temp, trim_bench.OS_MID, trim_bench.FT_MID, F_DC_FIRST)
+        points, f_est, v_last = [], F_DC_FIRST, DC_INPUTS[0] / 0.25
+        for k, vd in enumerate(DC_INPUTS):
+            if k:
+                tr.change(vd=vd)
+                # f follows 1 - v^2 (v = vd over the nominal 250 mV full scale)
+                f_est *= (1 - min((vd / 0.25) ** 2, 0.9)) / (1 - min(v_last ** 2, 0.9))
+                v_last = vd / 0.25
+            w = bench._window(tr, f_est)
+            f_est = w.freq_hz
+            points.append((vd, w))
+        bench.sim_time = tr.t_now
+        return points
+
+    try:
+        points, attempt, tmax = with_reruns(job)
+    finally:
+        bench.sim.close()
+    how = (f"attempt {attempt} of 3, maximum step {tmax}; one transient of "
+           f"{bench.sim_time * 1e6:.0f} us, {bench.windows} windows of 10 whole periods")
+    return points, how, bench.temps_seen
+
+
+def dc(folder: Path, points: list) -> None:
     """Duty at the five inputs; INL against the line through the +-200 mV points; full scale."""
     vds, duties = [], []
-    for vd, s in dc_points(folder):
+    for vd, s in points:
         vds.append(vd)
         duties.append(s.duty)
         tag = dc_tag(vd)
         fig(f"duty_{tag}", s.duty)
         fig(f"freq_{tag}_mhz", s.freq_hz / 1e6)
-        fig(f"periods_{tag}", s.periods)
+        fig(f"periods_{tag}", trim_bench.PERIODS)
     vds, duties = np.array(vds), np.array(duties)
     lo, hi = np.argmin(vds), np.argmax(vds)
     slope = (duties[hi] - duties[lo]) / (vds[hi] - vds[lo])
@@ -166,6 +205,16 @@ def main(argv: list[str]) -> int:
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
         deck = ROOT / "benches" / f"{argv[1]}.sp"
+        if argv[1] == "dc":
+            cpu0 = os.times()
+            points, how, temps = dc_run(folder)
+            simulated(how, temps, "five inputs at vcm "
+                      f"{os.environ.get('SIGNOFF_VCM', '0.75')} V, mid codes (benches/trim_bench.py's deck)")
+            dc(folder, points)
+            cpu = os.times()
+            fig("cpu_s", cpu.children_user + cpu.children_system
+                - cpu0.children_user - cpu0.children_system)
+            return 0
         if argv[1] == "ftskew":
             # one transient a code, each with its own rerun rule: a 'timestep too small'
             # stop in one does not make the other run again

@@ -139,17 +139,18 @@ class Point:
 
 
 class Bench:
-    def __init__(self, folder: Path, header: Path, netlist: Path):
+    def __init__(self, folder: Path, header: Path, netlist: Path, vcm: float = 0.75,
+                 vd: float = 0.0):
         self.folder = folder
         deck = folder / "trim.sp"
         deck.write_text(
             "lufsd trim bench: deck driven by benches/trim_bench.py in one ngspice process\n"
             f".include {header}\n"
             f".include {netlist}\n"
-            f".param vcm=0.75 os={OS_MID} ft={FT_MID} ten={TEN}\n"
+            f".param vcm={vcm} os={OS_MID} ft={FT_MID} ten={TEN}\n"
             f".include {ROOT}/benches/conditions.inc\n"
             f".include {ROOT}/spice/lufsd.spice\n"
-            "VVD VDN 0 0\n"
+            f"VVD VDN 0 {vd}\n"
             "VDD VDD 0 {vdd}\n"
             "XDUT VDD 0 VINP VINN IBIAS EN OS5 OS4 OS3 OS2 OS1 OS0 FT3 FT2 FT1 FT0 OUT lufsd\n"
             ".save v(out)\n"

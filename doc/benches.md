@@ -118,22 +118,28 @@ of time; vdd comes from the corner. The deck instantiates the macro between thes
 
 ## dc, startup, power and ftskew (`benches/loop_bench.py BENCH`)
 
-loop_bench.py runs the plain deck `benches/BENCH.sp` through the runner, then measures OUT.
-The deck gets the corner's header and the leaf cells in front, and `.param tmax=...` and the
-corner's own parameters (`SIGNOFF_VCM` for the dc bench's `at`) behind.
+loop_bench.py runs startup, power and ftskew as the plain deck `benches/BENCH.sp` through the
+runner, then measures OUT. The deck gets the corner's header and the leaf cells in front, and
+`.param tmax=...` and the corner's own parameters behind. The dc bench runs its five inputs in
+one paused-and-resumed transient through the trim bench's deck and window code (below).
 
 | bench | deck | what it runs | rows | also prints |
 |---|---|---|---|---|
-| dc | `dc.sp` | the five DC inputs -200, -100, 0, +100, +200 mV chained in one transient, mid codes, `{vcm}` | inl (`dc.inl_pct`) at vcm 0.70 and 0.80 V; full_scale at tt | each duty, frequency and period count, the duty gain, the full scale (0.5 over the gain), the polarity |
+| dc | the trim bench's deck | the five DC inputs -200, -100, 0, +100, +200 mV in one transient, mid codes, vcm from `SIGNOFF_VCM` | inl (`dc.inl_pct`) at vcm 0.70 and 0.80 V; full_scale at tt | each duty, frequency and period count, the duty gain, the full scale (0.5 over the gain), the polarity |
 | startup | `startup.sp` | EN's step at vd = -200, 0, +200 mV | startup_edge (`startup.first_edge_us`), startup_osc_pos and _neg (`startup.periods_p200`, `_m200`) | the second edge, V(INTP), V(INTN), V(IBIAS) at EN's step, the pin current and VDD's current with EN low (design review R3, R4) |
 | power | `power.sp` | zero input, mid codes, each block on its own supply source (`lufsd_core`) | power (`power.uw`) at tt | the current of each block |
 | ftskew | `ftskew.sp` | zero input at FT 0 and at FT 15, OS 32, each a transient of its own | project row ft_skew | duty and frequency at each code |
 
-- dc: the windows hold whole periods, 11 at the slowest corner's f(v) (ss_hot: f0 about
-  0.61 MHz at mid codes, duty gain 2.09 per volt, so 5.5 us a period at +-200 mV): 64 us at
-  +-200 mV, 24 us at +-100 mV, 20 us at zero. The first window starts 6 us after EN, each
-  later one 3 us after its input step. The model bench runs the same deck in its own folder
-  and measures it with `loop_bench.dc_points()`.
+- dc: each window holds exactly 10 whole periods, read as the transient runs, with the trim
+  bench's rules: the first window (-200 mV) starts at the first rising edge 8 us or more
+  after EN and after two earlier rising edges; after each input step (the input source is
+  altered while the transient is paused) the window starts at the second rising edge. The
+  next window is first run for the frequency just measured, scaled by 1 - v^2. At tt this
+  simulates about 110 us instead of 215 us. A stop runs the whole transient again with
+  another maximum step (at most twice more). `benches/dc.sp` is the earlier form, the five
+  inputs chained with fixed windows (11 periods at ss_hot's f(v): 64 us at +-200 mV, 24 us at
+  +-100 mV, 20 us at zero, the first 6 us after EN, the others 3 us after their step); the
+  model bench still runs it in its own folder and measures it with `loop_bench.dc_points()`.
 - startup: the first edge is the specification's figure; the second is the loop's own (OUT
   stays low until the integrator's start-up hold releases, design review of release 0.1, F3).
   The runs at +-200 mV last 35.5 us after EN's step, to cover the 5 to 35 us window of the
@@ -151,8 +157,8 @@ corner's own parameters (`SIGNOFF_VCM` for the dc bench's `at`) behind.
   12 us after EN (the offset DAC settles 8 to 13 us after EN, signoff/pending) and hold
   about 20 periods at FT 0 at the slowest corner (ss_hot: about 0.55 MHz).
 
-Each deck echoes its conditions (VDD, EN's step, the window edges) into a small text file
-beside its waveform; loop_bench.py reads them from there.
+Each plain deck echoes its conditions (VDD, EN's step, the window edges) into a small text
+file beside its waveform; loop_bench.py reads them from there.
 
 ## trim (`benches/trim_bench.py`)
 
@@ -204,4 +210,5 @@ bench gives `option temp` after it, and reads the analysis temperature of every 
 from ngspice's output; it fails when it is not the one asked for. `cpu_s` is the ngspice CPU
 time of the run.
 
-The model bench runs step 1 to 3 with the same code (`trim_bench.Bench.trim27`).
+The model bench runs step 1 to 3 with the same code (`trim_bench.Bench.trim27`), and the dc
+bench uses the same deck (`Bench`, with its vcm and first input) and windows.
