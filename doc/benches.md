@@ -78,13 +78,19 @@ bench) runs ngspice through this module.
 The `[spice]` options of `signoff/lufsd.toml` reach every deck through the header:
 `reltol=1e-4 rshunt=1e12 pivrel=1e-6`, trapezoidal integration.
 
-- `pivrel=1e-6` (release 0.4) ended the "timestep too small" stops (design notes, "Benches").
-  ngspice's sparse solver chooses its pivot order at the transient's first point, with EN
-  low, and keeps it for the whole run unless a pivot becomes exactly zero. With the default
-  relative threshold, 1e-3, runs stopped at the comparator's decisions: Newton failed at
-  every step down to the smallest, whatever the node ngspice named. With 1e-6 the solver
-  keeps diagonal pivots, which the capacitance on every node holds large. The model bench's
-  operating points at ss_cold needed the same setting.
+- `pivrel=1e-6` (release 0.4): the sparse solver's relative pivot threshold (default 1e-3).
+  ngspice chooses its pivot order at the transient's first point, with EN low, and keeps it
+  for the whole run unless a pivot becomes exactly zero; 1e-6 lets it keep diagonal pivots.
+  It removed the "timestep too small" stops of the dc bench at ff_hot_lv (all 8 runs through
+  at their first attempt, against 3 of 3 stopped with 1e-3), but not at ss_bcs_cold_lv, vcm
+  0.80 V (all three attempts stopped with either), and the trim bench still stopped in 2 of 7
+  tt runs. The stops' cause is open: each falls at a comparator decision, where Newton fails
+  at every step down to the smallest (the last step is always a cut by 8 to below 1e-11 of
+  the maximum step); the node ngspice names is the last one that failed a convergence test,
+  often IBIAS because it is the first node of the deck. Without the integrator's parking
+  switches (XSW1, XSW2) the dc deck at ff_hot_lv still stopped in 4 of 6 runs, and a loop of
+  the comparator, its DACs and the bias alone, with an ideal integrator, stopped in 2 of 10
+  runs of 300 us.
 - `rshunt=1e12` puts 1 TOhm from every node to ground: 1 pA at 1 V, 0.2 % of the offset
   DAC's 0.5 nA unit.
 
