@@ -46,20 +46,6 @@ def read_pairs(path: Path) -> dict[str, float]:
     return out
 
 
-def dc_points(folder: Path) -> list:
-    """OUT's duty and frequency at each input of the dc deck's run in FOLDER: a list of
-    (vd in V, lufsd.measure.square's result over that input's window). The model bench
-    (benches/model_bench.py) measures its own run of the deck with this too."""
-    t, (v,) = read_wrdata(folder / "dc_out.txt")
-    lines = (folder / "dc_windows.txt").read_text().splitlines()
-    vdd = float(lines[0].split()[1])
-    points = []
-    for line in lines[1:]:
-        vd, seg_start, settle, seg_end = (float(x) for x in line.split())
-        points.append((vd, square(t, v, vdd / 2, seg_start + settle, seg_end)))
-    return points
-
-
 def dc_tag(vd: float) -> str:
     """m200, m100, 0, p100, p200: the figures' name for an input in V."""
     return ("m" if vd < 0 else "p") + f"{abs(vd) * 1e3:.0f}" if vd else "0"

@@ -4,7 +4,6 @@ from __future__ import annotations
 
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -41,9 +40,6 @@ NOISE_BAND = (20.0, 10e3)  # Hz (specification: the 10 kHz band; the V-I's budge
 NOISE_FIT_MAX = 0.05  # largest relative residual of the white-plus-1/f fit
 RPPD_NOISE = (0.8, 1.5)  # rppd's current noise at 10 kHz over 4kT/R: thermal noise present
 DC_PERIODS = 40  # whole periods the model's duty is taken over
-# whole periods of the model's frequency in each transistor window: at least 10 are measured
-# (specification, section 4) with the model's frequency 1 % off and a period lost at each end
-DC_TR_PERIODS = 13
 READOUT = Readout(DEMOD_CLOCK_HZ, 1)  # rtl/lufsd_demod.sv: OUT sampled once a 100 MHz clock
 SEED = 1  # the model's noise record
 KB = 1.380649e-23
@@ -175,19 +171,6 @@ def noise(folder: Path, g: float, temp_c: float, rppd_ohm: float) -> dict:
     return out
 
 
-def dc_windows(deck: Path, model: dict) -> list[str]:
-    """The dc deck's windows at this corner: DC_TR_PERIODS periods at the model's frequency at
-    each input, never longer than the deck's own (sized for the slowest corner)."""
-    own = {k: float(v) * 1e-6 for k, v in re.findall(r"\b(tw[012])=([\d.]+)u\b",
-                                                        deck.read_text())}
-    if sorted(own) != ["tw0", "tw1", "tw2"]:
-        raise SimError(f"{deck.name}: windows tw0, tw1, tw2 not found in microseconds")
-    slowest = {"tw2": min(model[-0.2][1], model[0.2][1]),
-               "tw1": min(model[-0.1][1], model[0.1][1]), "tw0": model[0.0][1]}
-    return [f".param {k}={min(own[k], DC_TR_PERIODS / f) * 1e6:.3f}u"
-            for k, f in sorted(slowest.items())]
-
-
 def cmp_run(runs: Runs, ft: int, vcmi: float, slope: float, cnode: float,
             i_fb: float) -> dict[str, float]:
     figs = runs.deck("cmp", f"cmp_ft{ft}", [f".param ftc={ft}", f".param vcmi={vcmi!r}",
@@ -290,14 +273,11 @@ def run() -> int:
         # ---- 4. the transistor loop at the five DC inputs, mid codes
         dc_dir = folder / "dc"
         dc_dir.mkdir(exist_ok=True)
-        deck = ROOT / "benches" / "dc.sp"
-        windows = dc_windows(deck, model)
-        text, how_dc = run_batch(lambda tmax: write_deck(deck, dc_dir, "run", tmax, windows),
-                                 dc_dir, "run", deck_steps(deck))
-        runs.temps.update(analysis_temps(text))
-        tr = {round(vd, 6): s for vd, s in loop_bench.dc_points(dc_dir)}
+        dc_points, how_dc, dc_temps = loop_bench.dc_run(dc_dir)
+        runs.temps.update(dc_temps)
+        tr = {round(vd, 6): s for vd, s in dc_points}
         if sorted(tr) != sorted(VDS):
-            raise MeasureError(f"the dc deck's inputs are {sorted(tr)}, not {VDS}")
+            raise MeasureError(f"the dc run's inputs are {sorted(tr)}, not {VDS}")
 
         # ---- 5. the tone at the trim codes, at OUT and through the read-out
         s_noise = sndr(p_trim, seed=SEED, noise=True)
@@ -315,7 +295,7 @@ def run() -> int:
         simulated(
             f"trim at 27 C: {tb.transients} transient(s) in one ngspice process, "
             f"{tb.reruns} rerun(s); blocks: {', '.join(runs.notes)}; "
-            f"dc deck {how_dc}",
+            f"dc run (benches/loop_bench.py dc_run) {how_dc}",
             runs.temps | trim_temps,
             f"trim measured codes {', '.join(f'{m.os}/{m.ft}' for m in records)} (OS/FT)")
         # 1. the trim
@@ -368,7 +348,7 @@ def run() -> int:
             duty_m, freq_m = model[vd]
             fig(f"duty_tr_{tag}", s.duty)
             fig(f"freq_tr_{tag}_mhz", s.freq_hz / 1e6)
-            fig(f"periods_tr_{tag}", s.periods)
+            fig(f"periods_tr_{tag}", trim_bench.PERIODS)
             fig(f"duty_model_{tag}", duty_m)
             fig(f"freq_model_{tag}_mhz", freq_m / 1e6)
             fig(f"duty_diff_{tag}", duty_m - s.duty)
@@ -394,9 +374,6 @@ def run() -> int:
         fig("readout_rms_duty", ro_rms)
         sig_rms = 0.5 / math.sqrt(2) * 10 ** (s_read.sig_db / 20)  # duty (full scale 0..1)
         fig("readout_formula_db", 20 * math.log10(ro_rms / sig_rms))
-        for line in windows:  # ".param twN=Xu"
-            name, value = line.split()[1].split("=")
-            fig(f"dc_window_{name}_us", float(value.rstrip("u")))
         fig("cpu_s", cpu_s)
     except SimError as exc:
         print(f"error: model bench at {corner}: {exc}", file=sys.stderr)

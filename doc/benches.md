@@ -142,10 +142,10 @@ one paused-and-resumed transient through the trim bench's deck and window code (
   altered while the transient is paused) the window starts at the second rising edge. The
   next window is first run for the frequency just measured, scaled by 1 - v^2. At tt this
   simulates about 110 us instead of 215 us. A stop runs the whole transient again with
-  another maximum step (at most twice more). `benches/dc.sp` is the earlier form, the five
-  inputs chained with fixed windows (11 periods at ss_hot's f(v): 64 us at +-200 mV, 24 us at
-  +-100 mV, 20 us at zero, the first 6 us after EN, the others 3 us after their step); the
-  model bench still runs it in its own folder and measures it with `loop_bench.dc_points()`.
+  another maximum step (at most twice more). The model bench runs the same function
+  (`loop_bench.dc_run`) in its own folder for its transistor duties. (Release 0.3's plain
+  deck, benches/dc.sp, chained the five inputs with fixed windows sized at ss_hot, 215 us; it
+  is gone.)
 - startup: the first edge is the specification's figure; the second is the loop's own (OUT
   stays low until the integrator's start-up hold releases, design review of release 0.1, F3).
   The runs at +-200 mV last 35.5 us after EN's step, to cover the 5 to 35 us window of the
@@ -156,9 +156,13 @@ one paused-and-resumed transient through the trim bench's deck and window code (
   the solver's steps), after start-up and at least 10 whole periods at the slowest corner's
   zero-input frequency (6 us, then 16 us).
 - ftskew: a rise/fall difference delta between the feedback DAC's switching and OUT's edges
-  moves the measured duty by delta * f (design review of release 0.1, F4; R5), so the duty's
-  slope against the loop frequency, as FT moves it, is an equivalent skew of the whole loop,
-  to hold against the comparator bench's delta. Each code runs in its own folder with its
+  moves OUT's duty to the DAC's duty minus delta * f (design review of release 0.1, F4; R5;
+  the sign is settled in doc/interfaces.md, "Skew"), so minus the duty's slope against the
+  loop frequency, as FT moves it, is an equivalent skew of the whole loop (skew_eq_ns), to
+  hold against the comparator bench's delta. The figure is small beside the bench's own
+  resolution: a duty read to about 1e-4 over 0.84 MHz of FT span is about 0.1 ns, and the
+  solver's step sequence alone moved it at tt from -0.118 ns to +0.007 ns when pivrel changed
+  (release 0.4). Each code runs in its own folder with its
   own rerun rule, so that a stop in one does not make the other run again. The windows start
   12 us after EN (the offset DAC settles 8 to 13 us after EN, signoff/pending) and hold
   about 20 periods at FT 0 at the slowest corner (ss_hot: about 0.55 MHz).

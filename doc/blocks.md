@@ -43,8 +43,9 @@ ff_cold (rppd's corners and 2/gm).
 |---|---|---|---|---|---|---|
 | V_CMI, V (v_cmi) | 0.55-0.65 | 0.585 | 0.689 | 0.634 | 0.573 | 0.515 |
 | V(IBIAS), V (v_ibias_v) | | 0.586 | 0.678 | 0.630 | 0.565 | 0.521 |
-| CM loop phase margin, deg (pm_deg) | >= 60 | 78.6 | 79.9 | 79.3 | 78.6 | 77.4 |
-| CM loop unity gain, kHz (f_unity_khz) | | 138 | 99 | 138 | 116 | 166 |
+| CM loop phase margin, deg (pm_deg, double injection; locked row cm_phase_margin) | >= 60 | 77.8 | 79.1 | 78.6 | 77.8 | 76.6 |
+| CM loop unity gain, kHz (f_unity_khz, double injection) | | 135 | 97 | 136 | 113 | 162 |
+| the sinks' return ratio, deg (pm_gm_deg, release 0.3's figure) | | 78.6 | 79.9 | 79.3 | 78.6 | 77.4 |
 | sink current, uA (isink_ua) | | 0.414 | 0.414 | 0.414 | 0.413 | 0.414 |
 | sinks' noise, uV rms input-referred (noise_uv) | int + DACs <= 30 | 13.2 | 12.6 | 12.5 | 14.2 | 13.8 |
 | supply current, uA (i_vdd_ua) | <= 1.0 | 0.745 | 0.746 | 0.735 | 0.817 | 0.751 |
@@ -52,8 +53,14 @@ ff_cold (rppd's corners and 2/gm).
 | hold window, us (hold_us) | | 1.46 | 1.48 | 1.52 | 1.48 | 1.40 |
 | EN low, nA (i_vdd_off_na) | leakage | 0.43 | 1.96 | 0.05 | 30.5 | 1.24 |
 
-V_CMI follows V(IBIAS), which leaves 0.55-0.65 V at ss_hot and ff_cold. The phase margin is
-the return ratio of the two sinks' transconductance (the bench says how). The noise
+V_CMI follows V(IBIAS), which leaves 0.55-0.65 V at ss_hot and ff_cold. The phase margin
+(release 0.4) is measured with a standard probe: Middlebrook's double injection at the 0 V /
+0 A probe point lufsd_int carries on its CM feedback line (Z to the sinks' gates; doc/circuits.md),
+voltage then current, combined as T = (Tv Ti - 1)/(Tv + Ti + 2), so that every pole of the loop
+counts and no DC path is broken. It reads 0.7-0.8 deg below the sinks' return ratio of
+release 0.3, which left out the diode node Z's pole; both are printed for this release. Run:
+`signoff sim signoff/lufsd.toml int --corner C` at commit cc3b366 (the other rows of this
+table are release 0.3's and unchanged to the printed digits). The noise
 budget's fbdac and osdac parts are not yet in this bench's figure.
 
 ## Comparator with frequency DAC (bench cmp)
@@ -176,10 +183,10 @@ three corners added, for the row benches on the extracted cells):
 Corners: ss_cold (ss, 1.08 V, 0 C, wcs passives); ff_hot_lv (ff, 1.08 V, 105 C, bcs);
 ss_bcs_cold_lv (ss MOS, bcs passives, 1.08 V, 0 C); ff_wcs_hot_hv (ff MOS, wcs passives,
 1.32 V, 105 C). Without `--samples 0` the benches that carry a mismatch row (cmp, osdac) run
-their 30 samples at the crossing as well. Run by helper C on 2026-12-22 on the netlists of
+their 30 samples at the crossing as well. Run on 2026-12-22 on the netlists of
 commit f9cb6bc (drawn comparator with its release 0.4 load row, both drawn cells extracted);
 one corner of one bench at a time, every run at its first attempt (no "timestep too small",
-no rerun). The int bench was not run (the lead is changing it). Figures are the benches' own
+no rerun). The int bench, with its new loop-gain probe, is in the table below. Figures are the benches' own
 names; "miss" is against the block's row or its budget (lufsd architecture, Blocks and
 budgets).
 
@@ -216,6 +223,11 @@ budgets).
 | feedback DAC alone, fbdac_x (extracted) | copy error, % (fbdac_ifb_copy) | <= 2 | 0.52 | 0.30 | 0.52 | 0.28 | met |
 | | up/down match, % (fbdac_updown_match) | within +-0.1 | 0.0000 | -0.0001 | 0.0000 | 0.0000 | met |
 | | glitch, fC (fbdac_glitch) | <= 2 | 0.206 | 0.174 | 0.206 | 0.573 | met |
+| integrator, int (run at commit cc3b366) | CM loop phase margin, deg (pm_deg) | >= 60 (cm_phase_margin) | 78.6 | 77.9 | 76.2 | 80.0 | met |
+| | CM loop unity gain, kHz | | 136 | 112 | 164 | 94 | |
+| | V_CMI, V (v_cmi) | 0.55-0.65 | 0.634 | 0.585 | 0.635 | 0.575 | met |
+| | sinks' noise, uV (noise_uv) | int + DACs <= 30 | 12.5 | 14.2 | 14.5 | 12.1 | |
+| | supply, uA (i_vdd_ua) | <= 1.0 | 0.735 | 0.812 | 0.735 | 0.819 | met |
 | offset DAC, osdac (`--samples 0`) | LSB, nA (mV at that corner's G) | 0.35-0.7 mV | 0.909 (0.51) | 1.000 (0.52) | 0.909 (0.44) | 1.007 (0.60) | met |
 | | smallest / largest step, nA | 0.7-1.4 nA; 0.35-0.7 mV | 0.906 / 0.944 | 0.980 / 1.146 | 0.906 / 0.944 | 0.928 / 1.424 (0.56 / 0.85 mV) | miss at ff_wcs_hot_hv (as ff_hot, pending budget.osdac.ff_hot) |
 | | DNL, LSB (dnl_max_lsb) | <= 0.5 | 0.038 | 0.146 | 0.038 | 0.414 | met |
@@ -237,3 +249,38 @@ crossing): osdac DNL at most 0.363 LSB at ff_hot_lv and 0.357 LSB at ss_bcs_cold
 ss_cold; at ff_wcs_hot_hv sample 5 the bench refused code 45, whose operating point ngspice
 found only by its transient fallback after gmin and source stepping failed, so that corner's
 sampled run has no figure. The cmp bench's sampled runs were stopped unread.
+
+### The loop's dc bench at the crossings and the corners
+
+The dc bench (the five inputs in one paused transient, each window 10 whole periods;
+doc/benches.md) with the solver's pivot threshold pivrel=1e-6, run one corner at a time on
+2026-12-22 on the netlists of commit 3072701 (ff_hot_lv with the earlier fixed-window deck of
+the same netlists): `signoff sim signoff/lufsd[_crossings].toml dc --corner C --at vcm=V
+-j 1`. "attempt" is the runner's attempt that gave the figures (a "timestep too small" stop
+runs the transient again with another maximum step, at most twice more). Duties at -200 /
+-100 / 0 / +100 / +200 mV.
+
+| corner, vcm | attempt | inl, % FS | full scale, mV | gain, /V | duties |
+|---|---|---|---|---|---|
+| ff_hot_lv 0.70 | 1 | 0.0678 | 249.41 | 2.0048 | 0.09889 / 0.29870 / 0.49980 / 0.70100 / 0.90079 |
+| ff_hot_lv 0.80 | 1 | 0.0728 | 249.41 | 2.0047 | 0.09890 / 0.29865 / 0.49978 / 0.70104 / 0.90079 |
+| ss_bcs_cold_lv 0.70 | 2 | 0.0941 | 227.67 | 2.1962 | 0.06072 / 0.27950 / 0.49987 / 0.72051 / 0.93918 |
+| ss_bcs_cold_lv 0.80 | stopped on all 3 | none | none | none | none |
+| ff_wcs_hot_hv 0.70 | 1 | 0.0418 | 284.17 | 1.7595 | 0.14803 / 0.32356 / 0.49990 / 0.67628 / 0.85184 |
+| ff_wcs_hot_hv 0.80 | 1 | 0.0423 | 284.10 | 1.7600 | 0.14792 / 0.32355 / 0.49995 / 0.67633 / 0.85190 |
+| ss_cold 0.70 | 2 | 0.0563 | 263.46 | 1.8978 | 0.12042 / 0.30964 / 0.49996 / 0.69027 / 0.87954 |
+| ss_cold 0.80 | 3 | 0.0742 | 264.33 | 1.8916 | 0.12165 / 0.31007 / 0.49998 / 0.68981 / 0.87829 |
+| tt 0.70 | 1 | 0.0668 | 250.39 | 1.9969 | 0.10053 / 0.29955 / 0.49990 / 0.70020 / 0.89929 |
+| tt 0.80 | 1 | 0.0553 | 250.52 | 1.9959 | 0.10073 / 0.29977 / 0.49995 / 0.70004 / 0.89907 |
+| ss_hot 0.70 | 1 | 0.0523 | 291.08 | 1.7177 | 0.15637 / 0.32774 / 0.49990 / 0.67221 / 0.84346 |
+| ss_hot 0.80 | 1 | 0.0746 | 291.98 | 1.7125 | 0.15738 / 0.32790 / 0.49992 / 0.67186 / 0.84236 |
+| ff_hot 0.70 | 1 | 0.0788 | 247.19 | 2.0228 | 0.09541 / 0.29704 / 0.50024 / 0.70303 / 0.90452 |
+| ff_hot 0.80 | 1 | 0.0731 | 246.90 | 2.0251 | 0.09492 / 0.29687 / 0.50008 / 0.70319 / 0.90497 |
+| ff_cold 0.70 | 1 | 0.0885 | 223.72 | 2.2349 | 0.05305 / 0.27566 / 0.50014 / 0.72437 / 0.94701 |
+| ff_cold 0.80 | 1 | 0.0802 | 223.74 | 2.2348 | 0.05305 / 0.27576 / 0.50008 / 0.72429 / 0.94697 |
+
+Every run that gave figures meets inl (0.5 % FS) and, at tt, full_scale (245-255 mV). The
+loop does not stop working at any crossing: where figures came, they are as smooth as at the
+corners. But the simulator still stops: ss MOS with bcs passives at vcm 0.80 V gave no
+figure on any of its three attempts, and ss_cold needs a second or third (signoff/pending,
+sim.stops; doc/design-notes.md, "Benches").

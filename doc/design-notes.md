@@ -290,6 +290,20 @@ each part.
   against 24.1 ns at 0.5 ns). Fix: cmp_x runs at a 1 ns maximum step (within 0.1 ns), its
   slow ramps only near the thresholds.
 
+- **Release 0.4: the comparator's cross-coupled loads could not be split into equal fingers.**
+  W = 0.35 um gives 0.175 um fingers, off the 10 nm grid the kit's PCell needs under 0.3 um.
+  Fix: one finger each, mirror images on one diffusion on the cell's axis (0.88 um apart,
+  4.8 um before), a dummy at each end. LVS then found 18 PMOS against 16: the dummies share
+  the drains' diffusion, so the schematic carries them (XDM1, XDM2, off). epsilon and its
+  offset on the extracted cell moved by less than 0.02 mV; t_d grew 0.5-0.7 ns (the dummies'
+  junctions on A and B).
+- **Release 0.4: choosing the planted layout fault.** cmp_skew cannot catch a one-sided load
+  (it moves both edges alike); fbdac_glitch needs at least 1.1 fF of Q-to-INTP coupling
+  (1.32 fC a fF at ff_hot), which no slip in the 4.8 um cell gives; a 0.2 um Metal3 strap on
+  the comparator's X node reached 49.3 ns of cmp_td, not caught. The fault is a 0.5 um strap
+  on X down the cell's left edge and along its bottom (X 1.19 to 6.96 fF): cmp_td 51.6-56.2 ns
+  against 50 at every corner.
+
 ## Benches
 
 - **ngspice stops now and then with "timestep too small, trouble with node ibias".** First
@@ -357,6 +371,49 @@ each part.
   a second attempt, besides ftskew; the cause is still
   open, the bounded rerun stands.
 
+- **Release 0.4: the stops' cause, first lead ruled out.** The review's lead was lufsd_int's
+  parking switches (XSW1, XSW2: off while the loop runs, Vds crossing zero on high-impedance
+  nodes). At the reproduced stops neither had Vds near zero (XSW1 at -37 and +47 mV, XSW2 at
+  +4.9 and +47 mV), and with both taken out of a scratch copy the dc deck at ff 105 C 1.08 V,
+  vcm 0.70 V still stopped in 4 of 6 runs. Every stop read falls at a comparator decision,
+  where Newton fails at every step size down to the least (the last step is the minimum
+  step over 8: 6.875e-21 s at 5.5 ns). The node ngspice names is the last one that failed a
+  convergence test, not the culprit; IBIAS, node 1 of the deck, comes up most. A loop of the
+  bias, comparator, ftdac and fbdac around an ideal integrator stopped in 2 of 10 runs of
+  300 us: the comparator's decision is enough. Pausing a transient just before a stop (pipe
+  mode) changes the step sequence, and the stop moves.
+- **Release 0.4: pivrel=1e-6, a partial measure.** The sparse solver's pivot threshold (default
+  1e-3), which made the model bench's ss_cold operating points converge in release 0.3, in
+  every simulation ([spice] options): the dc deck at ff 105 C 1.08 V, vcm 0.70 V, which
+  stopped on all three attempts before, ran 6 of 6 raw runs through; at ss MOS with bcs
+  passives, 0 C, 1.08 V, vcm 0.80 V it still stops on all three; of 7 trim runs at tt
+  (nominal and 6 samples) 2 needed reruns (3 reruns), against samples 1-3 each rerun once
+  before. Figures moved only as a new step sequence moves them (at tt the trim's duty by at
+  most 8e-5, offset 0.04 mV, drift 0.06 mV, frequency 0.13 %, the same codes). Cause still
+  open; the bounded rerun stays (signoff/pending, sim.stops). Commit 700b003's message says
+  pivrel "ends" the stops: it does not, as the next commit's comment says.
+- **Release 0.4: the dc bench simulated 215 us at tt** (fixed windows sized for ss_hot's f(v)).
+  Fix: the five inputs in one paused transient with the trim bench's window rules, each
+  window exactly 10 whole periods, the next window first run at the frequency just measured
+  scaled by 1 - v^2: 102-148 us over the corners, 155-164 s of CPU at tt instead of 320 s;
+  duties moved by at most 7e-5, inl by +0.008 % FS, full scale by +0.03 mV. The model bench
+  runs the same function for its transistor duties, and the plain deck benches/dc.sp is gone.
+  The startup bench's zero-input run ends 20 us after EN (35.5 before): its first edge is the
+  only figure taken from it, and the planted fault's late edge (about 14 us) still lies inside.
+- **Release 0.4: cmp_skew read 0 and 1.7e-12 ns.** Two causes: the 1 ns maximum step put both
+  crossings of an edge in one interpolated step, and `meas` prints an absolute time to 7
+  digits, 10 ps at 12 us. Fix: a second, otherwise identical transient (after `alterparam`
+  and `reset`) with 20 ps breakpoints from 3 ns before to 3 ns after each edge found by the
+  first, every delay one trig-targ difference, and an edge outside its window fails the run.
+  Against 10 ps everywhere at tt (565 s against 13 s): skew -4.76 against -4.72 ps. In the
+  deck, `<` inside `let` is a redirection in ngspice's control language (use `lt`), and the
+  first transient's vectors are gone after `reset` (the edge times are kept as variables).
+- **Release 0.4: the CM loop's margin came from operating-point gm's.** The int bench's return
+  ratio of the sinks' gm left out the diode node Z's pole. Fix: Middlebrook's double
+  injection at a 0 V / 0 A probe point on the CM feedback line (Z to the sinks' gates): 0.7 to
+  0.8 deg less than the old figure at every corner (76.6-79.1 deg), which is printed beside it
+  for this release.
+
 ## Offset and drift (full run of the first cut)
 
 - **No failure; a cost.** The first full sign-off run (all rows met but the model's,
@@ -419,6 +476,18 @@ each part.
   from its input charge on the fast ramps away from a decision.
 - **A .dc sweep of Vd started at +-30 mV found no operating point** (gmin and source
   stepping failed at tt). Fix: every sweep starts at 0 and runs outwards, in two halves.
+
+- **Release 0.4: the first planted circuit faults made the model bench fail instead of giving
+  a figure.** An asymmetric mirror degeneration in the V-I (the N half four, then two times
+  the P half's) left the V-I fit's residual at 0.45 and 0.08 nA against its 0.05 nA at
+  ss_hot, and the currents deck's .dc at ss_cold stopped with "timestep too small"; half the
+  tail current gave HD3 of -56.5 dB at tt (too near 56 dB for a clear catch) and a 27 C trim
+  at ss_hot that refused its data (frequency moving the wrong way with FT). Fix: a smooth
+  slip, R_S drawn in rhigh instead of rppd (G about a quarter): sndr 49.4-53.4 dB over the
+  corners against 61.7-62.9.
+- **Release 0.4: the noisy-trim test first showed 2 % misses that were not there.** It measured
+  the final offset without FT's duty shift. Fix: the full input-referred offset at the final
+  codes.
 
 ## Demodulator and its flow (release 0.3)
 

@@ -167,15 +167,10 @@ Per corner (specification, sections 3 to 5; architecture, "Verification", row "m
    relative residual 0.05); rppd's current noise at 10 kHz must lie within 0.8–1.5 of 4kT/R.
 3. The model at mid codes, noiseless, at the five DC inputs (−200 to +200 mV), over 40 whole
    periods → duty_model_..., freq_model_..._mhz.
-4. The transistor loop at the same five inputs, mid codes, vcm 0.75 V: the dc deck
-   (benches/dc.sp) run by this bench in its own folder, measured as the dc bench does
-   (benches/loop_bench.py, dc_points) → duty_tr_..., freq_tr_..._mhz; duty_err, the largest
-   |model − transistor| duty (row model_match). Each window holds 13 periods at the model's
-   frequency at that input (at least 10 are measured, with the model's frequency 1 % off and
-   a period lost at each end), never longer than the deck's own (sized for the slowest
-   corner): dc_window_tw0_us, _tw1_us, _tw2_us. Release 0.3 ran the deck's own windows
-   (19–23 periods at tt); at tt the bench's ngspice CPU fell from 403 s to 337 s (both with
-   the dc deck's 'timestep too small' rerun) and duty_err moved from 0.000161 to 0.000172.
+4. The transistor loop at the same five inputs, mid codes, vcm 0.75 V, run exactly as the dc
+   bench runs it (benches/loop_bench.py, `dc_run`: one paused transient, each input's
+   window 10 whole periods, doc/benches.md) in this bench's own folder → duty_tr_...,
+   freq_tr_..._mhz; duty_err, the largest |model − transistor| duty (row model_match).
 5. At the trim codes, the specification's tone: sndr_db with noise (seed 1; an estimate, its
    noise from .noise), sndr_noiseless_db, thd_db, noise_db, noise_uv; and the same tone and
    noise record through the 100 MHz read-out: sndr_readout_db (project row sndr_readout,
