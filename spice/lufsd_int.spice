@@ -36,12 +36,8 @@ XPS Z ENIB ZP VDD sg13_lv_pmos w=1u l=0.5u
 * --- The sinks' mismatch is differential: 2.4 mV of input offset sigma (30 samples; the
 * --- previous 0.5/32 um sinks at 0.27 uA gave 2.2 mV).
 XNZ Z Z VSS VSS sg13_lv_nmos w=0.5u l=30u
-XSP INTP ZG VSS VSS sg13_lv_nmos w=0.72u l=30u
-XSN INTN ZG VSS VSS sg13_lv_nmos w=0.72u l=30u
-* --- loop-gain probe point on the CM feedback line (Z to the sinks' gates, ZG): 0 V and
-* --- 0 A, no DC or transient effect; the int bench sets their AC values (double injection)
-VPRB Z ZG dc 0 ac 0
-IPRB 0 ZG dc 0 ac 0
+XSP INTP Z VSS VSS sg13_lv_nmos w=0.72u l=30u
+XSN INTN Z VSS VSS sg13_lv_nmos w=0.72u l=30u
 XZOFF Z ENIB VSS VSS sg13_lv_nmos w=1u l=0.5u
 
 * --- EN low: INTP, INTN shorted and parked at IBIAS (long-channel switches: little leakage

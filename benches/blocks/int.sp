@@ -68,7 +68,7 @@ meas ac f_unity_gm when lgm=1 fall=1
 let pmv = 180 + 180/pi*cph(lg)
 meas ac pm_gm_deg find pmv when lgm=1 fall=1
 
-* --- CM loop gain by double injection at the probe point VPRB/IPRB on the CM feedback line
+* --- CM loop gain by double injection at the probe VPRB/IPRB that int_probe.py puts on the CM line
 * --- (Middlebrook): voltage injection Tv = -v(z)/v(zg), current injection
 * --- Ti = -i(vprb)/(i(vprb) + 1), T = (Tv Ti - 1)/(Tv + Ti + 2). No DC path is broken.
 alter @ivp[acmag] = 0

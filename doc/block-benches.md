@@ -57,6 +57,10 @@ Maximum step {tmax} (5 ns; the frequencies read about 1 % high at 5 ns against 2
 
 ## lufsd_int (bench int)
 
+Run by benches/blocks/int_probe.py: it writes the netlist signoff gives with lufsd_int's
+CM feedback line cut by Middlebrook's probe (a 0 V source from Z to the sinks' gates ZG, a
+0 A source into ZG) into the run folder, then runs the deck as benches/run_deck.py does.
+
 lufsd_int block bench: V_CMI, CM loop phase margin, supply, sink current, sink noise, start-up hold.
 
 ```

@@ -54,13 +54,15 @@ ff_cold (rppd's corners and 2/gm).
 | EN low, nA (i_vdd_off_na) | leakage | 0.43 | 1.96 | 0.05 | 30.5 | 1.24 |
 
 V_CMI follows V(IBIAS), which leaves 0.55-0.65 V at ss_hot and ff_cold. The phase margin
-(release 0.4) is measured with a standard probe: Middlebrook's double injection at the 0 V /
-0 A probe point lufsd_int carries on its CM feedback line (Z to the sinks' gates; doc/circuits.md),
+(release 0.4) is measured with a standard probe: Middlebrook's double injection at a 0 V /
+0 A probe the bench inserts in its copy of the netlist on the CM feedback line (Z to the
+sinks' gates; benches/blocks/int_probe.py, doc/circuits.md),
 voltage then current, combined as T = (Tv Ti - 1)/(Tv + Ti + 2), so that every pole of the loop
 counts and no DC path is broken. It reads 0.7-0.8 deg below the sinks' return ratio of
 release 0.3, which left out the diode node Z's pole; both are printed for this release. Run:
-`signoff sim signoff/lufsd.toml int --corner C` at commit cc3b366 (the other rows of this
-table are release 0.3's and unchanged to the printed digits). The noise
+`signoff sim signoff/lufsd.toml int --corner C` at commit cc3b366, the probe then in the
+block's netlist (the same figures to the printed digits as with the bench's probe at tt; the
+other rows of this table are release 0.3's and unchanged to the printed digits). The noise
 budget's fbdac and osdac parts are not yet in this bench's figure.
 
 ## Comparator with frequency DAC (bench cmp)

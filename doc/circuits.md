@@ -75,11 +75,12 @@ CM up -> I_R down -> more current in XNZ -> more sink current -> CM down.
 
 The nodes (2 x 2.5 pF) set the one dominant pole; Z is a diode node (low impedance), so the
 loop is one-pole: 135 kHz, 77.8 deg at tt (76.6 to 79.1 deg, 97 to 162 kHz over the corners).
-The int bench measures it with a standard probe: the block carries a probe point on its CM
-feedback line, a 0 V source VPRB from Z to the sinks' gates ZG and a 0 A source IPRB into ZG,
-which do nothing in any other analysis; the bench sets their AC values for Middlebrook's
-double injection (voltage, then current) and combines the two loop gains, so every pole of
-the loop counts and no DC path is broken. Beside it the bench prints, for release 0.4, the
+The int bench measures it with a standard probe on the CM feedback line: its own copy of the
+netlist it is given gets a 0 V source VPRB from Z to the sinks' gates (ZG) and a 0 A source
+IPRB into ZG (benches/blocks/int_probe.py), whose AC values the deck sets for Middlebrook's
+double injection (voltage, then current); the two loop gains combine into the loop's, so every
+pole of the loop counts and no DC path is broken. The product netlist carries no probe: a
+0 V source there made the model bench's operating points fail at ss_cold. Beside it the bench prints, for release 0.4, the
 previous figure, the return ratio of the sinks' operating-point gm (pm_gm_deg: 77.4 to
 79.9 deg), which leaves out the diode node's pole.
 Centring: in the loop each node receives the V-I's 0.65 uA and loses I_fb/2 (0.235 uA) and

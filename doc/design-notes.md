@@ -410,9 +410,17 @@ each part.
   first transient's vectors are gone after `reset` (the edge times are kept as variables).
 - **Release 0.4: the CM loop's margin came from operating-point gm's.** The int bench's return
   ratio of the sinks' gm left out the diode node Z's pole. Fix: Middlebrook's double
-  injection at a 0 V / 0 A probe point on the CM feedback line (Z to the sinks' gates): 0.7 to
+  injection at a 0 V / 0 A probe on the CM feedback line (Z to the sinks' gates): 0.7 to
   0.8 deg less than the old figure at every corner (76.6-79.1 deg), which is printed beside it
   for this release.
+- **Release 0.4: the probe in the product stopped the model bench at ss_cold.** The first cut
+  put the 0 V / 0 A probe in spice/lufsd_int.spice. In the first CI run every operating point
+  of the model bench's currents deck at ss_cold then failed gmin and source stepping and
+  ngspice's transient fallback ("timestep too small", node ibias); sndr and model_match gave
+  no figure there. The same deck with the probe taken out ran every point by Newton's
+  iteration (16 s against 6 minutes): a voltage source's zero diagonal on an ill-conditioned
+  matrix, solved with pivrel 1e-6. Fix: the product carries no probe; the int bench inserts
+  it in its own copy of the netlist (benches/blocks/int_probe.py).
 
 ## Offset and drift (full run of the first cut)
 
