@@ -1,7 +1,4 @@
-* lufsd_fbdac block bench: I_fb each state, match, switching glitch
-* Fixture keeping the bias contract: ideal 1.00 uA into two NMOS units = NBE.
-* INTP and INTN held at 0.60 V by voltage sources; Q and QB toggle at 1 MHz, 2 ns edges,
-* crossing at mid-rail. Q rises at 0.5, 1.5, 2.5 us and falls at 1.0, 2.0, 3.0 us.
+* lufsd_fbdac block bench
 
 VDD  vdd 0 {vdd}
 IREF 0 nbe 1u

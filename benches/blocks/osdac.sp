@@ -1,8 +1,4 @@
-* lufsd_osdac block bench: I_d = I(into INTP) - I(into INTN) at every code 0-63
-* Fixture keeping the bias contract: ideal 1.00 uA into two NMOS units = NBE; PBE = diode
-* of two PMOS units fed by two NMOS units on NBE. INTP and INTN held at 0.60 V.
-* Each code is a fresh operating point of the static DAC (codes are static pins); the
-* figures (steps, DNL, carries, supply) are computed by benches/blocks/osdac.py.
+* lufsd_osdac block bench deck
 
 VDD  vdd 0 {vdd}
 VDDF vddf 0 {vdd}

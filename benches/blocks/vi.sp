@@ -1,8 +1,4 @@
-lufsd_vi block bench: G, CM output currents, HD3, noise, Rout, supply current, headroom
-* Bias fixture as doc/interfaces.md: an ideal 1.00 uA into two NMOS units in parallel
-* (IBIAS = NBE), two NMOS units on NBE feeding a diode of two PMOS units (PBE).
-* Outputs held at 0.60 V (V_CMI) by VOP/VON; the currents into OUTP/OUTN are read there.
-* Inputs: VINP = vcm + vd/2, VINN = vcm - vd/2 from the one source VD.
+lufsd_vi block bench
 
 .param vcm=0.75
 

@@ -119,3 +119,35 @@ A point ngspice solved by its transient fallback (gmin and source stepping faile
 the run: its value is a transient's end, not the DAC's operating point. So do a missing
 point, an unparsed line and any ngspice error.
 ```
+
+## lufsd_vi (bench vi)
+
+lufsd_vi block bench: G, CM output currents, HD3, noise, Rout, supply current, headroom.
+
+```
+Bias fixture as doc/interfaces.md: an ideal 1.00 uA into two NMOS units in parallel
+(IBIAS = NBE), two NMOS units on NBE feeding a diode of two PMOS units (PBE).
+Outputs held at 0.60 V (V_CMI) by VOP/VON; the currents into OUTP/OUTN are read there.
+Inputs: VINP = vcm + vd/2, VINN = vcm - vd/2 from the one source VD.
+```
+
+## lufsd_fbdac (bench fbdac)
+
+lufsd_fbdac block bench: I_fb each state, match, switching glitch.
+
+```
+Fixture keeping the bias contract: ideal 1.00 uA into two NMOS units = NBE.
+INTP and INTN held at 0.60 V by voltage sources; Q and QB toggle at 1 MHz, 2 ns edges,
+crossing at mid-rail. Q rises at 0.5, 1.5, 2.5 us and falls at 1.0, 2.0, 3.0 us.
+```
+
+## lufsd_osdac's deck (benches/blocks/osdac.sp)
+
+lufsd_osdac block bench: I_d = I(into INTP) - I(into INTN) at every code 0-63.
+
+```
+Fixture keeping the bias contract: ideal 1.00 uA into two NMOS units = NBE; PBE = diode
+of two PMOS units fed by two NMOS units on NBE. INTP and INTN held at 0.60 V.
+Each code is a fresh operating point of the static DAC (codes are static pins); the
+figures (steps, DNL, carries, supply) are computed by benches/blocks/osdac.py.
+```

@@ -28,6 +28,14 @@ elements ImageMagick's own SVG renderer draws as written. No plotting package is
 
 ## The datasheet (doc/datasheet.py)
 
-See the generator's own title and doc/datasheet.md's header: it reads each configuration's
-spec/values.csv and the benches' logs and files of the run, and stops with an error where a
-figure or file it needs is missing; it never leaves a curve or a cell out in silence.
+Write the datasheet (doc/datasheet.md) and its curves (doc/ds_*.png) from a sign-off run.
+
+    python3 doc/datasheet.py "RUN NAME" --build DIR/build/signoff
+
+reads what `signoff run` left in BUILD: each configuration's spec/values.csv (the rows,
+through doc/results_table.py) and the benches' own logs and files under
+BUILD/lufsd/spec/BENCH/WHERE/ (command.log: the `name = number` figures each bench prints;
+the startup bench's waveforms; the model bench's parameter files). RUN NAME names the run
+in every caption. The datasheet and the PNGs are generated files: they say so, and are
+written again by this script after a sign-off run. A figure or file it needs and cannot
+find stops it with an error; it never leaves a curve or a cell out in silence.

@@ -1,11 +1,13 @@
 # lufsd review table
 
 Each finding of the design review of the plan (lufsd design review, findings R1 to R9), of
-the second review of the plan (its case 1) and of the review of release 0.1 (F1 to F5 and
-the lesser items), the test or run in this project that covers it, and its state. Figures
+the second review of the plan (its case 1), of the review of release 0.1 (F1 to F5 and the
+lesser items) and of the review of release 0.3 (G1 to G5 and its lesser items), the test or
+run in this project that covers it, and its state. Figures
 name the run that made them: "CI run" is `.ci/run` on a clean clone of commit 6ab63e2
-(release 0.2); "CI run 0.3" is `.ci/run` on a clean clone of commit f0931f6 (release 0.3; its
-figures are in the README's table and doc/datasheet.md); "block bench X" is
+(release 0.2); "CI run 0.3" is `.ci/run` on a clean clone of commit f0931f6 (release 0.3);
+"CI run 0.4" is `.ci/run` on a clean clone of commit 4ded0df (release 0.4; its figures are in
+the README's table and doc/datasheet.md); "block bench X" is
 `signoff sim signoff/lufsd.toml X --corner C`; doc/blocks.md and doc/layout.md give the
 commits and commands of the block figures.
 
@@ -32,3 +34,13 @@ commits and commands of the block figures.
 | lesser: 5 ns step (0.3) | the loop frequency reads about 1 % high at a 5 ns maximum step | doc/datasheet.md states it beside the table of every row (doc/datasheet.py writes it) | met (datasheet) |
 | lesser: drift against correction (0.3) | mismatch drift is 16-20 % of the trimmed correction | the trim bench prints each sample's OS code and drift; doc/datasheet.md plots drift against the trimmed correction with its least-squares slope, and extrapolates to the +-16 mV range (doc/datasheet.py) | met (datasheet, from CI run 0.3) |
 | lesser: timestep stops | the cause of ngspice's "timestep too small" stops stays a design note; the bounded rerun stays and the block benches get it too | benches/ngspice_runner.py: every command bench and block deck (through run_deck.py) reruns a stop at most twice with another maximum step, every attempt's log kept | met for the rerun; cause open (doc/design-notes.md, "Benches", with the counts of the CI runs) |
+| G1 | the counted read-out cannot keep the headline (release 0.4 states it, 0.5 fixes it) | lufsd/model.py `Readout` (OUT's edges moved to the next sample of the counting clock); tests/test_model.py (edges to the next sample, held high time equal to the count of high samples at 1, 2 and 4 samples a clock, white density f/(3 fs^2) within 1 dB); model bench `sndr_readout_db` at every corner, project row sndr_readout (56 dB, stretch); doc/interfaces.md "Resolution" (formula, figures, window for a given resolution) and the datasheet's text | stated, unmet (signoff/pending, stretch.sndr_readout). CI run 0.4: {READOUT} against the modulator's {SNDR} (row sndr) |
+| G2 | the specification's check was incomplete | `[[fault]]` vi_degeneration_rhigh (R_S in rhigh: a circuit slip that moves the model's sndr) and cmp_x_strap (a Metal3 strap on the comparator's X node, caught by the extracted cmp_td of signoff/lufsd_cmp.toml), beside startup_hold_late and demod_window_late; the 5 % derate in flow/constraint.sdc (every repair) and flow/report.tcl (the flow bench fails if the report does not show it); the eight locked rows (full_scale, cm_phase_margin, demod_failures, flow_setup_slow/fast, flow_hold_slow/fast, flow_drc) copied from the lock; cm_phase_margin by Middlebrook's double injection on the CM feedback line (benches/blocks/int_probe.py), the old return ratio printed beside it | {G2} |
+| G3 | the simulator stops at a crossing the specification allows | the review's lead (lufsd_int's parking switches) tested: at the reproduced stops neither switch had Vds near zero, and without them the ff 105 C 1.08 V deck still stopped in 4 of 6 runs; pivrel=1e-6 in [spice]; the dc bench at the four crossings and five corners, both vcm (doc/blocks.md, "Crossings") | open (signoff/pending, sim.stops): the cause is not found. With pivrel the ff 105 C 1.08 V case runs through at its first attempt; ss MOS with bcs passives at vcm 0.80 V stops on all three attempts, ss_cold needs its second or third. Rerun counts, CI run 0.3: 10 of 35 trim runs, 3 of 10 dc runs, the model bench's ss_cold dc at its third attempt; CI run 0.4: {RERUNS} |
+| G4 | the trim lost dies to measurement noise | lufsd/trim.py: `noise=` (window_noise: the loop's 2.2e-4 over 10 periods and the count's quantisation), a step taken only from codes far enough apart for that noise, bad data only beyond 4 sigma, the answer's `duty_noise`; `--periods`, `--clock-mhz`; tests/test_trim.py, test_noisy_dies_keep_their_codes (1,000 dies a case, fixed seeds) | met for losses: no die left without codes at any noise tried. Listed figure, the share within +-1 mV (realistic / harsh dies): 10 periods exact 100 / 100 %; 10 periods counted at 100 MHz 90.0 / 86.2 %; 1,000 periods counted 100 / 100 %; 3e-4 rms 99.9 / 100 %; 1e-3 rms 96.4 / 93.2 % (release 0.3's procedure lost 20 / 36 and 222 / 235 dies of 1,000 at the last two) |
+| G5 | cmp_skew could not resolve its limit | benches/blocks/cmp_x.sp: a second transient with 20 ps breakpoints from 3 ns before to 3 ns after each edge found by the first, every delay one trig-targ difference, an edge outside its window fails the run; checked at tt against 10 ps everywhere (-4.76 against -4.72 ps) | met. CI run 0.4: {CMPSKEW} |
+| lesser: skew sign (0.4) | ftskew's sign disagreed with the model's | doc/interfaces.md, "Skew": delta = (OUT rise - DAC rise) - (OUT fall - DAC fall), OUT's duty = the DAC's - delta f; loop bench ftskew prints skew_eq_ns = -(duty change)/(frequency change) | settled. CI run 0.4: ft_skew {FTSKEW}; the figure sits within the bench's duty resolution (about 1e-4 of duty over 0.84 MHz, about 0.1 ns: the step sequence alone moved it at tt from -0.118 to +0.007 ns, doc/benches.md) |
+| lesser: cross-coupled loads (0.4) | drawn as two single devices 4.8 um apart, no dummies | layout/lufsd_cmp.py: XX1 and XX2 mirror images on one diffusion on the cell's axis, 0.88 um apart, a dummy at each end (XDM1, XDM2 in the schematic, off); equal fingers are not drawable (0.175 um, off the PCell's grid) | met: DRC and LVS clean (CI run 0.4, signoff/lufsd_cmp.toml); epsilon and its offset on the extracted cell within 0.02 mV of release 0.3's at every corner, t_d 0.5-0.7 ns longer |
+| 0.4: crossings | each block's shortest bench once at ss_cold, ff 105 C 1.08 V, ss MOS with bcs passives (0 C, 1.08 V) and ff MOS with wcs passives (105 C, 1.32 V) | signoff/lufsd_crossings.toml and the drawn cells' *_crossings.toml; doc/blocks.md, "Crossings" (every block bench, cmp_x, fbdac_x, int and the loop's dc bench) | run, outside CI. No block stops working; new budget miss: the FT span's upper end 1.444-1.448 against 1.45 at two crossings (signoff/pending, budget.ftdac.span); the V-I's noise reaches 60.0 uV; the dc bench gives no figure at ss MOS with bcs passives, vcm 0.80 V (sim.stops) |
+| 0.4: CI time | CI took 2356 s; the specification aims at 30 minutes | dc bench in one paused transient with 10-period windows (the model bench runs the same), startup's zero-input run 20 us, pivrel; `.ci/run` prints its wall time | {CITIME} |
+| 0.4: style | source files opened with 10-40 lines of essay | every file in spice/, rtl/, benches/, lufsd/, layout/ and doc/*.py opens with a title; the user guide is doc/circuits.md, benches.md, block-benches.md, model.md, demodulator.md, layout.md, generators.md | done (the before-stop hook's check of the openings finds none longer than a title) |
