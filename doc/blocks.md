@@ -92,7 +92,10 @@ measure gave no value in that run (the later runs below have it).
 The map is monotonic at every corner; every corner's run went through at its first attempt
 (the bench runs through benches/run_deck.py with the rerun rule). The crowbar figure is the
 same copy at FT 8 oscillating and then clamped; it resolves to about +-0.03 uA (ss_cold reads
--0.026). Over budget: comparator + ftdac 2.09 uA at ff_hot (signoff/pending, budget.cmp.supply).
+-0.026). Release 0.3 was over budget at ff_hot (2.09 uA); with the release 0.4 comparator layout and
+solver options the cmp bench reads 1.960 uA there (held 1.589, crowbar 0.371; `signoff sim
+signoff/lufsd.toml cmp --corner ff_hot --samples 0` at commit 30d3cdb), within the 2.0 uA, and
+the pending row is removed; the other corners of this table were not run again.
 
 Schematic against drawn (`signoff sim signoff/lufsd.toml cmp --corner tt --samples 0`, with and
 without `--schematic`, commit 1ea9762): epsilon 40.50 / 40.85 mV, t_d 22.0 / 27.2 ns, delta
