@@ -22,7 +22,8 @@ layout, one in the logic), each caught; and the datasheet,
 Read this before you count OUT with the demodulator: the modulator gives 56 dB and more at
 every corner (row sndr), but counting OUT against a 100 MHz clock quantises both edges of
 every pulse, a white error of f0/(3 f_clk^2) in duty, and the counted read-out gives about
-50 dB in 10 kHz (project row sndr_readout, a stretch row in this release, unmet;
+50 dB in 10 kHz (47.9-51.1 dB over the corners in the CI run of commit 4ded0df; project row
+sndr_readout, a stretch row in this release, unmet;
 doc/interfaces.md, "Resolution"). Release 0.5 samples OUT four times a clock.
 
 ## Block diagram
