@@ -101,69 +101,16 @@ XLTB_00 LT XG N0 VSS sg13_lv_nmos w=0.6u l=16u
 * tried and the unit's width at a quarter length gave the lowest DNL at tt and ff_hot; their
 * area does not move the carries' spread: 0.3u x 2u and 0.6u x 4u gave the same sigma);
 * 2^b for bit b, one for the termination: equal current density, equal leg-top voltage.
-* Separate instances (each its own mismatch draw).
-XC5_0 S5 XG T5 VSS sg13_lv_nmos w=0.6u l=4u
-XC5_1 S5 XG T5 VSS sg13_lv_nmos w=0.6u l=4u
-XC5_2 S5 XG T5 VSS sg13_lv_nmos w=0.6u l=4u
-XC5_3 S5 XG T5 VSS sg13_lv_nmos w=0.6u l=4u
-XC5_4 S5 XG T5 VSS sg13_lv_nmos w=0.6u l=4u
-XC5_5 S5 XG T5 VSS sg13_lv_nmos w=0.6u l=4u
-XC5_6 S5 XG T5 VSS sg13_lv_nmos w=0.6u l=4u
-XC5_7 S5 XG T5 VSS sg13_lv_nmos w=0.6u l=4u
-XC5_8 S5 XG T5 VSS sg13_lv_nmos w=0.6u l=4u
-XC5_9 S5 XG T5 VSS sg13_lv_nmos w=0.6u l=4u
-XC5_10 S5 XG T5 VSS sg13_lv_nmos w=0.6u l=4u
-XC5_11 S5 XG T5 VSS sg13_lv_nmos w=0.6u l=4u
-XC5_12 S5 XG T5 VSS sg13_lv_nmos w=0.6u l=4u
-XC5_13 S5 XG T5 VSS sg13_lv_nmos w=0.6u l=4u
-XC5_14 S5 XG T5 VSS sg13_lv_nmos w=0.6u l=4u
-XC5_15 S5 XG T5 VSS sg13_lv_nmos w=0.6u l=4u
-XC5_16 S5 XG T5 VSS sg13_lv_nmos w=0.6u l=4u
-XC5_17 S5 XG T5 VSS sg13_lv_nmos w=0.6u l=4u
-XC5_18 S5 XG T5 VSS sg13_lv_nmos w=0.6u l=4u
-XC5_19 S5 XG T5 VSS sg13_lv_nmos w=0.6u l=4u
-XC5_20 S5 XG T5 VSS sg13_lv_nmos w=0.6u l=4u
-XC5_21 S5 XG T5 VSS sg13_lv_nmos w=0.6u l=4u
-XC5_22 S5 XG T5 VSS sg13_lv_nmos w=0.6u l=4u
-XC5_23 S5 XG T5 VSS sg13_lv_nmos w=0.6u l=4u
-XC5_24 S5 XG T5 VSS sg13_lv_nmos w=0.6u l=4u
-XC5_25 S5 XG T5 VSS sg13_lv_nmos w=0.6u l=4u
-XC5_26 S5 XG T5 VSS sg13_lv_nmos w=0.6u l=4u
-XC5_27 S5 XG T5 VSS sg13_lv_nmos w=0.6u l=4u
-XC5_28 S5 XG T5 VSS sg13_lv_nmos w=0.6u l=4u
-XC5_29 S5 XG T5 VSS sg13_lv_nmos w=0.6u l=4u
-XC5_30 S5 XG T5 VSS sg13_lv_nmos w=0.6u l=4u
-XC5_31 S5 XG T5 VSS sg13_lv_nmos w=0.6u l=4u
-XC4_0 S4 XG T4 VSS sg13_lv_nmos w=0.6u l=4u
-XC4_1 S4 XG T4 VSS sg13_lv_nmos w=0.6u l=4u
-XC4_2 S4 XG T4 VSS sg13_lv_nmos w=0.6u l=4u
-XC4_3 S4 XG T4 VSS sg13_lv_nmos w=0.6u l=4u
-XC4_4 S4 XG T4 VSS sg13_lv_nmos w=0.6u l=4u
-XC4_5 S4 XG T4 VSS sg13_lv_nmos w=0.6u l=4u
-XC4_6 S4 XG T4 VSS sg13_lv_nmos w=0.6u l=4u
-XC4_7 S4 XG T4 VSS sg13_lv_nmos w=0.6u l=4u
-XC4_8 S4 XG T4 VSS sg13_lv_nmos w=0.6u l=4u
-XC4_9 S4 XG T4 VSS sg13_lv_nmos w=0.6u l=4u
-XC4_10 S4 XG T4 VSS sg13_lv_nmos w=0.6u l=4u
-XC4_11 S4 XG T4 VSS sg13_lv_nmos w=0.6u l=4u
-XC4_12 S4 XG T4 VSS sg13_lv_nmos w=0.6u l=4u
-XC4_13 S4 XG T4 VSS sg13_lv_nmos w=0.6u l=4u
-XC4_14 S4 XG T4 VSS sg13_lv_nmos w=0.6u l=4u
-XC4_15 S4 XG T4 VSS sg13_lv_nmos w=0.6u l=4u
-XC3_0 S3 XG T3 VSS sg13_lv_nmos w=0.6u l=4u
-XC3_1 S3 XG T3 VSS sg13_lv_nmos w=0.6u l=4u
-XC3_2 S3 XG T3 VSS sg13_lv_nmos w=0.6u l=4u
-XC3_3 S3 XG T3 VSS sg13_lv_nmos w=0.6u l=4u
-XC3_4 S3 XG T3 VSS sg13_lv_nmos w=0.6u l=4u
-XC3_5 S3 XG T3 VSS sg13_lv_nmos w=0.6u l=4u
-XC3_6 S3 XG T3 VSS sg13_lv_nmos w=0.6u l=4u
-XC3_7 S3 XG T3 VSS sg13_lv_nmos w=0.6u l=4u
-XC2_0 S2 XG T2 VSS sg13_lv_nmos w=0.6u l=4u
-XC2_1 S2 XG T2 VSS sg13_lv_nmos w=0.6u l=4u
-XC2_2 S2 XG T2 VSS sg13_lv_nmos w=0.6u l=4u
-XC2_3 S2 XG T2 VSS sg13_lv_nmos w=0.6u l=4u
-XC1_0 S1 XG T1 VSS sg13_lv_nmos w=0.6u l=4u
-XC1_1 S1 XG T1 VSS sg13_lv_nmos w=0.6u l=4u
+* One m=2^b group a bit: the same nodes as 2^b instances and one device to evaluate; the kit
+* draws an m group's threshold once at m times the area, and a cascode's draw does not move
+* its leg's current (the area note above). The ladder keeps separate units: the kit draws W
+* and L offsets (4 nm, 2 nm) once for a whole m group, 0.7 % of a 0.6 um unit, and merging
+* the composites' parallel units widened the carries' spread (doc/design-notes.md).
+XC5 S5 XG T5 VSS sg13_lv_nmos w=0.6u l=4u m=32
+XC4 S4 XG T4 VSS sg13_lv_nmos w=0.6u l=4u m=16
+XC3 S3 XG T3 VSS sg13_lv_nmos w=0.6u l=4u m=8
+XC2 S2 XG T2 VSS sg13_lv_nmos w=0.6u l=4u m=4
+XC1 S1 XG T1 VSS sg13_lv_nmos w=0.6u l=4u m=2
 XC0_0 S0 XG T0 VSS sg13_lv_nmos w=0.6u l=4u
 XCT_0 INTP XG TT VSS sg13_lv_nmos w=0.6u l=4u
 
