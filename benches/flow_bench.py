@@ -19,6 +19,10 @@ CORNER_LIBS = {  # flow/config.mk's SLOW_LIB_FILES and FAST_LIB_FILES
 }
 
 
+DERATE = (0.95, 1.05)  # early, late: the specification's 5 %
+DERATE_TOL = 5e-4  # the read-back's rounding (four digits of a ratio of path delays)
+
+
 class FlowError(RuntimeError):
     pass
 
@@ -56,8 +60,17 @@ def corner_timing(folder: Path, results: Path, corner: str, env: dict) -> tuple[
     block = re.search(r"^check_setup begin\n(.*?)^check_setup end$", text, re.M | re.S)
     if not (setup and hold and block) or f"corner = {corner}" not in text:
         raise FlowError(f"{log}: worst slack or check_setup not found")
-    if "derate early = 0.95 late = 1.05" not in text:
-        raise FlowError(f"{log}: the 5 % derate was not set")
+    # the derate the timing engine applied, read back as path delays with and without it
+    # (flow/report.tcl): from the flow's SDC (its repair steps) and at the report
+    back = re.findall(r"^derate read back (from the flow's SDC|at the report) early = (\S+) "
+                      r"late = (\S+)$", text, re.M)
+    if sorted(b[0] for b in back) != ["at the report", "from the flow's SDC"]:
+        raise FlowError(f"{log}: the derate was not read back")
+    for what, early, late in back:
+        if abs(float(early) - DERATE[0]) > DERATE_TOL or abs(float(late) - DERATE[1]) > DERATE_TOL:
+            raise FlowError(f"{log}: derate read back {what}: early {early}, late {late}, not "
+                            f"{DERATE[0]} and {DERATE[1]}")
+        print(f"derate ({corner}) read back {what}: early {early}, late {late}")
     values = float(setup.group(1)), float(hold.group(1))
     if any(abs(v) > 1e6 for v in values):
         raise FlowError(f"{log}: no constrained path ({values})")

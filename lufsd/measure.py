@@ -187,3 +187,26 @@ def count_noise_window(periods: int, freq_hz: float, clock_hz: float = DEMOD_CLO
         raise MeasureError(f"a window of {periods!r} periods")
     density = count_noise_density(freq_hz, clock_hz, samples_per_clock)
     return float(np.sqrt(density * freq_hz / (2 * periods)))
+
+
+def count_error_bound(periods: int, freq_hz: float, clock_hz: float = DEMOD_CLOCK_HZ,
+                      samples_per_clock: int = 1, duty: float = 1.0) -> float:
+    """Largest duty error of one window of whole periods counted by a sampling clock, for any
+    input and any ratio of period to clock. Each edge lands less than one sample late, so each
+    pulse's count errs by less than one sample and the window's span by less than one:
+    |error| < Ts (N + D) / (N T - Ts), Ts = 1 / (samples_per_clock clock_hz), T = 1 / freq_hz.
+    At a DC input whose period is a whole number of samples the errors repeat every period
+    and come near it; count_noise_window is what they average to only where the edges'
+    phases against the clock spread (review of release 0.4, H2)."""
+    if periods < 1 or not (0.0 <= duty <= 1.0):
+        raise MeasureError(f"a window of {periods!r} periods at duty {duty!r}")
+    if not (freq_hz > 0 and clock_hz > 0 and samples_per_clock >= 1):
+        raise MeasureError(f"count error needs a positive frequency and clock (f {freq_hz!r} Hz, "
+                           f"clock {clock_hz!r} Hz, {samples_per_clock!r} samples a clock)")
+    ts = 1.0 / (clock_hz * samples_per_clock)
+    span = periods / freq_hz
+    if span <= ts:
+        raise MeasureError(f"a window of {periods} periods at {freq_hz:g} Hz is not longer "
+                           "than one sample")
+    return ts * (periods + duty) / (span - ts)
+

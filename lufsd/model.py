@@ -15,7 +15,7 @@ from typing import Union
 import numpy as np
 from scipy.optimize import brentq
 
-from lufsd.measure import DEMOD_CLOCK_HZ
+from lufsd.measure import DEMOD_CLOCK_HZ, count_error_bound, count_noise_window
 
 NOISE_STEP = 50e-9  # s: noise and bracket grid, short against the limit cycle (~1 us)
 XTOL = 1e-15  # s: threshold crossings to a femtosecond
@@ -26,6 +26,11 @@ MIN_DC_PERIODS = 10  # specification, section 4: duty over at least 10 periods
 MIN_TONE_PERIODS = 40  # specification, section 4: a coherent record of at least 40 tone periods
 HARMONICS = (2, 3, 4, 5)  # THD: harmonics 2..5, those in band
 NOISELESS = "noiseless"
+# The DC read-out's sweep: the period moved over one clock period in 24ths (halves, thirds,
+# quarters, sixths and eighths of a clock among them) around the nearest whole number of
+# clocks (by the counting clock's frequency, which gives the same samples)
+DC_RATIO_STEPS = tuple(k / 24 for k in range(-12, 13))
+DC_WINDOWS_EACH = 20  # windows of each length judged at each ratio
 
 
 class ModelError(ValueError):
@@ -593,6 +598,72 @@ def readout_edges(rise: np.ndarray, fall: np.ndarray,
     return t_q[is_rise], t_q[~is_rise]
 
 
+@dataclass(frozen=True)
+class DcReadout:
+    """The counted duty's error at a DC input over windows of `periods` whole periods, OUT
+    sampled samples_per_clock times a clock, over the ratio sweep: worst and rms of counted
+    minus exact duty, the window at the worst, the guaranteed bound and the white formula."""
+
+    periods: int
+    samples_per_clock: int
+    worst: float
+    rms: float
+    worst_ratio: float  # the period in clock periods where the worst fell
+    windows: int
+    bound: float  # lufsd.measure.count_error_bound
+    white: float  # lufsd.measure.count_noise_window
+
+
+def dc_readout_errors(p: Params, vd: float = 0.0, periods: tuple = (10, 100, 1000),
+                      samples: tuple = (1, 2, 4), clock_hz: float = DEMOD_CLOCK_HZ,
+                      seed: int = 1, noise: bool = True) -> tuple[float, float, list]:
+    """The read-out's error at a DC input (review of release 0.4, H2). One record of OUT at
+    vd; its mean period T is moved to k + d clock periods (k the nearest whole number at
+    clock_hz, d over DC_RATIO_STEPS) by the clock's frequency, which gives the same samples
+    as moving the period; at each ratio and samples a clock, DC_WINDOWS_EACH windows of each
+    length, counted (readout_edges) against the exact edges. Returns (duty, T in clock
+    periods at clock_hz, [DcReadout])."""
+    if isinstance(vd, Tone):
+        raise ModelError("dc_readout_errors takes a DC input")
+    check(p, vd)
+    v = (float(np.polynomial.polynomial.polyval(vd, p.vi_poly)) + p.i_os) / p.i_fb
+    n_max = max(periods) * DC_WINDOWS_EACH
+    t_stop = 1.2 * (n_max + SETTLE_PERIODS + 2) * nominal_period(p, v)
+    e = simulate(p, vd, t_stop, seed=seed, noise=noise)
+    rise, fall = e.rise[SETTLE_PERIODS:], e.fall[e.fall > e.rise[SETTLE_PERIODS]]
+    n = min(len(rise) - 1, len(fall))
+    if n < n_max:
+        raise ModelError(f"{describe_input(vd)}: {n} periods in {t_stop:g} s, {n_max} needed")
+    rise, fall = rise[:n + 1], fall[:n]
+    t_mean = (rise[-1] - rise[0]) / n
+    duty = float(np.sum(fall - rise[:-1]) / (rise[-1] - rise[0]))
+    k = round(t_mean * clock_hz)
+    rows = []
+    for spc in samples:
+        for nw in periods:
+            errs, at = [], []
+            for d in DC_RATIO_STEPS:
+                ro = Readout(clock_hz=(k + d) / t_mean, samples_per_clock=spc)
+                rq, fq = readout_edges(rise, fall, ro)
+                if len(rq) != len(rise) or len(fq) != len(fall):
+                    raise ModelError("the read-out lost a pulse at a DC input")
+                for w in range(DC_WINDOWS_EACH):
+                    a, b = w * nw, (w + 1) * nw
+                    exact = np.sum(fall[a:b] - rise[a:b]) / (rise[b] - rise[a])
+                    counted = np.sum(fq[a:b] - rq[a:b]) / (rq[b] - rq[a])
+                    errs.append(counted - exact)
+                    at.append(k + d)
+            errs = np.abs(np.array(errs))
+            i = int(np.argmax(errs))
+            rows.append(DcReadout(
+                periods=nw, samples_per_clock=spc, worst=float(errs[i]),
+                rms=float(np.sqrt(np.mean(errs ** 2))), worst_ratio=float(at[i]),
+                windows=len(errs),
+                bound=count_error_bound(nw, 1 / t_mean, clock_hz, spc, duty),
+                white=count_noise_window(nw, 1 / t_mean, clock_hz, spc)))
+    return duty, t_mean * clock_hz, rows
+
+
 def fourier_bins(rise: np.ndarray, fall: np.ndarray, t0: float, t_len: float, vdd: float,
                  k_max: int) -> np.ndarray:
     """Exact c_k = (1/T) int_t0^{t0+T} out(t) exp(-j 2 pi k (t - t0) / T) dt, k = 0..k_max,
@@ -759,6 +830,10 @@ def main(argv: list[str] | None = None) -> int:
                          "frequency (the demodulator's: 100)")
     ap.add_argument("--samples-per-clock", type=int, default=1, metavar="N",
                     help="with --clock, samples a clock period (default 1)")
+    ap.add_argument("--dc-readout", action="store_true",
+                    help="at the DC input, the counted duty's error over windows of 10, 100 "
+                         "and 1,000 periods at 1, 2 and 4 samples a clock (--clock, default "
+                         "100 MHz), the period swept over one clock")
     ap.add_argument("--power", type=float, metavar="UW",
                     help="the macro's supply power, uW (the power bench's figure at tt): "
                          "with --tone, the Schreier figure of merit")
@@ -767,8 +842,10 @@ def main(argv: list[str] | None = None) -> int:
         ap.error("--edges and --t-stop go together")
     if args.power is not None and not args.tone:
         ap.error("--power goes with --tone")
-    if args.clock is not None and not args.tone:
-        ap.error("--clock goes with --tone")
+    if args.clock is not None and not (args.tone or args.dc_readout):
+        ap.error("--clock goes with --tone or --dc-readout")
+    if args.dc_readout and args.tone:
+        ap.error("--dc-readout takes a DC input (--vd)")
     noise = not args.no_noise
     try:
         p = Params.load(args.params)
@@ -795,6 +872,16 @@ def main(argv: list[str] | None = None) -> int:
                 fom = schreier_fom(r.sndr_db, args.power * 1e-6)
                 print(f"fom = {fom:.1f} dB (Schreier: SNDR + 10 log10(10 kHz / P), "
                       f"P = {args.power:g} uW given) {tag}")
+        elif args.dc_readout:
+            clock = (args.clock or DEMOD_CLOCK_HZ / 1e6) * 1e6
+            duty, ratio, rows = dc_readout_errors(p, vd, clock_hz=clock, seed=args.seed,
+                                                  noise=noise)
+            print(f"duty = {duty:.6f}, period = {ratio:.2f} periods of {clock / 1e6:g} MHz "
+                  f"(swept over {round(ratio) - 0.5:.1f}..{round(ratio) + 0.5:.1f}) {tag}")
+            print("periods  samples/clock  worst  rms  worst at (clocks)  bound  white")
+            for r in rows:
+                print(f"{r.periods:7d}  {r.samples_per_clock:13d}  {r.worst:.3g}  {r.rms:.3g}  "
+                      f"{r.worst_ratio:.3f}  {r.bound:.3g}  {r.white:.3g}")
         else:
             duty, freq = dc_point(p, vd, seed=args.seed, noise=noise)
             print(f"duty = {duty:.6f} {tag}")

@@ -32,10 +32,15 @@ RATIO_BOUNDS = (1.01, 1.15)
 # loop read as a glitch), not this macro.
 FREQ_BOUNDS_HZ = (0.25e6, 4.0e6)
 
-# Measurement noise (review of release 0.3, G4). The loop's own duty noise over a window of
-# 10 whole periods: 2.2e-4 rms (the model at tt, release 0.3's CI parameters, noise an
-# estimate from .noise); it averages as white noise over longer windows.
-LOOP_DUTY_NOISE_10 = 2.2e-4
+# Measurement noise (review of release 0.3, G4; of release 0.4, H2). The loop's own duty noise
+# over a window of N whole periods at f, from the model at tt (params_trim.json of the model
+# bench at commit 4844cb5, 1.071 MHz trimmed; four seeds of 50 ms): a white part,
+# LOOP_DUTY_NOISE_10 over 10 periods at LOOP_NOISE_REF_HZ, falling as f / N, and the 1/f
+# part's floor, which longer windows do not average (rms 2.38e-4, 1.12e-4, 6.9e-5 and 5.5e-5
+# over 10, 100, 1,000 and 3,000 periods; this sum gives 2.50e-4, 1.03e-4, 7.4e-5, 7.1e-5).
+LOOP_DUTY_NOISE_10 = 2.4e-4
+LOOP_DUTY_FLICKER = 7.0e-5
+LOOP_NOISE_REF_HZ = 1.07e6
 # A duty difference is a wrong measurement only beyond this many sigmas of its noise.
 NOISE_SIGMAS = 4.0
 # A measured OS step is used only where its noise is at most this share of a nominal step:
@@ -71,16 +76,20 @@ class Step:
     step_span: int = 0  # OS codes between the records the step came from; 0: nominal step
 
 
-def window_noise(periods: int, freq_hz: float = TARGET_HZ, clock_hz: float | None = DEMOD_CLOCK_HZ,
+def window_noise(periods: int, freq_hz: float, clock_hz: float | None = DEMOD_CLOCK_HZ,
                  samples_per_clock: int = 1) -> float:
-    """Rms duty noise of one measurement over a window of whole periods: the loop's own
-    (LOOP_DUTY_NOISE_10 over 10 periods, averaging as white) and, with a counting clock, the
-    count's quantisation (lufsd.measure.count_noise_window); clock_hz None: exact edge times."""
+    """Rms duty noise of one measurement over a window of whole periods at the measured
+    frequency freq_hz: the loop's own (white, LOOP_DUTY_NOISE_10 over 10 periods at
+    LOOP_NOISE_REF_HZ, falling as f / N, and its 1/f floor LOOP_DUTY_FLICKER) and, with a
+    counting clock, the count's quantisation as white (lufsd.measure.count_noise_window);
+    clock_hz None: exact edge times. At a DC input the count's error can repeat instead of
+    averaging (lufsd.measure.count_error_bound; doc/interfaces.md, "Resolution")."""
     if not (isinstance(periods, int) and periods >= 1):
         raise TrimError(f"a window of {periods!r} periods: a whole number, at least 1")
     if not (freq_hz > 0 and math.isfinite(freq_hz)):
         raise TrimError(f"window noise at {freq_hz!r} Hz: not a frequency")
-    var = LOOP_DUTY_NOISE_10 ** 2 * 10 / periods
+    var = (LOOP_DUTY_NOISE_10 ** 2 * 10 / periods * freq_hz / LOOP_NOISE_REF_HZ
+           + LOOP_DUTY_FLICKER ** 2)
     if clock_hz is not None:
         if not (clock_hz > 0 and math.isfinite(clock_hz)):
             raise TrimError(f"counting clock {clock_hz!r} Hz: not a frequency")
@@ -341,7 +350,8 @@ def main(argv: Sequence[str] | None = None) -> int:
         if args.periods is not None:
             if args.clock_mhz < 0:
                 raise TrimError(f"counting clock {args.clock_mhz!r} MHz: not a frequency")
-            noise = window_noise(args.periods, args.target_hz,
+            # the highest measured frequency: the shortest window, the most noise
+            noise = window_noise(args.periods, max(m.freq_hz for m in records),
                                  args.clock_mhz * 1e6 if args.clock_mhz else None)
         st = next_step(records, target_hz=args.target_hz, noise=noise)
     except (TrimError, OSError) as exc:

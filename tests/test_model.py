@@ -12,7 +12,7 @@ from scipy.integrate import solve_ivp
 from scipy.signal import welch
 
 from lufsd import model
-from lufsd.measure import count_noise_density, count_noise_window
+from lufsd.measure import MeasureError, count_error_bound, count_noise_density, count_noise_window
 from lufsd.model import (
     NOISE_STEP,
     Edges,
@@ -21,6 +21,7 @@ from lufsd.model import (
     Readout,
     Tone,
     dc_point,
+    dc_readout_errors,
     duty_freq,
     noise_sequence,
     read_edges,
@@ -379,6 +380,54 @@ def test_readout_noise_is_white_at_f_over_3_fs_squared(n):
     hi = np.mean([r.power[k] for k in keep if k >= 100])
     assert abs(10 * math.log10(lo / hi)) < 2.0
     assert r.sndr_db == pytest.approx(-expect_db, abs=1.0)
+
+
+@pytest.mark.parametrize("spc", [1, 4])
+def test_dc_readout_at_a_whole_number_of_clocks(spc):
+    """At a DC input OUT is periodic, so each edge's count error repeats (review of release
+    0.4, H2). With the period exactly 97 clock periods (the review's case) and duty 0.6, the
+    noiseless count errs by the same amount every pulse: the first pulse's error over the
+    period, the same over 10 and 1,000 periods, over 1,000 far above the white formula, within
+    count_error_bound. With the loop's noise the phases spread and the error falls, still
+    within the bound."""
+    p = ideal(td_rise=25e-9, td_fall=25e-9)
+    vd = 0.05  # v = 0.2: duty 0.6, each pulse 58.2 clocks (232.8 samples at four a clock)
+    e = simulate(p, vd, 1.2e-3, noise=False)
+    rise, fall = e.rise[5:], e.fall[e.fall > e.rise[5]]
+    t = float(np.mean(np.diff(rise)))
+    assert np.ptp(np.diff(rise)) < 1e-15 * 1e3  # periodic to the femtosecond
+    ro = Readout(97 / t, spc, phase=0.37 / (97 / t) / spc)
+    ts = 1 / (ro.clock_hz * spc)
+    rq, fq = readout_edges(rise, fall, ro)
+    first = ((fq[0] - rq[0]) - (fall[0] - rise[0])) / t  # one pulse's count error, duty
+    assert abs(first) > 0.1 * ts / t
+    for n in (10, 1000):
+        exact = np.sum(fall[:n] - rise[:n]) / (rise[n] - rise[0])
+        counted = np.sum(fq[:n] - rq[:n]) / (rq[n] - rq[0])
+        err = counted - exact
+        assert err == pytest.approx(first, rel=1e-6, abs=1e-9)
+        bound = count_error_bound(n, 1 / t, ro.clock_hz, spc, exact)
+        assert abs(err) < bound
+    # over 1,000 periods the white formula would have it average away
+    assert abs(err) > 10 * count_noise_window(1000, 1 / t, ro.clock_hz, spc)
+    # with noise (the architecture's budget, a 1/f corner at 2 kHz): within the bound
+    noisy = ideal(td_rise=25e-9, td_fall=25e-9, noise_white=NOISE_WHITE, noise_fc=2e3)
+    _, ratio, rows = dc_readout_errors(noisy, vd, periods=(10, 1000), samples=(spc,),
+                                       clock_hz=97 / t)
+    assert ratio == pytest.approx(97, abs=0.5)
+    for r in rows:
+        assert r.worst < r.bound and r.windows == len(model.DC_RATIO_STEPS) * model.DC_WINDOWS_EACH
+
+
+def test_count_error_bound():
+    """One sample a period, T / Ts (1 + D / N) / (1 - Ts / (N T)): 1.05e-2 at 1.05 MHz and
+    100 MHz over 1,000 periods, a quarter of it at four samples a clock."""
+    assert count_error_bound(1000, 1.05e6, 100e6, 1, 0.5) == pytest.approx(1.05e-2, rel=0.01)
+    assert count_error_bound(1000, 1.05e6, 100e6, 4, 0.5) == pytest.approx(2.63e-3, rel=0.01)
+    with pytest.raises(MeasureError):
+        count_error_bound(0, 1.05e6)
+    with pytest.raises(MeasureError):
+        count_error_bound(1, 1e9)
 
 
 def test_count_noise_formula():

@@ -8,7 +8,10 @@ import pytest
 from lufsd.trim import (
     DUTY_PER_OS_CODE,
     FT_RATIO,
+    LOOP_DUTY_FLICKER,
     LOOP_DUTY_NOISE_10,
+    LOOP_NOISE_REF_HZ,
+    TARGET_HZ,
     MAX_MEASUREMENTS,
     Measurement,
     TrimError,
@@ -304,10 +307,11 @@ def test_bad_tester_data_in_a_records_file(capsys, tmp_path):
 # The windows a tester may use and the duty noise each implies (window_noise at 1.05 MHz):
 # 10 periods with exact edge times (the loop's own noise only), 10 and 1,000 periods counted
 # by the demodulator's 100 MHz clock; and the review's two synthetic levels.
+WITHIN_FLOOR_1000 = 0.95  # share of dies within +-1 mV, 1,000-period windows at 100 MHz
 NOISE_CASES = [
-    ("10 periods, exact edges", window_noise(10, clock_hz=None)),
-    ("10 periods, 100 MHz count", window_noise(10)),
-    ("1,000 periods, 100 MHz count", window_noise(1000)),
+    ("10 periods, exact edges", window_noise(10, TARGET_HZ, clock_hz=None)),
+    ("10 periods, 100 MHz count", window_noise(10, TARGET_HZ)),
+    ("1,000 periods, 100 MHz count", window_noise(1000, TARGET_HZ)),
     ("review level 3e-4", 3e-4),
     ("review level 1e-3", 1e-3),
 ]
@@ -323,14 +327,23 @@ def noisy_trim(die, noise, rng, assume):
 
 
 def test_window_noise():
-    """The loop's 2.2e-4 over 10 periods averages as white; the count adds f / (fs sqrt(6 N))."""
-    assert window_noise(10, clock_hz=None) == pytest.approx(LOOP_DUTY_NOISE_10)
-    assert window_noise(1000, clock_hz=None) == pytest.approx(LOOP_DUTY_NOISE_10 / 10)
-    assert window_noise(1000) == pytest.approx(math.hypot(2.2e-5, 1.36e-4), rel=0.01)
-    assert window_noise(10) == pytest.approx(math.hypot(2.2e-4, 1.36e-3), rel=0.01)
+    """The loop's white part, 2.4e-4 over 10 periods at 1.07 MHz, falls as f / N; its 1/f part
+    stays at 7e-5 (review of release 0.4, H2: 6-7.5e-5 over 1,000 periods, not 2.2e-5); the
+    count adds f / (fs sqrt(6 N)) at the measured frequency."""
+    f = LOOP_NOISE_REF_HZ
+    assert window_noise(10, f, clock_hz=None) == pytest.approx(
+        math.hypot(LOOP_DUTY_NOISE_10, LOOP_DUTY_FLICKER))
+    assert window_noise(1000, f, clock_hz=None) == pytest.approx(math.hypot(2.4e-5, 7e-5))
+    assert window_noise(1000, 2 * f, clock_hz=None) == pytest.approx(
+        math.hypot(2.4e-5 * math.sqrt(2), 7e-5))
+    assert window_noise(1000, 1.05e6) == pytest.approx(
+        math.sqrt(2.4e-5 ** 2 * 1.05 / 1.07 + 7e-5 ** 2 + 1.36e-4 ** 2), rel=0.01)
+    assert window_noise(10, 1.05e6) == pytest.approx(math.hypot(2.4e-4, 1.36e-3), rel=0.02)
     assert step_span_min(0.0) == 1 and step_span_min(1.36e-4) == 2 and step_span_min(3e-4) == 5
     with pytest.raises(TrimError):
-        window_noise(0)
+        window_noise(0, f)
+    with pytest.raises(TrimError):
+        window_noise(10, 0.0)
     with pytest.raises(TrimError):
         next_step([], noise=-1.0)
 
@@ -355,9 +368,12 @@ def test_noisy_dies_keep_their_codes(harsh, capsys):
     """Dies measured with noise at each window: the procedure told the noise returns codes
     for every die (a production trim loses no die to a noisy step). Printed, a listed figure
     and no bar: the share that ends within +-1 mV of zero offset, and how many dies the
-    procedure loses when it takes the same noisy records as exact (release 0.3's)."""
+    procedure loses when it takes the same noisy records as exact (release 0.3's). One floor
+    (review of release 0.4, lesser): with 1,000-period windows counted at 100 MHz at least
+    WITHIN_FLOOR_1000 of the dies end within +-1 mV; the other shares are printed figures."""
     n = 1000
     lines = []
+    shares = {}
     for name, noise in [("exact records", 0.0)] + NOISE_CASES:
         rng = np.random.default_rng(11)
         within, lost_exact, counts = 0, 0, []
@@ -370,21 +386,24 @@ def test_noisy_dies_keep_their_codes(harsh, capsys):
                 noisy_trim(die, noise, rng, 0.0)
             except TrimError:
                 lost_exact += 1
+        shares[name] = within / n
         lines.append(f"trim with noise ({'harsh' if harsh else 'realistic'} dies, {n}): {name}, "
                      f"duty noise {noise:.3g} rms: {within / n:.1%} within +-1 mV, "
                      f"{np.mean(counts):.2f} measurements a die (at most {max(counts)}); "
                      f"taken as exact, {lost_exact} lost")
     with capsys.disabled():
         print("\n" + "\n".join(lines))
+    assert shares["1,000 periods, 100 MHz count"] >= WITHIN_FLOOR_1000
 
 
 def test_tester_command_states_its_noise(capsys):
     """--periods gives the window; the answer states the duty noise it implies."""
     assert main(["--periods", "1000", "0.503", "0.95e6"]) == 0
     out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
-    assert float(out["duty_noise"]) == pytest.approx(window_noise(1000), rel=5e-3)
+    # the window's noise at the measured frequency, not the trim's aim
+    assert float(out["duty_noise"]) == pytest.approx(window_noise(1000, 0.95e6), rel=5e-3)
     assert main(["--periods", "10", "--clock-mhz", "0", "0.503", "0.95e6"]) == 0
     out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
-    assert float(out["duty_noise"]) == pytest.approx(LOOP_DUTY_NOISE_10, rel=5e-3)
+    assert float(out["duty_noise"]) == pytest.approx(window_noise(10, 0.95e6, None), rel=5e-3)
     assert main(["--periods", "0", "0.503", "0.95e6"]) == 1
     assert "trim:" in capsys.readouterr().err
