@@ -20,6 +20,7 @@ from ngspice_runner import figures  # noqa: E402
 from plot import Figure  # noqa: E402
 
 from lufsd import trim  # noqa: E402
+from lufsd import model as lmodel  # noqa: E402
 from lufsd.model import schreier_fom  # noqa: E402
 from lufsd.measure import read_wrdata  # noqa: E402
 
@@ -331,21 +332,23 @@ duty 0.5 at that FT: never a code measured worse than another (design review of 
 
 Measurement noise: an OS code moves the duty by about 0.001 (0.5 mV at the input); an FT
 code moves the frequency by about 5.5 %, so 0.5 % frequency resolution is enough. A window
-of N whole periods reads the duty with two errors: the loop's own noise, about
-{_sci(trim.LOOP_DUTY_NOISE_10)} rms over 10 periods and falling as 1/sqrt(N) (the model at tt,
-its noise an estimate), and, counted by the demodulator below, the count's quantisation,
-f / (f_clk sqrt(6 N)) rms (the demodulator's "Resolution"). With the 100 MHz clock not
-locked to OUT, 1,000 periods (about 1 ms) give {_sci(trim.window_noise(1000))} rms in all and
-10 periods {_sci(trim.window_noise(10))}; a window locked to the clock does not average and
-must not be used. Give the window with `--periods` (and `--clock-mhz` for another clock, 0
-for exact edge times): the procedure then takes an OS step only from codes far enough apart
+of N whole periods reads the duty with two errors: the loop's own noise, a white part of
+about {_sci(trim.LOOP_DUTY_NOISE_10)} rms over 10 periods that falls as 1/sqrt(N) and a 1/f part of
+about {_sci(trim.LOOP_DUTY_FLICKER)} rms that longer windows do not average (the model at tt, its noise an
+estimate), and, counted by the demodulator below, the count's quantisation,
+f / (f_clk sqrt(6 N)) rms where the edges' phases against the clock spread (the
+demodulator's "Resolution"; at a DC input they may not: "Read-out at a DC input" below).
+At 1.05 MHz and 100 MHz, 1,000 periods (about 1 ms) give {_sci(trim.window_noise(1000, trim.TARGET_HZ))} rms in
+all and 10 periods {_sci(trim.window_noise(10, trim.TARGET_HZ))}. Give the window with `--periods` (and
+`--clock-mhz` for another clock, 0 for exact edge times): the procedure then takes the
+noise at the highest frequency measured, takes an OS step only from codes far enough apart
 for that noise, and calls a step bad data only beyond {trim.NOISE_SIGMAS:g} sigma of it, so
 no die is lost to a noisy step. Synthetic dies (tests/test_trim.py,
 test_noisy_dies_keep_their_codes, 1,000 dies each, fixed seeds) all get codes at every
-window; within +-1 mV of zero offset end 100 % at 1,000 counted periods and at 10 periods
-with exact edges, and 86-90 % at 10 counted periods: keep the 1,000-period windows. The
-simulated trim in the trim bench reads exact edge times of a noiseless transient over 10
-whole periods, with no window given.
+window; within +-1 mV of zero offset end 100 % at 1,000 counted periods (the test's floor
+is 95 %) and at 10 periods with exact edges, and 86-90 % at 10 counted periods: keep the
+1,000-period windows. The simulated trim in the trim bench reads exact edge times of a
+noiseless transient over 10 whole periods, with no window given.
 
 Bad tester data get an error on stderr, exit status 1 and no codes: a field that is not a
 number, codes that are not whole or out of range (OS 0-63, FT 0-15), a duty outside (0, 1),
@@ -353,6 +356,51 @@ a frequency that is not positive or lies far outside what the macro can do
 ({lo / 1e6:g}-{hi / 1e6:g} MHz), two measurements at the same codes, a duty that moved the wrong
 way with OS (it rises with OS) or a frequency that moved the wrong way with FT. Each has a
 test in tests/test_trim.py.
+"""
+
+
+def dc_readout_section(logs: Logs, run: str) -> str:
+    """The counted duty's error at a DC input, from the model at tt on the run's parameters at
+    the trim codes (review of release 0.4, H2)."""
+    folder = logs.folder("model", "tt")
+    files = sorted(folder.glob("*trim*.json"))
+    if len(files) != 1:
+        raise DataError(f"{folder}: expected one parameter file of the 27 C trim codes, "
+                        f"found {[p.name for p in files]}")
+    p = lmodel.Params.load(files[0])
+    duty, ratio, noisy = lmodel.dc_readout_errors(p, 0.0)
+    _, _, clean = lmodel.dc_readout_errors(p, 0.0, noise=False)
+    rows = ["| window, periods | samples a clock | worst, with the loop's noise | rms | "
+            "worst, noiseless | bound, any input | white formula |",
+            "|---|---|---|---|---|---|---|"]
+    for a, b in zip(noisy, clean):
+        rows.append(f"| {a.periods:,} | {a.samples_per_clock} | {_sci(a.worst)} | {_sci(a.rms)} | "
+                    f"{_sci(b.worst)} | {_sci(a.bound)} | {_sci(a.white)} |")
+    n = len(lmodel.DC_RATIO_STEPS) * lmodel.DC_WINDOWS_EACH
+    return f"""## Read-out at a DC input
+
+At a DC input OUT is periodic, so the error each edge's sample makes repeats from period to
+period instead of averaging (review of release 0.4, H2). Whatever the input, each pulse's
+count errs by less than one sample and the window's span by less than one, so a window of N
+whole periods counted at S samples a clock errs by less than
+
+    Ts (N + D) / (N T - Ts),   Ts = 1 / (S f_clk), T the period, D the duty
+
+(lufsd.measure.count_error_bound): about f / (S f_clk), one sample a period, which a
+window of any length keeps where the period is a whole number of samples and no noise
+moves the edges. The loop's own noise spreads the edges' phases and brings the error down.
+The model at tt, zero input, the 27 C trim codes ({run}; parameters {files[0].name}: duty
+{duty:.5f}, period {ratio:.2f} clocks of 100 MHz), with the period moved over one clock in
+24ths about {round(ratio)} clocks and {lmodel.DC_WINDOWS_EACH} windows of each length at each
+({n} windows a row), gives (duty, counted minus exact):
+
+{chr(10).join(rows)}
+
+`python3 -m lufsd.model PARAMS.json --vd 0 --dc-readout` prints the same table for your
+parameters. For the trim, whose +-1 mV is 2e-3 of duty and whose OS step is 1e-3: with
+1,000-period windows counted once a clock the worst is well inside it, and at four samples a
+clock (release 0.5) smaller still; the loop's own noise is the dither, and no period dither
+is built. Windows of 10 periods counted at 100 MHz are not for trimming.
 """
 
 
@@ -466,6 +514,7 @@ def write(build: Path, run: str) -> str:
         "",
         trim_section(logs, run),
         demod_section(run),
+        dc_readout_section(logs, run),
         model_section(mod, run),
     ]
     return "\n".join(lines) + "\n"

@@ -521,3 +521,22 @@ each part.
 - **The spectrum was drawn relative to its largest bin, OUT's DC,** under a "full scale"
   label. Fix: DC left out and each bin in dBFS, scaled so that the tone's bins hold the
   model's own signal level (-7.3 dBFS at ss_hot, where the gain is lowest).
+
+## Simulation cost and the read-out at DC (review of release 0.4, H2 and H4)
+
+- **Merging the offset DAC's ladder into m groups widened its carries' spread.** The first
+  cut of the device-count cut (every group of parallel units with the same nodes as one
+  device with `m`, 365 to 227 kit devices) gave the osdac bench's 30 tt samples a DNL up to
+  0.73 LSB (2 of 30 over 0.5), against 0.07-0.34 before; the 31/32 step's sigma rose from
+  0.175 to 0.23 nA. Cause: the kit draws a device's threshold at sigma / sqrt(m W L), right
+  for an m group's sum, but its W and L offsets (4 nm and 2 nm) once for the whole group,
+  0.7 % of a 0.6 um ladder unit, where separate units average them. Fix (commit 4844cb5):
+  the ladder, its dump leg and the V-I's 2 um tails stay separate units; only the leg
+  cascodes (whose draw does not move their leg's current) and the V-I's 16 um mirror,
+  diode and 1 um feed units, whose W offset is 0.03-0.4 % and common to both sides where it
+  is not negligible, are m groups: 276 kit devices, DNL 0.077-0.351 LSB over the 30 samples
+  (osdac bench at tt, 31/32 step sigma 0.177 nA).
+- **The derate read back as 1.00 early** in the first cut of the flow's read-back: unsetting
+  the derate to time the max path left the early derate unset while the min path was
+  timed. Fix: both paths timed with the derate in force, then both without, then both
+  factors set again (flow/report.tcl).

@@ -201,10 +201,18 @@ The [[fault]] `vi_degeneration_rhigh` (tests/faults/vi_degeneration_rhigh.patch)
 V-I's degeneration resistor R_S in rhigh, the kit's high-resistance poly, instead of rppd at
 the same size: about five times the resistance. It is a slip the model's figures show: G
 falls about four times, the -6 dBFS tone swings the duty about a quarter as far, and the
-input-referred noise rises about four times, so `sndr` (56 dB) must fail. signoff reruns
-the model bench at every corner with the patch applied to a copy. Checked by applying the
-patch to a scratch copy of commit 7946bb9's tree and running `signoff sim
-signoff/lufsd.toml model --corner C` there (the bench's figures are the same at 261f7e7):
+input-referred noise rises about four times, so `sndr` (56 dB) fails; the loop's full scale
+grows about four times, so `full_scale` (245-255 mV at tt) fails too. CI catches it on
+`full_scale`, the shortest bench that shows it: signoff reruns that row alone, the dc bench
+at tt at both common modes, where `sndr` would rerun the whole model bench at five corners
+(review of release 0.4, H4). The second entry, `vi_degeneration_rhigh_sndr`, holds the same
+patch to `sndr` and runs with `signoff run --release`.
+
+With the patch applied to a scratch copy of commit bf8ba9a's tree, `signoff sim
+signoff/lufsd.toml dc --corner tt` gives a full scale of 1059.2 mV (vcm 0.70 V) and
+1080.8 mV (vcm 0.80 V). The model bench's figures with the patch, each corner run the same
+way on a scratch copy of commit 7946bb9's tree (release 0.4; the bench's figures are the
+same at 261f7e7):
 
 | corner | sndr_db with the fault | without (261f7e7) | G with the fault (uS) | noise_uv with the fault |
 |---|---|---|---|---|
