@@ -145,4 +145,9 @@ non-zero.
 The flow applies the specification's 5 % derate (section 5: `set_timing_derate -early 0.95`
 and `-late 1.05`) in flow/constraint.sdc, which every step of the flow reads, so that the
 repair sees it, and again in flow/report.tcl, which times the routed design at each Liberty
-corner alone; the bench fails if the report does not show the derate set.
+corner alone. The report reads the derate back from the timing engine, not from its own
+words: it times the worst max and min paths with the derate in force, unsets it, times the
+same paths again, prints the two ratios (`derate read back ... early = 0.9500 late =
+1.0500`) and sets them again. It does so once as the flow's SDC leaves it (the derate the
+repair steps saw) and once after setting the 5 % itself; the bench fails unless both read
+0.95 and 1.05 within 5e-4 at both corners.
