@@ -22,7 +22,7 @@ from lufsd.measure import (  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-import trim_bench  # noqa: E402
+import loop_tran  # noqa: E402
 from ngspice_runner import (  # noqa: E402
     SimError,
     analysis_temps,
@@ -57,15 +57,16 @@ F_DC_FIRST = 1.3e6 * (1 - 0.8**2)  # first guess of f at -200 mV (the window is 
 
 def dc_run(folder: Path) -> tuple[list, str]:
     """The five inputs in one paused-and-resumed transient at the corner, mid codes: a list
-    of (vd in V, trim_bench.Window of exactly 10 whole periods), and what ran."""
+    of (vd in V, loop_tran.Window of exactly 10 whole periods), and what ran."""
     vcm = float(os.environ.get("SIGNOFF_VCM", "0.75"))
     vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-    bench = trim_bench.Bench(folder, Path(os.environ["SIGNOFF_HEADER"]),
-                             Path(os.environ["SIGNOFF_NETLIST"]), vcm=vcm, vd=DC_INPUTS[0])
+    bench = loop_tran.Loop(folder, Path(os.environ["SIGNOFF_HEADER"]),
+                           Path(os.environ["SIGNOFF_NETLIST"]), vcm=vcm, vd=DC_INPUTS[0],
+                           name="dc")
 
     def job(tmax, attempt):
         bench.sim.cmd(f"alter vvd dc={DC_INPUTS[0]}")  # a rerun starts at the first input
-        tr = bench._start(tmax, vdd, temp, trim_bench.OS_MID, trim_bench.FT_MID, F_DC_FIRST)
+        tr = bench.start(tmax, vdd, temp, loop_tran.OS_MID, loop_tran.FT_MID, F_DC_FIRST)
         points, f_est, v_last = [], F_DC_FIRST, DC_INPUTS[0] / 0.25
         for k, vd in enumerate(DC_INPUTS):
             if k:
@@ -73,7 +74,7 @@ def dc_run(folder: Path) -> tuple[list, str]:
                 # f follows 1 - v^2 (v = vd over the nominal 250 mV full scale)
                 f_est *= (1 - min((vd / 0.25) ** 2, 0.9)) / (1 - min(v_last ** 2, 0.9))
                 v_last = vd / 0.25
-            w = bench._window(tr, f_est)
+            w = bench.window(tr, f_est)
             f_est = w.freq_hz
             points.append((vd, w))
         bench.sim_time = tr.t_now
@@ -82,7 +83,7 @@ def dc_run(folder: Path) -> tuple[list, str]:
     try:
         points, attempt, tmax = with_reruns(job)
     finally:
-        bench.sim.close()
+        bench.close()
     how = (f"attempt {attempt} of 3, maximum step {tmax}; one transient of "
            f"{bench.sim_time * 1e6:.0f} us, {bench.windows} windows of 10 whole periods")
     return points, how, bench.temps_seen
@@ -97,7 +98,7 @@ def dc(folder: Path, points: list) -> None:
         tag = dc_tag(vd)
         fig(f"duty_{tag}", s.duty)
         fig(f"freq_{tag}_mhz", s.freq_hz / 1e6)
-        fig(f"periods_{tag}", trim_bench.PERIODS)
+        fig(f"periods_{tag}", loop_tran.PERIODS)
     vds, duties = np.array(vds), np.array(duties)
     lo, hi = np.argmin(vds), np.argmax(vds)
     slope = (duties[hi] - duties[lo]) / (vds[hi] - vds[lo])
@@ -197,7 +198,7 @@ def main(argv: list[str]) -> int:
             cpu0 = os.times()
             points, how, temps = dc_run(folder)
             simulated(how, temps, "five inputs at vcm "
-                      f"{os.environ.get('SIGNOFF_VCM', '0.75')} V, mid codes (benches/trim_bench.py's deck)")
+                      f"{os.environ.get('SIGNOFF_VCM', '0.75')} V, mid codes (benches/loop_tran.py's deck)")
             dc(folder, points)
             cpu = os.times()
             fig("cpu_s", cpu.children_user + cpu.children_system

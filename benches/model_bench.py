@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop_bench  # noqa: E402
+import loop_tran  # noqa: E402
 import trim_bench  # noqa: E402
 from lufsd.measure import DEMOD_CLOCK_HZ, MeasureError, count_noise_density  # noqa: E402
 from lufsd.model import ModelError, Params, Readout, dc_point, sndr  # noqa: E402
@@ -199,8 +200,8 @@ def run() -> int:
         try:
             p0, final, records = tb.trim27()
         finally:
-            tb.sim.close()
-        trim_temps = set(analysis_temps((trim_dir / "trim_ngspice.log").read_text()))
+            tb.close()
+        trim_temps = set(analysis_temps(tb.log.read_text()))
         if not trim_temps or {float(t) for t in trim_temps} != {trim_bench.TRIM_TEMP}:
             raise SimError(f"the trim's ngspice ran at {sorted(trim_temps)} C, not at 27 C only")
         os_trim, ft_trim = final.os, final.ft
@@ -348,7 +349,7 @@ def run() -> int:
             duty_m, freq_m = model[vd]
             fig(f"duty_tr_{tag}", s.duty)
             fig(f"freq_tr_{tag}_mhz", s.freq_hz / 1e6)
-            fig(f"periods_tr_{tag}", trim_bench.PERIODS)
+            fig(f"periods_tr_{tag}", loop_tran.PERIODS)
             fig(f"duty_model_{tag}", duty_m)
             fig(f"freq_model_{tag}_mhz", freq_m / 1e6)
             fig(f"duty_diff_{tag}", duty_m - s.duty)
