@@ -19,13 +19,14 @@ from ngspice_runner import Pipe, SimError  # noqa: E402
 TEN = 1e-6  # EN's step (specification, section 3)
 # EN to the earliest window start: the offset DAC sized for matching at its carries (F2)
 # settles slowly: at code 32 the duty starts about 4e-3 high and is within 2e-4 about
-# 8 us after EN (its netlist says why); the loop itself has settled 3.5 us after EN
+# 8 us after EN at tt (its netlist says why; later at 105 C, doc/design-notes.md); the
+# loop itself has settled 3.5 us after EN
 TSTART = 8e-6
 EDGES_BEFORE = 2  # rising edges after EN before the first window (one whole loop period)
-# a change of input or codes to the window after it: the loop's duty settles with about
-# 0.15 us after a 50 mV step (the V-I), the codes' faster; a period that starts 0.55 us after
-# the step reads at most 5.5e-4 off, one 0.8 us after about 7e-5, so a window's 10 periods
-# 1e-5 at 100 mV
+# a change of input or codes to the window after it: the duty settles with about 0.15 us
+# from a 50 mV step (an FT step alike, an OS step within the period); a period that starts
+# 0.55 us after the step reads at most 5.5e-4 off, one 0.8 us after about 7e-5, a window of
+# 10 periods 7e-6 (1.4e-5 at 100 mV)
 TSETTLE = 0.8e-6
 PERIODS = 10  # whole periods a window holds (the specification's least)
 # a window ends this fraction of a period past its last edge (the period's own jitter is a
@@ -114,7 +115,9 @@ class Transient:
                 until = t_end + PAST_EDGE * period
             else:
                 until = t_end - period
-            self.sim.run_until(max(until, self.t_now + PAST_EDGE * period))
+            if until <= self.t_now:  # the edge is later than predicted
+                until = self.t_now + 0.25 * period
+            self.sim.run_until(until)
         raise MeasureError(f"fewer than {PERIODS} whole periods after {STRETCHES} stretches "
                            f"of the transient (to {self.t_now:g} s): the loop is not running")
 
