@@ -127,25 +127,29 @@ of time; vdd comes from the corner. The deck instantiates the macro between thes
 loop_bench.py runs startup, power and ftskew as the plain deck `benches/BENCH.sp` through the
 runner, then measures OUT. The deck gets the corner's header and the leaf cells in front, and
 `.param tmax=...` and the corner's own parameters behind. The dc bench runs its five inputs in
-one paused-and-resumed transient through the trim bench's deck and window code (below).
+one paused-and-resumed transient of `benches/loop_tran.py`, the loop transient it shares with
+the trim bench (its deck and windows: "trim", below).
 
 | bench | deck | what it runs | rows | also prints |
 |---|---|---|---|---|
-| dc | the trim bench's deck | the five DC inputs -200, -100, 0, +100, +200 mV in one transient, mid codes, vcm from `SIGNOFF_VCM` | inl (`dc.inl_pct`) at vcm 0.70 and 0.80 V; full_scale at tt | each duty, frequency and period count, the duty gain, the full scale (0.5 over the gain), the polarity |
+| dc | `loop_tran.py`'s deck | the five DC inputs -200, -100, 0, +100, +200 mV in one transient, mid codes, vcm from `SIGNOFF_VCM` | inl (`dc.inl_pct`) at vcm 0.70 and 0.80 V; full_scale at tt | each duty, frequency and period count, the duty gain, the full scale (0.5 over the gain), the polarity |
 | startup | `startup.sp` | EN's step at vd = -200, 0, +200 mV | startup_edge (`startup.first_edge_us`), startup_osc_pos and _neg (`startup.periods_p200`, `_m200`) | the second edge, V(INTP), V(INTN), V(IBIAS) at EN's step, the pin current and VDD's current with EN low (design review R3, R4) |
 | power | `power.sp` | zero input, mid codes, each block on its own supply source (`lufsd_core`) | power (`power.uw`) at tt | the current of each block |
 | ftskew | `ftskew.sp` | zero input at FT 0 and at FT 15, OS 32, each a transient of its own | project row ft_skew | duty and frequency at each code |
 
-- dc: each window holds exactly 10 whole periods, read as the transient runs, with the trim
-  bench's rules: the first window (-200 mV) starts at the first rising edge 8 us or more
-  after EN and after two earlier rising edges; after each input step (the input source is
-  altered while the transient is paused) the window starts at the second rising edge. The
-  next window is first run for the frequency just measured, scaled by 1 - v^2. At tt this
-  simulates about 110 us instead of 215 us. A stop runs the whole transient again with
-  another maximum step (at most twice more). The model bench runs the same function
-  (`loop_bench.dc_run`) in its own folder for its transistor duties. (Release 0.3's plain
-  deck, benches/dc.sp, chained the five inputs with fixed windows sized at ss_hot, 215 us; it
-  is gone.)
+- dc: each window holds exactly 10 whole periods, read as the transient runs, with the loop
+  transient's rules ("trim", below): the first window (-200 mV) starts at the first rising
+  edge 8 us or more after EN and after two earlier rising edges; each input step (the input
+  source is altered while the transient is paused, just past the last window's final edge)
+  is followed by the first rising edge at least 0.8 us after it, where the next window
+  starts. That window is first guessed at the frequency just measured, scaled by 1 - v^2, and
+  then read to its predicted last edge. At tt this simulates 102 us (release 0.4: 112 us,
+  the window after a step at the second rising edge; release 0.3's plain deck, benches/dc.sp,
+  215 us with fixed windows sized at ss_hot; it is gone). CPU at tt, vcm 0.80 V, nominal,
+  the old and new code run side by side on the shared machine: see "trim", "Cost". A stop
+  runs the whole transient again with another maximum step (at most twice more). The model
+  bench runs the same function (`loop_bench.dc_run`) in its own folder for its transistor
+  duties.
 - startup: the first edge is the specification's figure; the second is the loop's own (OUT
   stays low until the integrator's start-up hold releases, design review of release 0.1, F3).
   The runs at +-200 mV last 35.5 us after EN's step, to cover the 5 to 35 us window of the
@@ -198,27 +202,68 @@ Each run (lufsd specification, section 4; lufsd architecture, "Verification"):
    the supply moving a sample's drift by 0.27 mV at most and the temperature by up to 1.45 mV,
    so the hot corner is paired with the low supply and the cold one with the high supply.
 
-Windows are read as the transient runs: the transient is paused, OUT read, and resumed until
-the window holds exactly 10 whole periods (the specification's least). A window begins after
-the loop has settled:
+The loop transient (`benches/loop_tran.py`, shared with the dc and model benches): one ngspice
+process in pipe mode on the macro under the test conditions (`Loop`), and each transient on it
+from EN (`Transient`). Windows are read as the transient runs: the transient is paused, OUT
+read, and resumed until the window holds exactly 10 whole periods (the specification's
+least). A window begins after the loop has settled:
 
 - at EN: at the first rising edge 8 us or more after EN's step and after at least two
   earlier rising edges (one whole loop period). The offset DAC, sized for matching at its
   carries, settles slowly: at code 32 the duty starts about 4e-3 high and is within 2e-4 about
-  8 us after EN; the loop itself has settled 3.5 us after EN;
-- after a change of codes or input: at the second rising edge after it (one whole period
-  skipped).
+  8 us after EN at tt; the loop itself has settled 3.5 us after EN. At 105 C it settles later
+  (design notes, "Benches": about 3e-4 of duty left in the first window at ss_hot);
+- after a change of codes or input: at the first rising edge at least 0.8 us (`TSETTLE`)
+  after it. The loop settles from a 50 mV input step with about 0.15 us (the V-I; an FT step
+  alike, an OS step of one LSB within the period): a whole period that starts 0.1 us after
+  the step reads 7.5e-3 off, 0.3 us after 2e-3, 0.45-0.55 us after at most 5.5e-4, and 0.73
+  to 0.95 us after within one period's own scatter (standard deviation 0.5e-4 to 3.6e-4;
+  scratch runs at tt and ss_hot, the input and FT steps also at ss_cold and ff_cold). At
+  0.8 us the first period is about 7e-5 off, 7e-6 over a window (1.4e-5 for the dc bench's
+  100 mV steps).
 
-The first window is first run for 1.3 MHz and then extended; later windows are sized from
-the frequency just measured (at another supply and temperature, from 0.8 of the 27 C
-frequency). A window resumed 12 times without 10 periods fails the bench (the loop is not
-running). A stop runs that transient's whole job again with another maximum step, at most
-twice more.
+Each window ends 0.03 of a period past its last rising edge: a pause falls short of the
+window's predicted end (from the frequency guess, or a period short from the edges read)
+until at most two edges are missing, then just past the last edge, predicted from the
+periods read. A change (codes, input) is made
+there, so that at about 1 MHz the next window starts at the next rising edge: one whole
+period between two windows (release 0.4: two, the window starting at the second rising edge
+after a change made up to 0.3 period after the last edge). The first window's guess is
+high (1.3 MHz for the 27 C trim, the 27 C frequency at the corner and at the samples' other
+conditions, 0.47 MHz at -200 mV in the dc bench), so that the first pause falls short of it;
+release 0.4 ran the corner's first window for 0.8 of the 27 C frequency and 1.3 periods more,
+up to 3.4 us past its end. A window paused 12 times without 10 periods fails the bench (the
+loop is not running). A stop runs that transient's whole job again with another maximum
+step, at most twice more.
 
 The temperature: `reset` (needed after `alterparam`) restores the header's `.temp`, so the
 bench gives `option temp` after it, and reads the analysis temperature of every transient
 from ngspice's output; it fails when it is not the one asked for. `cpu_s` is the ngspice CPU
 time of the run.
 
+Cost (review of release 0.4, H4): the code of commit 4844cb5 (old) against this one (new),
+each pair run side by side by hand with the bench's own environment, so that both met the
+same load on the shared machine (CPU time moved by up to 15 % between runs of one deck, at
+load averages of 5 to 7 on 8 cores). The cost goes with simulated time: about 1.1-1.3 s of CPU a microsecond at tt
+while the loop runs, 0.5 s before EN and for the operating point, a few ms for a pause and a
+read. `cpu_s` and simulated time:
+
+| run | simulated, us | `cpu_s`, s | figures, old / new |
+|---|---|---|---|
+| trim, tt nominal | 43 / 40 | 63.1 / 54.1 | freq 1.0765 / 1.0770 MHz, offset 0.044 / 0.043 mV, untrimmed -0.039 / -0.042 mV, gain 1.9981 / 1.9987, codes 32/9 both |
+| trim, ss_hot | 82 / 75 | 120.3 / 110.3 | freq 0.98898 / 0.98884 MHz, offset 0.053 / 0.075 mV, drift -0.076 / -0.100 mV, codes 32/11 both |
+| trim, tt sample seed 1 | 122 / 110 | 221.2 / 202.7 | freq 1.0676 / 1.0687 MHz, offset 0.154 / 0.144 mV, drift at 1.08 V 105 C -0.197 / -0.198 mV, at 1.32 V 0 C -0.020 / -0.013 mV, codes 34/8 both |
+| trim, tt sample seed 2 | 113 / 101 | 194.4 / 129.7 | freq 1.0442 / 1.0442 MHz, offset -0.064 / -0.069 mV, drift at 1.08 V 105 C 0.308 / 0.313 mV, at 1.32 V 0 C -0.140 / -0.161 mV, codes 33/8 both |
+| dc, tt, vcm 0.80 V | 112 / 102 | 139.9 / 124.1 | duty at 0 V 0.49998 / 0.49989, inl 0.065 / 0.063 % FS, gain 1.9957 / 1.9957, full scale 250.54 mV both |
+
+Both runs of sample 1 met the same "timestep too small" stop (the 0 C transient, in its first
+stretch) and ran that transient again, which the table's CPU includes; of sample 2 the old
+code stopped once (the transient ran again) and the new one did not, so most of its CPU
+saving there is the stop's. A window's duty moves
+by a few 1e-5 with the step sequence alone (0.01-0.03 mV of offset): the figures agree within
+that. With `signoff sim` and this code: trim at tt 52.7 s (40 us), at ss_cold 99.7 s (74 us,
+drift -0.131 mV); the model bench at tt 243 s, duty_err 5.9e-5, its dc run 102 us.
+
 The model bench runs step 1 to 3 with the same code (`trim_bench.Bench.trim27`), and the dc
-bench uses the same deck (`Bench`, with its vcm and first input) and windows.
+bench runs the same loop transient (`loop_tran.Loop`, with its vcm and first input) and
+windows. No bench uses another's private names.

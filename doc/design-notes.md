@@ -422,6 +422,40 @@ each part.
   matrix, solved with pivrel 1e-6. Fix: the product carries no probe; the int bench inserts
   it in its own copy of the netlist (benches/blocks/int_probe.py).
 
+- **Release 0.4 (review H4): the dc and model benches drove the trim bench's private
+  `Bench._start` and `Bench._window`.** Fix: the loop transient (its deck, the paused and
+  resumed transient, its windows) is a module of its own, `benches/loop_tran.py`, with public
+  names; trim_bench.py keeps the trim procedure's runs.
+- **Release 0.4 (H4): two loop periods between windows, and points run up to 3.4 us past
+  their first window.** After a change the window started at the second rising edge, and the
+  change itself fell up to 0.3 period after the last window's end; the corner's and the
+  samples' points first ran 0.8 of the 27 C frequency plus 1.3 periods. Measured (scratch
+  runs at tt and ss_hot, input and FT steps also at ss_cold and ff_cold, a change made a set
+  time before a rising edge): the loop settles from a 50 mV input step with about 0.15 us (a
+  whole period starting 0.1, 0.3, 0.55 us after it reads 7.5e-3, 2e-3, at most 5.5e-4 off;
+  0.73-0.95 us after, within one period's own scatter); an FT step alike, an OS step of one
+  LSB within the first period. Fix: the window after a change starts at the first rising
+  edge 0.8 us or more after it (about 7e-6 of duty over a window at 50 mV), every window
+  pauses 0.03 period past its predicted last edge (the change falls there), and first
+  guesses are high, so that the first pause falls short. Simulated time: trim tt nominal 43
+  to 40 us, ss_hot 82 to 75 us, tt sample 1 122 to 110 us (same stop and rerun in both), dc
+  tt 112 to 102 us; CPU and figures in the benches' guide ("trim", "Cost"). The cost goes
+  with simulated time: about 1.1-1.3 s of CPU a microsecond at tt while the loop runs, 0.5 s
+  before EN, 0.5 s for the operating point, a few ms for a pause and a `wrdata` read.
+- **The lead-in after EN is now about a quarter of the trim bench** (three transients of a
+  tt sample: 3 x 9-9.5 us of 110 us). Its floor is the offset DAC (pending,
+  budget.osdac.settle). Not tried a third time: the second attempt (above, "Offset DAC")
+  already drove XG during the bias one-shot and as an ideal step, and the ladder's inner
+  nodes still took the time (they are lifted by XG's coupling and drain at the ladder's nA
+  currents); a start-up aid needs an active pre-set of every ladder node, not XG.
+- **Open: at 105 C the first window after EN starts before the duty has settled.** Scratch
+  run at ss_hot (1.08 V, 105 C, mid codes): the single period's duty is 1.2e-3 above its
+  final value at 8.4 us after EN, 3e-4 at 10.7 us, within its scatter (about 1.5e-4) from
+  about 14 us; the window from the first edge after 9 us averages about 2.9e-4 high, 0.15 mV
+  at the gain of 1.86/V, so the corner's offset (and the drift) reads about 0.15 mV low
+  there. At tt the same window averages about 6e-5 high (0.03 mV). The rule (8 us) is kept
+  as it was; a longer lead-in at 105 C costs about 4 us a hot transient (lead's decision).
+
 ## Offset and drift (full run of the first cut)
 
 - **No failure; a cost.** The first full sign-off run (all rows met but the model's,
