@@ -264,7 +264,7 @@ by a few 1e-5 with the step sequence alone (0.01-0.03 mV of offset): the figures
 that. With `signoff sim` and this code: trim at tt 52.7 s (40 us), at ss_cold 99.7 s (74 us,
 drift -0.131 mV); the model bench at tt 243 s, duty_err 5.9e-5, its dc run 102 us; the dc
 bench at ss_hot 106-107 us (114 and 105 s), at ff_cold 137 us (119 and 129 s), every run at its
-first attempt, inl and duties within 0.007 % FS and 1e-4 of doc/blocks.md's table
+first attempt, inl and duties within 0.007 % FS and 2e-4 of doc/blocks.md's table
 ("Crossings", the older netlists of commit 3072701).
 
 The model bench runs step 1 to 3 with the same code (`trim_bench.Bench.trim27`), and the dc
