@@ -19,9 +19,17 @@ from ngspice_runner import Pipe, SimError  # noqa: E402
 TEN = 1e-6  # EN's step (specification, section 3)
 # EN to the earliest window start: the offset DAC sized for matching at its carries (F2)
 # settles slowly: at code 32 the duty starts about 4e-3 high and is within 2e-4 about
-# 8 us after EN at tt (its netlist says why; later at 105 C, doc/design-notes.md); the
-# loop itself has settled 3.5 us after EN
+# 8 us after EN at tt (its netlist says why); at 105 C (ss_hot) a period's duty is within
+# its scatter only from about 14 us after EN (doc/design-notes.md); the loop itself has
+# settled 3.5 us after EN
 TSTART = 8e-6
+TSTART_HOT = 14e-6  # at and above HOT_C
+HOT_C = 80.0
+
+
+def t_start(temp: float) -> float:
+    """EN to the earliest window start at a temperature (C)."""
+    return TSTART_HOT if temp >= HOT_C else TSTART
 EDGES_BEFORE = 2  # rising edges after EN before the first window (one whole loop period)
 # a change of input or codes to the window after it: the duty settles with about 0.15 us
 # from a 50 mV step (an FT step alike, an OS step within the period); a period that starts
@@ -57,7 +65,8 @@ class Transient:
             sim.cmd(line)
         # short of the first window's end even where f_est is low by a fifth: the window
         # then runs on to its last edge, predicted from the periods read
-        first_stop = TEN + TSTART + 0.8 * PERIODS / f_est
+        self.t_start = t_start(temp)
+        first_stop = TEN + self.t_start + 0.8 * PERIODS / f_est
         out = sim.tran(tmax, TSTOP, first_stop)
         analysed = [t for t in out if "Doing analysis at TEMP" in t]
         if not analysed or abs(float(analysed[-1].split("=")[1].split()[0]) - temp) > 1e-6:
@@ -86,8 +95,8 @@ class Transient:
             if self.t_change is None:
                 after = rise[rise > TEN]
                 starts = after[EDGES_BEFORE:]
-                starts = starts[starts >= TEN + TSTART]
-                t_first = TEN + TSTART
+                starts = starts[starts >= TEN + self.t_start]
+                t_first = TEN + self.t_start
             else:
                 after = rise[rise > self.t_change]
                 t_first = self.t_change + TSETTLE

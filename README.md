@@ -212,4 +212,5 @@ windows counted at 100 MHz (1.4e-4 rms) every die of its test ends within +-1 mV
 (tests/test_trim.py, test_noisy_dies_keep_their_codes, 1,000 dies a case, fixed seeds).
 Without `--periods` the records are taken as exact, as the trim bench gives them. The trim
 bench runs this procedure on every corner and mismatch sample, 1 to 4 measurements a die. Its windows hold 10 whole periods and
-start at least 8 us after EN (the offset DAC's settling, `signoff/pending`).
+start at least 8 us after EN, 14 us at 80 C and above (the offset DAC's settling,
+`signoff/pending`).

@@ -139,7 +139,7 @@ the trim bench (its deck and windows: "trim", below).
 
 - dc: each window holds exactly 10 whole periods, read as the transient runs, with the loop
   transient's rules ("trim", below): the first window (-200 mV) starts at the first rising
-  edge 8 us or more after EN and after two earlier rising edges; each input step (the input
+  edge 8 us (14 us at 80 C and above) or more after EN and after two earlier rising edges; each input step (the input
   source is altered while the transient is paused, just past the last window's final edge)
   is followed by the first rising edge at least 0.8 us after it, where the next window
   starts. That window is first guessed at the frequency just measured, scaled by 1 - v^2, and
@@ -208,11 +208,13 @@ from EN (`Transient`). Windows are read as the transient runs: the transient is 
 read, and resumed until the window holds exactly 10 whole periods (the specification's
 least). A window begins after the loop has settled:
 
-- at EN: at the first rising edge 8 us or more after EN's step and after at least two
-  earlier rising edges (one whole loop period). The offset DAC, sized for matching at its
-  carries, settles slowly: at code 32 the duty starts about 4e-3 high and is within 2e-4 about
-  8 us after EN at tt; the loop itself has settled 3.5 us after EN. At 105 C it settles later
-  (design notes, "Benches": about 3e-4 of duty left in the first window at ss_hot);
+- at EN: at the first rising edge 8 us (at 80 C and above 14 us: `t_start`) or more after
+  EN's step and after at least two earlier rising edges (one whole loop period). The offset
+  DAC, sized for matching at its carries, settles slowly: at code 32 the duty starts about
+  4e-3 high and is within 2e-4 about 8 us after EN at tt; the loop itself has settled 3.5 us
+  after EN. At 105 C it settles later: at ss_hot a period's duty is within its scatter only
+  from about 14 us after EN, and a window from 9 us read about 3e-4 high (design notes,
+  "Benches");
 - after a change of codes or input: at the first rising edge at least 0.8 us (`TSETTLE`)
   after it. The loop settles from a 50 mV input step with about 0.15 us (the V-I; an FT step
   alike, an OS step of one LSB within the period): a whole period that starts 0.1 us after

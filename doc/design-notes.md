@@ -448,13 +448,14 @@ each part.
   already drove XG during the bias one-shot and as an ideal step, and the ladder's inner
   nodes still took the time (they are lifted by XG's coupling and drain at the ladder's nA
   currents); a start-up aid needs an active pre-set of every ladder node, not XG.
-- **Open: at 105 C the first window after EN starts before the duty has settled.** Scratch
+- **At 105 C the first window after EN started before the duty had settled.** Scratch
   run at ss_hot (1.08 V, 105 C, mid codes): the single period's duty is 1.2e-3 above its
   final value at 8.4 us after EN, 3e-4 at 10.7 us, within its scatter (about 1.5e-4) from
   about 14 us; the window from the first edge after 9 us averages about 2.9e-4 high, 0.15 mV
   at the gain of 1.86/V, so the corner's offset (and the drift) reads about 0.15 mV low
-  there. At tt the same window averages about 6e-5 high (0.03 mV). The rule (8 us) is kept
-  as it was; a longer lead-in at 105 C costs about 4 us a hot transient (lead's decision).
+  there. At tt the same window averages about 6e-5 high (0.03 mV). Fix: the first window
+  starts 14 us after EN at 80 C and above (benches/loop_tran.py, `t_start`), 8 us below;
+  it costs about 6 us a hot transient (one of a tt sample's three).
 
 ## Offset and drift (full run of the first cut)
 
