@@ -10,9 +10,10 @@ from pathlib import Path
 from typing import Callable, Iterable, TypeVar
 
 ROOT = Path(__file__).resolve().parents[1]
-# The maximum step of each attempt: 5 ns (20 ns read the loop frequency 3 % high), then
-# 10 % shorter, then 10 % longer (design notes, "Benches").
-TMAX = ("5n", "4.5n", "5.5n")
+# The maximum step of each attempt: 10 ns (with chgtol=1e-17 it reads the loop's frequency
+# within 0.01 % of 5 ns, and no dc run stopped; 20 ns did), then 10 % shorter, then 10 %
+# longer: a guard only (doc/benches.md, "Solver options").
+TMAX = ("10n", "9n", "11n")
 # The corner and row parameters signoff sets as SIGNOFF_<NAME> (a row's `at`, such as vcm or
 # ftsweep) reach a deck as `.param NAME=VALUE` behind its body, for every NAME the deck itself
 # declares with a top-level .param (its default). These are signoff's own variables, never
