@@ -1,5 +1,5 @@
 lufsd ftskew: zero-input duty and frequency at FT 0 and FT 15, OS 32: the loop's duty against frequency
-.param vcm=0.75 os=32 ft=0 ten=1u tmax=5n
+.param vcm=0.75 os=32 ft=0 ten=1u tmax=10n
 * windows: from 12 us after EN (the offset DAC settles 8-13 us), 20 periods at ss_hot's FT 0
 .param tstart=12u tw=36u tend={ten+tstart+tw}
 .csparam tmaxv={tmax} vddp={vdd} ten={ten} tstart={tstart} tend={tend}

@@ -10,9 +10,10 @@ from pathlib import Path
 from typing import Callable, Iterable, TypeVar
 
 ROOT = Path(__file__).resolve().parents[1]
-# The maximum step of each attempt: 10 ns (with chgtol=1e-17 it reads the loop's frequency
-# within 0.01 % of 5 ns, and no dc run stopped; 20 ns did), then 10 % shorter, then 10 %
-# longer: a guard only (doc/benches.md, "Solver options").
+# The maximum step of each attempt: 10 ns, then 10 % shorter, then 10 % longer. The rerun is a
+# guard: chgtol=1e-17 (signoff/lufsd.toml) cured the "timestep too small" stops, and no run
+# with it and 10 ns has needed a second attempt (20 ns did); 10 ns reads the loop's
+# frequency within 0.01 % of 5 ns (doc/benches.md, "Solver options").
 TMAX = ("10n", "9n", "11n")
 # The corner and row parameters signoff sets as SIGNOFF_<NAME> (a row's `at`, such as vcm or
 # ftsweep) reach a deck as `.param NAME=VALUE` behind its body, for every NAME the deck itself

@@ -1,6 +1,6 @@
 lufsd power: analog supply power at zero input, mid codes, after start-up
 * lufsd_core: one supply source a block, all at {vdd}
-.param vcm=0.75 os=32 ft=8 ten=1u tmax=5n
+.param vcm=0.75 os=32 ft=8 ten=1u tmax=10n
 * start-up, then at least 10 whole periods at the slowest corner's zero-input f
 .param tstart=6u tw0=16u tend={ten+tstart+tw0}
 .csparam tmaxv={tmax} vddp={vdd} ten={ten} tstart={tstart} tend={tend}

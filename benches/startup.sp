@@ -1,5 +1,5 @@
 lufsd startup: EN step at vd = -200, 0, +200 mV, mid codes
-.param vcm=0.75 os=32 ft=8 ten=1u tmax=5n vdset=0
+.param vcm=0.75 os=32 ft=8 ten=1u tmax=10n vdset=0
 * +-200 mV: past the 5 to 35 us period window; zero input: its first two edges only, with room
 * for a hold that ends late (the planted fault startup_hold_late puts the first edge near 14 us)
 .param tend={ten+35.5u} tend0={ten+20u}
