@@ -76,26 +76,179 @@ bench) runs ngspice through this module.
 ## Solver options
 
 The `[spice]` options of `signoff/lufsd.toml` reach every deck through the header:
-`reltol=1e-4 rshunt=1e12 pivrel=1e-6`, trapezoidal integration.
+`reltol=1e-4 rshunt=1e12 pivrel=1e-6 chgtol=1e-17`, trapezoidal integration. The drawn cells'
+own configurations (`signoff/lufsd_cmp.toml`, `signoff/lufsd_fbdac.toml`, and through them the
+crossings ones) carry `chgtol=1e-17` alone. The loop's transients take a 10 ns maximum step:
+`TMAX` in the runner for the paused transients (dc, trim, the model bench's trim) and
+`.param tmax=10n` in startup.sp, ftskew.sp and power.sp. The block decks keep their own
+(cmp and the model's cmp deck 5 ns, cmp_x 1 ns, int 2 ns, bias and osdac_settle 5 ns).
 
+- `chgtol=1e-17` (release 0.5): the charge tolerance of the truncation-error control (default
+  1e-14 C). It cures the "timestep too small" stops (design review of release 0.4, H1;
+  doc/design-notes.md, "Benches"): the default is above the whole charge swing of every
+  comparator node (0.6 to 6.5 fC), so the step control does not watch them and steps across
+  a decision in one 2-5 ns step; PSP103 has no voltage limiting, Newton runs away to NaN, and
+  ngspice 45 retries a rejected point from that last iterate, down to the least step. With
+  the tolerance below the swing the step shortens at each decision. It also makes the figures
+  more accurate: release 0.4's options read the loop's frequency 0.06-0.29 % high and the
+  comparator's skew up to 0.16 ns off (tables below).
 - `pivrel=1e-6` (release 0.4): the sparse solver's relative pivot threshold (default 1e-3).
-  ngspice chooses its pivot order at the transient's first point, with EN low, and keeps it
-  for the whole run unless a pivot becomes exactly zero; 1e-6 lets it keep diagonal pivots.
-  It removed the "timestep too small" stops of the dc bench at ff_hot_lv (all 8 runs through
-  at their first attempt, against 3 of 3 stopped with 1e-3), but not at ss_bcs_cold_lv, vcm
-  0.80 V (all three attempts stopped with either), and the trim bench still stopped in 2 of 7
-  tt runs. The stops' cause is open: each falls at a comparator decision, where Newton fails
-  at every step down to the smallest (the last step is always a cut by 8 to below 1e-11 of
-  the maximum step); the node ngspice names is the last one that failed a convergence test,
-  often IBIAS because it is the first node of the deck. Without the integrator's parking
-  switches (XSW1, XSW2) the dc deck at ff_hot_lv still stopped in 4 of 6 runs, and a loop of
-  the comparator, its DACs and the bias alone, with an ideal integrator, stopped in 2 of 10
-  runs of 300 us.
+  Before the cause was found it removed some of the stops (all of the dc bench's at
+  ff_hot_lv); kept, and not tried without it since.
 - `rshunt=1e12` puts 1 TOhm from every node to ground: 1 pA at 1 V, 0.2 % of the offset
   DAC's 0.5 nA unit.
 
-The bounded rerun stays as a guard; the `simulated:` line says which attempt gave the
-figures, and a run that needed a rerun is worth reading.
+The bounded rerun stays in the runner as a guard; the `simulated:` line says which attempt
+gave the figures. No run with these options and steps has needed it (counts below); one that
+does is a defect to read, not a figure to take.
+
+### Charge tolerance against maximum step (release 0.5)
+
+The dc bench (`signoff sim signoff/lufsd.toml dc --corner C`, vcm 0.70 and 0.80 V) at three
+corners for chgtol 1e-15, 1e-16 and 1e-17 against a maximum step of 5, 10 and 20 ns (`TMAX`;
+the rerun's steps are 10 % shorter and longer), and release 0.4's options (no chgtol,
+5 ns). Run on 2026-12-23 on the netlists of commit 4844cb5 (the offset DAC's leg cascodes
+and the V-I's mirror units as m groups: 276 kit devices in the schematic, 295 in the
+`simulated:` line with both drawn cells extracted), each set in a scratch copy that differed
+only in `[spice] options` and `TMAX`, two benches (four ngspice runs) at a time on a shared
+8-core machine. CPU seconds move with the load by about 10 %: side by side at tt, 1e-17 at
+10 ns and 1e-16 at 5 ns took 149 + 149 and 153 + 148 s. "attempt" is the one that gave the
+figures, "stop x3" a run stopped on all three; "agrees" is against 1e-17 at 5 ns, within
+0.05 % of frequency and 1e-4 of duty at both common modes.
+
+| chgtol, maximum step | corner | cpu_s 0.70 / 0.80 V | attempt | freq_0, MHz | duty_0 | inl, % FS | agrees |
+|---|---|---|---|---|---|---|---|
+| release 0.4 (none), 5 ns | tt | 129 / 130 | 1 / 1 | 1.02099 / 1.02166 | 0.49995 / 0.49998 | 0.0616 / 0.0654 | no: f 0.29 %, duty 1.1e-04 |
+| release 0.4 (none), 5 ns | ss_cold | 124 / 126 | 1 / 1 | 0.88515 / 0.88548 | 0.49998 / 0.49995 | 0.0570 / 0.0732 | no: f 0.06 %, duty 5.0e-05 |
+| release 0.4 (none), 5 ns | ff_cold | 157 / 158 | 1 / 1 | 1.19601 / 1.19753 | 0.49997 / 0.50011 | 0.0809 / 0.0790 | no: f 0.28 %, duty 1.1e-04 |
+| 1e-15, 5 ns | tt | 284 / 127 | 3 / 1 | 1.01812 / 1.01872 | 0.49986 / 0.49986 | 0.0638 / 0.0624 | yes |
+| 1e-15, 5 ns | ss_cold | 176 / - | 1 / stop x3 | 0.88465 / - | 0.49993 / - | 0.0544 / - | yes (one vcm) |
+| 1e-15, 5 ns | ff_cold | 177 / 175 | 1 / 1 | 1.19326 / 1.19417 | 0.50007 / 0.50006 | 0.0845 / 0.0815 | yes |
+| 1e-15, 10 ns | tt | 119 / 116 | 1 / 1 | 1.01809 / 1.01866 | 0.49987 / 0.49986 | 0.0639 / 0.0626 | yes |
+| 1e-15, 10 ns | ss_cold | 149 / 150 | 1 / 1 | 0.88461 / 0.88502 | 0.49993 / 0.49993 | 0.0543 / 0.0754 | yes |
+| 1e-15, 10 ns | ff_cold | 209 / 149 | 2 / 1 | 1.19321 / 1.19411 | 0.50007 / 0.50006 | 0.0843 / 0.0818 | yes |
+| 1e-15, 20 ns | tt | 146 / 128 | 2 / 1 | 1.01796 / 1.01847 | 0.49987 / 0.49986 | 0.0641 / 0.0630 | yes |
+| 1e-15, 20 ns | ss_cold | 148 / 200 | 1 / 2 | 0.88450 / 0.88501 | 0.49993 / 0.49993 | 0.0544 / 0.0753 | yes |
+| 1e-15, 20 ns | ff_cold | 269 / - | 2 / stop x3 | 1.19307 / - | 0.50007 / - | 0.0847 / - | yes (one vcm) |
+| 1e-16, 5 ns | tt | 147 / 149 | 1 / 1 | 1.01811 / 1.01868 | 0.49987 / 0.49986 | 0.0638 / 0.0624 | yes |
+| 1e-16, 5 ns | ss_cold | 198 / 206 | 1 / 1 | 0.88460 / 0.88502 | 0.49993 / 0.49993 | 0.0545 / 0.0754 | yes |
+| 1e-16, 5 ns | ff_cold | 194 / 200 | 1 / 1 | 1.19315 / 1.19414 | 0.50008 / 0.50007 | 0.0854 / 0.0825 | yes |
+| 1e-16, 10 ns | tt | 126 / 122 | 1 / 1 | 1.01806 / 1.01863 | 0.49987 / 0.49986 | 0.0637 / 0.0623 | yes |
+| 1e-16, 10 ns | ss_cold | 319 / 310 | 2 / 2 | 0.88458 / 0.88500 | 0.49993 / 0.49993 | 0.0545 / 0.0754 | yes |
+| 1e-16, 10 ns | ff_cold | 171 / 174 | 1 / 1 | 1.19312 / 1.19410 | 0.50008 / 0.50007 | 0.0854 / 0.0824 | yes |
+| 1e-16, 20 ns | tt | 129 / 134 | 1 / 1 | 1.01791 / 1.01848 | 0.49987 / 0.49986 | 0.0637 / 0.0623 | yes |
+| 1e-16, 20 ns | ss_cold | 167 / 388 | 1 / 3 | 0.88443 / 0.88483 | 0.49993 / 0.49993 | 0.0545 / 0.0754 | yes |
+| 1e-16, 20 ns | ff_cold | 175 / 164 | 1 / 1 | 1.19312 / 1.19412 | 0.50008 / 0.50007 | 0.0855 / 0.0825 | yes |
+| 1e-17, 5 ns | tt | 204 / 203 | 1 / 1 | 1.01812 / 1.01869 | 0.49987 / 0.49986 | 0.0638 / 0.0624 | reference |
+| 1e-17, 5 ns | ss_cold | 180 / 186 | 1 / 1 | 0.88460 / 0.88502 | 0.49993 / 0.49993 | 0.0545 / 0.0754 | reference |
+| 1e-17, 5 ns | ff_cold | 239 / 232 | 1 / 1 | 1.19316 / 1.19415 | 0.50008 / 0.50007 | 0.0853 / 0.0824 | reference |
+| 1e-17, 10 ns | tt | 142 / 145 | 1 / 1 | 1.01808 / 1.01865 | 0.49987 / 0.49986 | 0.0638 / 0.0623 | yes |
+| 1e-17, 10 ns | ss_cold | 171 / 179 | 1 / 1 | 0.88456 / 0.88498 | 0.49993 / 0.49993 | 0.0544 / 0.0753 | yes |
+| 1e-17, 10 ns | ff_cold | 216 / 203 | 1 / 1 | 1.19313 / 1.19411 | 0.50008 / 0.50007 | 0.0853 / 0.0823 | yes |
+| 1e-17, 20 ns | tt | 149 / 150 | 1 / 1 | 1.01795 / 1.01852 | 0.49987 / 0.49986 | 0.0637 / 0.0623 | yes |
+| 1e-17, 20 ns | ss_cold | - / 184 | stop x3 / 1 | - / 0.88488 | - / 0.49993 | - / 0.0754 | yes (one vcm) |
+| 1e-17, 20 ns | ff_cold | 186 / 188 | 1 / 1 | 1.19321 / 1.19411 | 0.50008 / 0.50007 | 0.0854 / 0.0824 | yes |
+
+Six runs a set (both common modes at the three corners), CPU s summed and runs rerun:
+release 0.4's options 824 s, none; 1e-15: 938 (5 ns; one at attempt 3, one stopped on all
+three), 890 (10 ns; one), 891 (20 ns; three, and one stopped on all three); 1e-16: 1094
+(5 ns; none), 1222 (10 ns; two), 1158 (20 ns; one at attempt 3); 1e-17: 1244 (5 ns; none),
+1056 (10 ns; none), 856 (20 ns; ss_cold 0.70 V stopped on all three).
+
+- Every set with chgtol gives the same figures: frequency within 0.022 %, duty_0 within
+  1.1e-5 (2e-6 for 1e-16 and 1e-17) and inl within 0.001 % FS of the reference, 20 ns included (without chgtol 20 ns read the
+  frequency 3 % high: doc/design-notes.md, "Benches"). With the decisions watched, the step
+  no longer buys accuracy; it decides whether a run stops. Release 0.4's options read the
+  frequency 0.06-0.29 % high and duty_0 up to 1.1e-4 off.
+- Without a rerun: 1e-16 at 5 ns, and 1e-17 at 5 and 10 ns. 1e-15 stopped at every step,
+  1e-16 at 10 and 20 ns, 1e-17 at 20 ns: at ss_cold, and for 1e-15 at tt and ff_cold too.
+- Chosen: 1e-17 at 10 ns. It and 1e-16 at 5 ns cost the same (1056 and 1094 s; side by side
+  at tt 298 and 301 s); 1e-17 leaves the tolerance 60 times below the smallest node's swing,
+  1e-16 only 6 times. 1e-17 at 5 ns costs 18 % more. Against release 0.4's options, where
+  those go through at their first attempt, the cure costs the dc bench about 28 % CPU (1056
+  against 824 s at these three corners).
+- With the chosen set the dc bench then ran at ss_hot, ff_hot and the four crossings of
+  signoff/lufsd_crossings.toml, each at its first attempt (doc/blocks.md, "Crossings").
+  Release 0.4's options on the same netlists stopped there: ss_bcs_cold_lv vcm 0.70 on all
+  three attempts, ss_bcs_cold_lv 0.80 and ff_wcs_hot_hv 0.80 at their second; ff_hot_lv,
+  ss_hot and ff_hot went through.
+
+### Benches that time edges, before and after
+
+Before: release 0.4's options (no chgtol), 5 ns in the loop decks. After: `chgtol=1e-17`;
+startup and ftskew at 10 ns, the others at their own step (cmp and the model's cmp deck 5 ns,
+cmp_x 1 ns, fbdac_x the deck's own). cmp_x and fbdac_x run through their own configurations
+(`signoff/lufsd_cmp.toml`, `signoff/lufsd_fbdac.toml`), which had no `[spice]` table before;
+the model's cmp deck is the model bench's comparator deck (benches/model/cmp.sp) run alone
+through run_deck.py at its default parameters (vcmi 0.58 V, slope 1.8e5 V/s, FT 8), not the
+values the model bench passes it. Same netlists (commit 4844cb5), `--samples 0`, 2026-12-23.
+
+| bench | figure | tt before | tt after | ss_cold before | ss_cold after |
+|---|---|---|---|---|---|
+| startup | first edge, us (startup_edge) | 3.262 | 3.262 | 3.329 | 3.330 |
+|  | second edge, us | 4.681 | 4.681 | 4.707 | 4.713 |
+| ftskew | f at FT 0 / FT 15, MHz | 0.6580 / 1.4895 | 0.6572 / 1.4851 | 0.5676 / 1.3002 | 0.5673 / 1.2977 |
+|  | duty at FT 0 / FT 15 | 0.49995 / 0.49977 | 0.49989 / 0.49986 | 0.49997 / 0.49992 | 0.49994 / 0.49993 |
+|  | skew_eq, ns (ft_skew) | 0.229 | 0.034 | 0.072 | 0.016 |
+| cmp | eps at FT 8, mV | 40.86 | 40.87 | 43.84 | 43.84 |
+|  | t_d rise / fall, ns | 26.91 / 27.77 | 26.96 / 27.67 | 26.60 / 26.84 | 26.64 / 26.91 |
+|  | skew, ns | -0.086 | -0.009 | -0.025 | 0.004 |
+|  | mini-loop f at FT 8, MHz | 1.0709 | 1.0698 | 1.0079 | 1.0071 |
+| cmp_x | eps, mV (cmp_eps) | 41.606 | 41.606 | 45.846 | 45.846 |
+|  | t_d rise / fall, ns (cmp_td) | 27.133 / 29.912 | 27.133 / 29.912 | 27.065 / 29.089 | 27.068 / 29.089 |
+|  | skew, ps (cmp_skew) | -4.88 | -4.86 | -7.60 | -7.60 |
+| fbdac_x | copy error, % (fbdac_ifb_copy) | 0.241 | 0.241 | 0.518 | 0.518 |
+|  | up/down match, % (fbdac_updown_match) | 0.0000 | -0.0001 | -0.0000 | -0.0005 |
+|  | glitch, fC (fbdac_glitch) | 0.126 | 0.114 | 0.206 | 0.202 |
+| model's cmp deck | eps_hi / eps_lo, mV | 42.15 / 35.03 | 42.18 / 35.06 | 43.18 / 39.02 | 43.18 / 39.02 |
+|  | t_d rise / fall, ns | 27.45 / 30.75 | 27.82 / 30.71 | 28.79 / 31.10 | 28.86 / 31.16 |
+|  | skew, ns | 0.104 | -0.009 | -0.159 | -0.001 |
+|  | mini-loop f, MHz | 1.0169 | 1.0136 | 0.9489 | 0.9483 |
+
+- Every figure that is a row holds: startup's first edge within 0.4 ns and its period counts
+  equal; ft_skew 0.034 ns against its +-1 ns; cmp_x's t_d, eps and skew within 0.004 ns,
+  0.001 mV and 0.03 ps; fbdac_x's copy error within 0.0001 % and its match within 0.0005 %.
+- What moves is what the default tolerance read poorly, the small charges and the skews. The
+  comparator's skew in the cmp bench went from -0.086 to -0.009 ns at tt and the model
+  deck's from +0.104 and -0.159 ns to -0.009 and -0.001 ns, now beside cmp_x's -0.005 and
+  -0.008 ns on the extracted cell; ftskew's equivalent skew from 0.229 to 0.034 ns (tt) and
+  0.072 to 0.016 ns (ss_cold), at the bench's own resolution of about 0.1 ns; the fbdac's
+  glitch from 0.126 to 0.114 fC (0.111 with 1e-18) at tt. Loop frequencies read 0.05-0.3 %
+  lower, as in the dc study.
+- ftskew and startup at 10 ns agree with 5 ns under chgtol=1e-17 (ftskew: frequencies within
+  0.01 %, duties within 1e-6, skew_eq 0.0335 against 0.0337 ns at tt and 0.0162 against
+  0.0172 ns at ss_cold; startup's edges within 0.1 ns). The power bench at tt: 13.3469 uW
+  before, 13.3460 uW after at 10 ns.
+- cmp_x's figures do not move with chgtol (its 1 ns step and 20 ps breakpoints already follow
+  the decision), fbdac_x's glitch does; both configurations now carry `chgtol=1e-17`, so every
+  simulation of the drawn cells uses one tolerance. Neither costs time (cmp_x 17-20 s,
+  fbdac_x 1-2 s a run).
+- Cost, wall seconds of one run each (single-threaded, on the shared machine), before /
+  after: startup 89 / 115 at tt and 93 / 108 at ss_cold; ftskew 126 / 201 and 181 / 172
+  (before, FT 15 at ss_cold needed its third attempt); cmp 100 / 177 and 97 / 153; power 35 /
+  56 at tt; model cmp deck 22 / 31 and 24 / 26.
+- The cmp bench costs 55-80 % more with chgtol, and a 10 ns step does not win it back (tt 174
+  against 177 s, ss_cold 153 against 153 s, figures within 0.01 ns and 0.001 mV): its time
+  goes into the comparator's decisions. It keeps 5 ns.
+
+### Reruns counted (release 0.5)
+
+"attempt 2" and "attempt 3" lines of every run made for this section and for doc/blocks.md,
+"Crossings" (a run is one transient or deck with the rerun rule; cmp_x and fbdac_x are decks
+that signoff runs once, with no rerun, and none failed):
+
+| options | runs | attempt 2 | attempt 3 | stopped on all three |
+|---|---|---|---|---|
+| release 0.4's (no chgtol, 5 ns): dc at tt, ss_cold, ff_cold, ss_hot, ff_hot and the three other crossings; startup, ftskew, cmp, the model's cmp deck at tt and ss_cold; power at tt | 27 | 2 | 1 | 1 |
+| release 0.5's (chgtol=1e-17, 10 ns): dc, the step study's six, tt once more side by side, and the eight corners of doc/blocks.md; startup, ftskew (5 and 10 ns), cmp (5 and 10 ns), the model's cmp deck at tt and ss_cold; power at tt | 43 | 0 | 0 | 0 |
+| 1e-15 at 5, 10 and 20 ns (dc study) | 18 | 4 | 1 | 2 |
+| 1e-16 at 10 and 20 ns (dc study) | 12 | 2 | 1 | 0 |
+| 1e-17 at 20 ns (dc study) | 6 | 0 | 0 | 1 |
+| 1e-16 at 5 ns (dc study, tt twice) and 1e-17 at 5 ns (dc study) | 14 | 0 | 0 | 0 |
+
+Release 0.4's stops on these netlists: dc at ss_bcs_cold_lv vcm 0.70 (all three attempts),
+dc at ss_bcs_cold_lv 0.80 and ff_wcs_hot_hv 0.80 (attempt 2), ftskew at ss_cold, FT 15
+(attempt 3).
 
 ## Block decks (`benches/run_deck.py`)
 

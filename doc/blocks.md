@@ -258,34 +258,42 @@ sampled run has no figure. The cmp bench's sampled runs were stopped unread.
 ### The loop's dc bench at the crossings and the corners
 
 The dc bench (the five inputs in one paused transient, each window 10 whole periods;
-doc/benches.md) with the solver's pivot threshold pivrel=1e-6, run one corner at a time on
-2026-12-22 on the netlists of commit 3072701 (ff_hot_lv with the earlier fixed-window deck of
-the same netlists): `signoff sim signoff/lufsd[_crossings].toml dc --corner C --at vcm=V
--j 1`. "attempt" is the runner's attempt that gave the figures (a "timestep too small" stop
-runs the transient again with another maximum step, at most twice more). Duties at -200 /
--100 / 0 / +100 / +200 mV.
+doc/benches.md) with the options and step of release 0.5 (`chgtol=1e-17`, 10 ns maximum
+step; doc/benches.md, "Solver options"), run one corner at a time on 2026-12-23 at commits
+af31ae3 and 7ea7969 (the netlists of commit 4844cb5; 295 kit devices with both drawn cells
+extracted), which differ in nothing the dc bench simulates (a comment in the runner, the plain
+loop decks' step, the drawn cells' own configurations):
+`signoff sim signoff/lufsd_crossings.toml dc --corner C --samples 0 --out build/crossings/dc-C`,
+which runs vcm 0.70 and 0.80 V. tt and ff_cold gave the same figures, to the last digit, in
+the step study's scratch copy. "attempt" is the runner's attempt that gave the figures: every
+run went through at its first. Release 0.4's options stopped here: on release 0.4's netlists
+(commit 3072701) ss_bcs_cold_lv at vcm 0.80 on all three attempts and ss_cold at its second
+and third; on these netlists ss_bcs_cold_lv at 0.70 on all three, ss_bcs_cold_lv 0.80 and
+ff_wcs_hot_hv 0.80 at their second (scratch runs for doc/benches.md, "Solver options").
+Duties at -200 / -100 / 0 / +100 / +200 mV; cpu_s is the bench's own figure.
 
-| corner, vcm | attempt | inl, % FS | full scale, mV | gain, /V | duties |
-|---|---|---|---|---|---|
-| ff_hot_lv 0.70 | 1 | 0.0678 | 249.41 | 2.0048 | 0.09889 / 0.29870 / 0.49980 / 0.70100 / 0.90079 |
-| ff_hot_lv 0.80 | 1 | 0.0728 | 249.41 | 2.0047 | 0.09890 / 0.29865 / 0.49978 / 0.70104 / 0.90079 |
-| ss_bcs_cold_lv 0.70 | 2 | 0.0941 | 227.67 | 2.1962 | 0.06072 / 0.27950 / 0.49987 / 0.72051 / 0.93918 |
-| ss_bcs_cold_lv 0.80 | stopped on all 3 | none | none | none | none |
-| ff_wcs_hot_hv 0.70 | 1 | 0.0418 | 284.17 | 1.7595 | 0.14803 / 0.32356 / 0.49990 / 0.67628 / 0.85184 |
-| ff_wcs_hot_hv 0.80 | 1 | 0.0423 | 284.10 | 1.7600 | 0.14792 / 0.32355 / 0.49995 / 0.67633 / 0.85190 |
-| ss_cold 0.70 | 2 | 0.0563 | 263.46 | 1.8978 | 0.12042 / 0.30964 / 0.49996 / 0.69027 / 0.87954 |
-| ss_cold 0.80 | 3 | 0.0742 | 264.33 | 1.8916 | 0.12165 / 0.31007 / 0.49998 / 0.68981 / 0.87829 |
-| tt 0.70 | 1 | 0.0668 | 250.39 | 1.9969 | 0.10053 / 0.29955 / 0.49990 / 0.70020 / 0.89929 |
-| tt 0.80 | 1 | 0.0553 | 250.52 | 1.9959 | 0.10073 / 0.29977 / 0.49995 / 0.70004 / 0.89907 |
-| ss_hot 0.70 | 1 | 0.0523 | 291.08 | 1.7177 | 0.15637 / 0.32774 / 0.49990 / 0.67221 / 0.84346 |
-| ss_hot 0.80 | 1 | 0.0746 | 291.98 | 1.7125 | 0.15738 / 0.32790 / 0.49992 / 0.67186 / 0.84236 |
-| ff_hot 0.70 | 1 | 0.0788 | 247.19 | 2.0228 | 0.09541 / 0.29704 / 0.50024 / 0.70303 / 0.90452 |
-| ff_hot 0.80 | 1 | 0.0731 | 246.90 | 2.0251 | 0.09492 / 0.29687 / 0.50008 / 0.70319 / 0.90497 |
-| ff_cold 0.70 | 1 | 0.0885 | 223.72 | 2.2349 | 0.05305 / 0.27566 / 0.50014 / 0.72437 / 0.94701 |
-| ff_cold 0.80 | 1 | 0.0802 | 223.74 | 2.2348 | 0.05305 / 0.27576 / 0.50008 / 0.72429 / 0.94697 |
+| corner, vcm | attempt | inl, % FS | full scale, mV | gain, /V | f at 0 V, MHz | duties | cpu_s |
+|---|---|---|---|---|---|---|---|
+| ff_hot_lv 0.70 | 1 | 0.0764 | 249.39 | 2.0049 | 1.1596 | 0.09882 / 0.29855 / 0.49977 / 0.70102 / 0.90078 | 134 |
+| ff_hot_lv 0.80 | 1 | 0.0786 | 249.40 | 2.0048 | 1.1603 | 0.09883 / 0.29853 / 0.49977 / 0.70103 / 0.90076 | 130 |
+| ss_bcs_cold_lv 0.70 | 1 | 0.0928 | 227.68 | 2.1961 | 1.2500 | 0.06072 / 0.27941 / 0.49994 / 0.72047 / 0.93917 | 172 |
+| ss_bcs_cold_lv 0.80 | 1 | 0.1069 | 228.05 | 2.1925 | 1.2507 | 0.06144 / 0.27963 / 0.49994 / 0.72025 / 0.93845 | 167 |
+| ff_wcs_hot_hv 0.70 | 1 | 0.0444 | 284.19 | 1.7594 | 0.8149 | 0.14802 / 0.32352 / 0.49987 / 0.67623 / 0.85178 | 154 |
+| ff_wcs_hot_hv 0.80 | 1 | 0.0438 | 284.13 | 1.7598 | 0.8155 | 0.14794 / 0.32348 / 0.49986 / 0.67626 / 0.85185 | 157 |
+| ss_cold 0.70 | 1 | 0.0544 | 263.44 | 1.8980 | 0.8846 | 0.12036 / 0.30961 / 0.49993 / 0.69025 / 0.87954 | 159 |
+| ss_cold 0.80 | 1 | 0.0753 | 264.31 | 1.8917 | 0.8850 | 0.12161 / 0.31003 / 0.49993 / 0.68983 / 0.87830 | 157 |
+| tt 0.70 | 1 | 0.0638 | 250.37 | 1.9971 | 1.0181 | 0.10047 / 0.29954 / 0.49987 / 0.70019 / 0.89930 | 156 |
+| tt 0.80 | 1 | 0.0623 | 250.52 | 1.9958 | 1.0187 | 0.10071 / 0.29967 / 0.49986 / 0.70005 / 0.89905 | 164 |
+| ss_hot 0.70 | 1 | 0.0450 | 291.04 | 1.7180 | 0.8368 | 0.15631 / 0.32766 / 0.49988 / 0.67210 / 0.84350 | 170 |
+| ss_hot 0.80 | 1 | 0.0760 | 291.96 | 1.7126 | 0.8370 | 0.15740 / 0.32789 / 0.49988 / 0.67187 / 0.84242 | 168 |
+| ff_hot 0.70 | 1 | 0.0771 | 247.19 | 2.0227 | 1.1464 | 0.09540 / 0.29690 / 0.49989 / 0.70290 / 0.90448 | 154 |
+| ff_hot 0.80 | 1 | 0.0756 | 246.92 | 2.0249 | 1.1473 | 0.09494 / 0.29668 / 0.49988 / 0.70310 / 0.90492 | 156 |
+| ff_cold 0.70 | 1 | 0.0853 | 223.72 | 2.2349 | 1.1931 | 0.05301 / 0.27578 / 0.50008 / 0.72434 / 0.94698 | 181 |
+| ff_cold 0.80 | 1 | 0.0823 | 223.73 | 2.2348 | 1.1941 | 0.05302 / 0.27580 / 0.50007 / 0.72429 / 0.94695 | 176 |
 
-Every run that gave figures meets inl (0.5 % FS) and, at tt, full_scale (245-255 mV). The
-loop does not stop working at any crossing: where figures came, they are as smooth as at the
-corners. But the simulator still stops: ss MOS with bcs passives at vcm 0.80 V gave no
-figure on any of its three attempts, and ss_cold needs a second or third (signoff/pending,
-sim.stops; doc/design-notes.md, "Benches").
+Every run meets inl (0.5 % FS) and, at tt, full_scale (245-255 mV); full_scale is a row at tt
+only, and signoff sim prints it as missed at the corners whose full scale falls outside.
+The loop does not stop working at any crossing, and the figures are as smooth as at the
+corners. Against release 0.4's runs of this table (commit 3072701: the netlists before the m
+groups, no chgtol, 5 ns) duties moved by at most 3.5e-4 (ff_hot 0.70 V at 0 V: 0.50024 to
+0.49989; elsewhere at most 2e-4), inl by at most 0.009 % FS and full scale by at most 0.04 mV.

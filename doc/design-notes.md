@@ -306,21 +306,24 @@ each part.
 
 ## Benches
 
-- **ngspice stops now and then with "timestep too small, trouble with node ibias".** First
-  seen in the dc bench at tt, vcm 0.8 V (gear), then in the trim bench at tt
-  (trapezoidal), in 7 of 26 mismatch samples of a trim run and in the startup bench at
-  ss_cold. Every stop read so far falls at a comparator decision: the latch nodes move,
-  the step collapses to 6e-21 s. ibias is the first node of the deck, so the name says
-  little. Tried, each on one or more failing decks: gear, gear with maxord=2,
-  trapezoidal with xmu=0.49, rshunt=1e12, gmin=1e-14, trtol=1, itl4=60, the KLU solver,
-  ideal resistors in place of the comparator's rppd. Each ran some failing decks through
-  and stopped on another; none is a fix. The stops move with any change to the step
-  sequence, so a stopped transient is run again with a maximum step 10 % shorter, then
-  10 % longer (benches/loop_bench.py for dc, startup and power, benches/trim_bench.py);
-  a third stop, or any other ngspice error, fails the bench, and each attempt's log is
-  kept. The options stay `reltol=1e-4 rshunt=1e12` (trapezoidal). Open: the cause. The
-  block benches are plain decks run once: the comparator bench stopped this way at
-  ff_cold on 2026-12-22 and gave no figure there (signoff/pending, budget.cmp.ff_cold).
+- **ngspice stopped with "timestep too small" at the comparator's decisions (releases 0.2
+  to 0.4).** Every loop bench and the comparator bench, at tt and at the corners: in release
+  0.2's CI run 10 of 35 trim runs and 3 of 10 dc runs needed a second attempt, and release
+  0.4's dc deck at ss MOS with bcs passives, 0 C, 1.08 V, vcm 0.80 V stopped on all three.
+  The node ngspice names (often IBIAS, the deck's first) is not the culprit. gear, maxord 2,
+  xmu, gmin, trtol, itl4, KLU, ideal resistors and taking out the integrator's parking
+  switches each moved the stops without removing them; pivrel=1e-6 (release 0.4, kept)
+  removed some. Cause (design review of release 0.4, H1): the default charge tolerance
+  `chgtol` (1e-14 C) is above the whole charge swing of every comparator node (0.6 to 6.5 fC),
+  so the truncation-error control does not watch them and takes a decision in one 2-5 ns
+  step; PSP103 has no voltage limiting, Newton runs away (1e5 V, then NaN), and ngspice 45
+  retries a rejected point from that last iterate, so every retry fails down to the least
+  step. Fix (release 0.5): `chgtol=1e-17` in every simulation of the loop and of the drawn
+  cells, and a 10 ns maximum step in the loop transients (1e-15 at every step, 1e-16 at 10
+  and 20 ns and 1e-17 at 20 ns still stopped: doc/benches.md, "Solver options"). None of the
+  43 runs made with it needed a rerun, the dc bench at the five corners and the crossings
+  included; the bounded rerun stays in the runner as a guard, and a run that needs it is a
+  defect.
 - **Two mismatch samples of a scratch trim run measured 9 whole periods** where the
   window asked for 10: the first window was sized for 0.6 MHz at 12 periods with a fixed
   margin. Fix: windows sized from the frequency just measured (11 periods at 0.9 of it,
@@ -331,6 +334,9 @@ each part.
   straight lines, so the truncation-error control takes long steps up to the threshold and
   crosses it late. Fix: 5 ns maximum step in every loop transient (0.7 % from the 2 ns
   figure, for 20 % more CPU than 20 ns; 2 ns costs 90 % more).
+  Release 0.5: with `chgtol=1e-17` the step control follows the comparator's decisions, and
+  20 ns reads the frequency within 0.02 % of 5 ns (dc bench, three corners); the loop's
+  transients take 10 ns, which stopped in none of the runs (doc/benches.md, "Solver options").
 
 - **The trim bench ran its 27 C trim at the corner's temperature.** At ss_hot the log said
   `Doing analysis at TEMP = 105` for the trim step. Cause: `reset` (needed after
@@ -366,32 +372,6 @@ each part.
   one. Fix: one transient a code, each in its own folder with its own rerun rule; at ff_hot
   FT 0 went through at its first attempt and FT 15 at its third. ngspice is deterministic
   here (the tt figures repeated to the last digit), so a clean clone meets the same stops.
-- **How often the stops came in that CI run:** 10 of the 35 trim runs were restarted once;
-  3 of the 10 dc runs, 1 of the 5 startup runs and 1 of the 30 comparator-bench samples needed
-  a second attempt, besides ftskew; the cause is still
-  open, the bounded rerun stands.
-
-- **Release 0.4: the stops' cause, first lead ruled out.** The review's lead was lufsd_int's
-  parking switches (XSW1, XSW2: off while the loop runs, Vds crossing zero on high-impedance
-  nodes). At the reproduced stops neither had Vds near zero (XSW1 at -37 and +47 mV, XSW2 at
-  +4.9 and +47 mV), and with both taken out of a scratch copy the dc deck at ff 105 C 1.08 V,
-  vcm 0.70 V still stopped in 4 of 6 runs. Every stop read falls at a comparator decision,
-  where Newton fails at every step size down to the least (the last step is the minimum
-  step over 8: 6.875e-21 s at 5.5 ns). The node ngspice names is the last one that failed a
-  convergence test, not the culprit; IBIAS, node 1 of the deck, comes up most. A loop of the
-  bias, comparator, ftdac and fbdac around an ideal integrator stopped in 2 of 10 runs of
-  300 us: the comparator's decision is enough. Pausing a transient just before a stop (pipe
-  mode) changes the step sequence, and the stop moves.
-- **Release 0.4: pivrel=1e-6, a partial measure.** The sparse solver's pivot threshold (default
-  1e-3), which made the model bench's ss_cold operating points converge in release 0.3, in
-  every simulation ([spice] options): the dc deck at ff 105 C 1.08 V, vcm 0.70 V, which
-  stopped on all three attempts before, ran 6 of 6 raw runs through; at ss MOS with bcs
-  passives, 0 C, 1.08 V, vcm 0.80 V it still stops on all three; of 7 trim runs at tt
-  (nominal and 6 samples) 2 needed reruns (3 reruns), against samples 1-3 each rerun once
-  before. Figures moved only as a new step sequence moves them (at tt the trim's duty by at
-  most 8e-5, offset 0.04 mV, drift 0.06 mV, frequency 0.13 %, the same codes). Cause still
-  open; the bounded rerun stays (signoff/pending, sim.stops). Commit 700b003's message says
-  pivrel "ends" the stops: it does not, as the next commit's comment says.
 - **Release 0.4: the dc bench simulated 215 us at tt** (fixed windows sized for ss_hot's f(v)).
   Fix: the five inputs in one paused transient with the trim bench's window rules, each
   window exactly 10 whole periods, the next window first run at the frequency just measured
