@@ -10,9 +10,11 @@ from pathlib import Path
 from typing import Callable, Iterable, TypeVar
 
 ROOT = Path(__file__).resolve().parents[1]
-# The maximum step of each attempt: 5 ns (20 ns read the loop frequency 3 % high), then
-# 10 % shorter, then 10 % longer (design notes, "Benches").
-TMAX = ("5n", "4.5n", "5.5n")
+# The maximum step of each attempt: 10 ns, then 10 % shorter, then 10 % longer. The rerun is a
+# guard: chgtol=1e-17 (signoff/lufsd.toml) cured the "timestep too small" stops, and no run
+# with it and 10 ns has needed a second attempt (20 ns did); 10 ns reads the loop's
+# frequency within 0.01 % of 5 ns (doc/benches.md, "Solver options").
+TMAX = ("10n", "9n", "11n")
 # The corner and row parameters signoff sets as SIGNOFF_<NAME> (a row's `at`, such as vcm or
 # ftsweep) reach a deck as `.param NAME=VALUE` behind its body, for every NAME the deck itself
 # declares with a top-level .param (its default). These are signoff's own variables, never
