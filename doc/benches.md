@@ -53,8 +53,9 @@ bench) runs ngspice through this module.
   its notes on stderr stay in order with the deck's echo lines.
 - The maximum steps of the attempts are the deck's own `.param tmax=X`: X, then 10 % shorter,
   then 10 % longer. A deck that names no tmax gets one attempt, since a rerun would repeat
-  the same run. The loop decks use 5 ns: 20 ns read the loop frequency 3 % high (design
-  notes, "Benches").
+  the same run. The loop decks and the paused loop transients (`TMAX`) use 10 ns with
+  `chgtol=1e-17` ("Solver options", below); the rerun is a guard, and no run of this
+  release's study or CI needed it.
 - `Pipe` is one ngspice process in pipe mode (`ngspice -p`), one command at a time, fenced by
   an echo; an error or a stop raises at the command that met it. `Pipe.tran()` starts a
   transient paused at a given time and `run_until()` resumes it to the next pause, so that a
