@@ -303,6 +303,20 @@ each part.
   the comparator's X node reached 49.3 ns of cmp_td, not caught. The fault is a 0.5 um strap
   on X down the cell's left edge and along its bottom (X 1.19 to 6.96 fF): cmp_td 51.6-56.2 ns
   against 50 at every corner.
+- **Release 0.5: ABBA in 0.18 um fingers made the load ratio follow the corners** (review of
+  release 0.4, H5). Drawn (XX1, XX2 two fingers of 0.18 um each, W 0.35 to 0.36 um, one
+  diffusion, equal crossings), it passed DRC and LVS, but extracted t_d at ff_cold went from
+  31.0 to 48.0 ns against 50. Cause: a 0.18 um finger follows the corners unlike the 0.5 um
+  diode, so the cross device's current over the diode's spans 0.54 (ss_cold) to 0.94 (ff_cold)
+  instead of 0.68 to 0.78; near 1 stage 1 nears a latch and slows. Fix: not adopted; the cross
+  pair stays one 0.35 um finger each. With the diodes and their replicas also in 0.18 um
+  fingers (three for 0.5 um) the ratio holds at 0.68 at every corner (kit models).
+- **Release 0.5: the planted layout fault** (H5). The dangling Metal3 stub on X is replaced by a
+  routing slip: X also run 8.6 um along under the A track, its own stage's input (X to A 1.68
+  fF). Miller makes it cost 15-17 ns a fF against 3.9 ns a fF to a rail, so cmp_td reads 55.5
+  to 63.6 ns at the corners (the stub: 51.6-56.2). A decap with its gate on X was stronger,
+  but LVS finds the extra device; no capacitance moves cmp_eps, and cmp_skew ignores a load on
+  Q or QB.
 
 ## Benches
 

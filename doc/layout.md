@@ -52,6 +52,21 @@ apart in separate diffusions before release 0.4), each with a dummy finger outsi
 dummies are in the schematic (XDM1 on A, XDM2 on B, gate and source on VDD) because they
 share the drains' diffusion; they are off and add the same junction to A and to B.
 
+ABBA in fingers of 0.18 um (review of release 0.4, H5) was drawn and is not adopted. Each device
+as two fingers of 0.18 um (W = 0.36 um), VDD / dummy / A / XX1 / VDD / XX2 / B / XX2 / VDD / XX1 /
+A / dummy / VDD on one diffusion, A's and B's drops each crossing the other's track twice,
+passed DRC and LVS. But a 0.18 um finger follows the process corners differently from the
+0.5 um diode. The cross device's current over the diode's at 0.37 uA (the current at the
+threshold; kit models, 1.2 V, 27 C at tt, 105 C hot, 0 C cold) is 0.68 at tt, 0.90 at ff_hot,
+0.94 at ff_cold, 0.57 at ss_hot and 0.54 at ss_cold, against 0.72, 0.77, 0.78, 0.69 and 0.68
+for today's single 0.35 um finger. Near 1 the load approaches a latch and stage 1 slows: the
+extracted t_d rose from 31.0 to 48.0 ns at ff_cold (limit 50) and from 33.7 to 42.3 ns at
+ff_hot; at tt it moved little (29.5 ns; epsilon 41.60 mV, its offset 3.92 against 3.61 mV; with
+the ftdac and fbdac 40.85 mV, 26.7 ns, 1.0727 MHz). In the same models the ratio holds (0.68 at
+every corner) if the diodes are also drawn in 0.18 um fingers, three of them (0.54 um), with
+their stage-2 replicas XM6 and XM7 alike: that change, not the cross pair alone, makes ABBA
+possible.
+
 ### Its row bench (cmp_x)
 
 benches/blocks/cmp_x.sp is the row bench of signoff/lufsd_cmp.toml: the drawn comparator,
@@ -88,16 +103,16 @@ extracted (with `--schematic`, the schematic), one copy, at the corner's V_CMI.
 
 | figure | schematic | extracted | run |
 |---|---|---|---|
-| area, um2 (lufsd_cmp.area_um2) | | 1196.7 | `signoff run signoff/lufsd_cmp.toml` (SIGNOFF PASS, fault caught), by helper C, 2026-12-22 |
+| area, um2 (lufsd_cmp.area_um2) | | 1196.7 | `signoff run signoff/lufsd_cmp.toml` on commit 9c48635 (SIGNOFF PASS, fault cmp_x_along_a caught) |
 | wiring capacitance, fF (lufsd_cmp.wiring_fF) | | 127.4 | same run; per node A 3.01, B 3.06 (A-B 1.33), S1 5.94, S2 5.58, X 1.19, Y 1.89 fF (release 0.3: A 2.61, B 2.69, A-B 1.07) |
 | epsilon at I_H = 0.21 uA, mV, tt / ss_hot / ss_cold / ff_hot / ff_cold | 41.24 / 47.25 / 45.49 / 37.68 / 36.52 | 41.61 / 47.55 / 45.85 / 38.05 / 36.91 | `signoff sim signoff/lufsd_cmp.toml cmp_x --corner C` with and without `--schematic` |
 | threshold offset eps_asym, mV, same corners | 3.61 / 3.71 / 2.13 / 5.82 / 3.61 | 3.61 / 3.69 / 2.13 / 5.82 / 3.62 | same runs |
 | t_d at the loop's slope, ns, same corners | 24.35 / 25.27 / 23.52 / 27.48 / 25.58 | 29.91 / 31.41 / 29.09 / 33.66 / 30.95 | same runs |
 | DAC-to-OUT delay rise / fall, ps, same corners | 98.1/103.9, 150.1/157.2, 141.7/150.5, 78.0/82.2, 69.1/73.6 | 80.1/84.9, 121.9/128.2, 115.0/122.6, 64.1/68.2, 56.5/60.7 | same runs |
 | skew delta, ps, same corners | -5.80 / -7.12 / -8.77 / -4.21 / -4.47 | -4.88 / -6.30 / -7.60 / -4.18 / -4.14 | same runs |
-| with the ftdac and fbdac, tt: epsilon at FT 8, mV | 40.50 | 40.84 | `signoff sim signoff/lufsd.toml cmp --corner tt --samples 0`, with and without `--schematic`, by helper C, 2026-12-22 |
-| same: t_d, ns / delta, ns | 22.16 / +0.052 | 27.7 / -0.027 | same runs (5 ns maximum step) |
-| same: mini-loop frequency at FT 8, MHz | 1.1048 | 1.0700 | same runs |
+| with the ftdac and fbdac, tt: epsilon at FT 8, mV | 40.50 | 40.86 | `signoff sim signoff/lufsd.toml cmp --corner tt --samples 0`, with and without `--schematic`, commit 4844cb5 (the cell and its schematic are the same at 9c48635) |
+| same: t_d, ns / delta, ns | 22.06 / +0.007 | 27.77 / -0.086 | same runs (5 ns maximum step) |
+| same: mini-loop frequency at FT 8, MHz | 1.1049 | 1.0709 | same runs |
 
 The cross pair's new drawing moved the figures little: the same runs with release 0.3's
 layout and schematic (no dummies) gave, with the ftdac and fbdac at tt, epsilon 40.50 / 40.85
@@ -110,11 +125,28 @@ ss_cold / ff_hot / ff_cold (release 0.3's bench, one 1 ns transient, 10 ps absol
 
 ### The planted layout fault
 
-`signoff run signoff/lufsd_cmp.toml` also plants tests/faults/cmp_x_strap.patch in a copy
-of the project (`build = "make layout"`): a 0.5 um Metal3 strap from X down the left edge and
-along the bottom of the cell, a slip on one side of the second stage that LVS passes (X 1.19
-to 6.96 fF; its mirror node Y unchanged). The row cmp_td must fail on it: it read 51.6 to
-56.2 ns against its 50 ns limit (ff_hot the worst), in the run named above.
+`signoff run signoff/lufsd_cmp.toml` also plants tests/faults/cmp_x_along_a.patch in a copy of
+the project (`build = "make layout"`): X, the second stage's output, is also taken down from
+XM6 into the track channel and run 8.6 um along under the A track at the minimum Metal2
+spacing, a routing slip that puts the stage's output beside its own input. LVS passes it;
+extracted, X to A grows from 0.02 to 1.68 fF and X to the rails from 0.99 to 1.25 fF. The
+stage's gain multiplies that coupling (Miller), and the row cmp_td fails on it at every corner:
+
+| corner | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| cmp_td, ns, product | 29.91 | 31.41 | 29.09 | 33.66 | 30.95 |
+| cmp_td, ns, with the fault | 57.68 | 58.97 | 55.47 | 63.58 | 59.16 |
+
+That is 11 to 27 % beyond the 50 ns limit (run named above); epsilon, its offset and the skew
+moved by under 0.5 mV, 0.05 mV and 1 ps. The fault it replaces, a dangling 70 um Metal3 stub
+on X (cmp_x_strap, release 0.4), read 51.6 to 56.2 ns.
+
+What a capacitance costs where (t_d at tt, hand runs of a copy of cmp_x's extracted deck with
+one capacitor added): X to a rail 3.9 ns a fF; X to A 15 to 17 ns a fF; X to N1 about 10, to Y
+9.6, to N 7.5; B to N1 9; A to a rail 0.3; A to B 1.4. cmp_skew moved by under 0.05 ns in each
+(release 0.4 found that a load on Q or QB moves both edges alike), and a capacitance does not
+move the slow-ramp thresholds that cmp_eps reads (under 0.9 mV in each). A MOS capacitor on X
+(a decap with its gate on X) would be caught harder, but LVS finds the extra device.
 
 ## lufsd_fbdac
 
