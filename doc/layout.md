@@ -145,7 +145,7 @@ What a capacitance costs where (t_d at tt, hand runs of a copy of cmp_x's extrac
 one capacitor added): X to a rail 3.9 ns a fF; X to A 15 to 17 ns a fF; X to N1 about 10, to Y
 9.6, to N 7.5; B to N1 9; A to a rail 0.3; A to B 1.4. cmp_skew moved by under 0.05 ns in each
 (release 0.4 found that a load on Q or QB moves both edges alike), and a capacitance does not
-move the slow-ramp thresholds that cmp_eps reads (under 0.9 mV in each). A MOS capacitor on X
+move the slow-ramp thresholds that cmp_eps reads (0.92 mV at most). A MOS capacitor on X
 (a decap with its gate on X) would be caught harder, but LVS finds the extra device.
 
 ## lufsd_fbdac
