@@ -144,8 +144,8 @@ on X (cmp_x_strap, release 0.4), read 51.6 to 56.2 ns.
 What a capacitance costs where (t_d at tt, hand runs of a copy of cmp_x's extracted deck with
 one capacitor added): X to a rail 3.9 ns a fF; X to A 15 to 17 ns a fF; X to N1 about 10, to Y
 9.6, to N 7.5; B to N1 9; A to a rail 0.3; A to B 1.4. cmp_skew moved by under 0.05 ns in each
-(release 0.4 found that a load on Q or QB moves both edges alike), and a capacitance does not
-move the slow-ramp thresholds that cmp_eps reads (0.92 mV at most). A MOS capacitor on X
+(release 0.4 found that a load on Q or QB moves both edges alike), and epsilon, which cmp_eps
+reads on slow ramps, by 0.92 mV at most (X to N1, 2 fF). A MOS capacitor on X
 (a decap with its gate on X) would be caught harder, but LVS finds the extra device.
 
 ## lufsd_fbdac
