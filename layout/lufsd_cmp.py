@@ -297,18 +297,22 @@ for s in (-1, 1):
         box(METAL1, x_ - 0.145, YU - 0.01, x_ + 0.145, YU + 0.31)  # M1.d
         v1(x_, YU + 0.15)
     box(METAL2, min(xc[0], xc[2]) - 0.1, YU + 0.05, max(xc[0], xc[2]) + 0.1, YU + 0.25)
-    # XM6's gates on N: a poly bar above, Metal2 up from XD's inner drain
+    # XM6's gates on N: one poly bar above (no metal of N over X), its contact at the inner
+    # end, Metal2 up from XD's inner drain
     YUG = YU + 0.65
     for f in fm:
-        gcon(f, cx(f["gate"]), YUG)
-    box(METAL1, min(cx(fm[0]["gate"]), xc[3]) - 0.13, YUG - 0.08,
-        max(cx(fm[0]["gate"]), xc[3]) + 0.13, YUG + 0.08)
+        g = f["gate"]
+        box(GATPOLY, g.left, g.top - 0.01, g.right, YUG + 0.15)
+    g0 = cx(fm[0]["gate"])
+    box(GATPOLY, min(g0, xc[3]) - 0.25, YUG - 0.15, max(g0, xc[3]) + 0.25, YUG + 0.15)
+    place(poly_cont, xc[3], YUG)
     box(METAL1, xc[3] - 0.145, YUG - 0.16, xc[3] + 0.145, YUG + 0.16)   # M1.d
     box(METAL1, xc[3] - 0.145, YP - 0.01, xc[3] + 0.145, YP + 0.31)     # M1.d
     v1(xc[3], YP + 0.15)
     v1(xc[3], YUG)
     vwire(METAL2, xc[3], YP + 0.15, YUG, 0.1)
-    rows[s] = xc[2]                                 # X (left), Y (right): the inner drain
+    rows[s] = xc[0]                                 # X (left), Y (right): the outer drain,
+    # up beside the poly bar rather than across it
 # cross pair: A's drains (the ends) and XX2's gates (contacts below) down to the A track; B's
 # drain (the axis) down to the B track and up to XX1's gates, joined by poly above the diffusion
 c = [cx(xx["DUM1"]["c"][0])] + [cx(xx[n]["c"][1]) for n in ("DUM1", "XX1a", "XX2a", "XX2b", "XX1b", "DUM2")]
@@ -397,9 +401,9 @@ for xx in (xX, xY):
 box(METAL1, -9.5, YG2 - 0.08, cx(xmh["gate"]) + 0.13, YG2 + 0.08)
 pin(METAL1, METAL1_PIN, "HLD", -9.5, YG2 - 0.08, -9.0, YG2 + 0.08)
 # VSS rail between stage 2 and the logic row, over a tap strip; to the side rail on Metal2
-tap2 = pcell("ptap1", w="16u", l="0.5u")
+tap2 = pcell("ptap1", w="17.5u", l="0.5u")
 place(tap2, -9.7, YVSS2 - 0.25)
-box(METAL1, -XE, YVSS2 - 0.25, 6.6, YVSS2 + 0.25)
+box(METAL1, -XE, YVSS2 - 0.25, 7.8, YVSS2 + 0.25)
 v1(-XE + 0.2, YSIDE - 0.15)
 v1(-XE + 0.2, YVSS2)
 vwire(METAL2, -XE + 0.2, YSIDE - 0.15, YVSS2, 0.145)
