@@ -250,7 +250,7 @@ for s in (-1, 1):
     box(METAL1, s * 5.4 - 0.13, YPD - 0.08, s * 5.4 + 0.13, YPR + 0.9)
 
 # =========================== load row (n-well) ===========================================
-YP = 43.0
+YP = 43.5                                           # 1.2 um above the tracks: a free channel
 # cross-coupled pair on the axis, ABBA on one diffusion of 0.18 um fingers sharing contacts at
 # a pitch of 0.94: VDD | dummy | A | XX1a | VDD | XX2a | B | XX2b | VDD | XX1b | A | dummy | VDD.
 # Each device has one finger either way of current flow, and its centroid on the axis.
@@ -263,8 +263,8 @@ for k, name in enumerate(("DUM1", "XX1a", "XX2a", "XX2b", "XX1b", "DUM2")):
 xs1 = mos("pmos", 0.15, 0.13, -4.05, YP)
 xs2 = mos("pmos", 0.15, 0.13, 4.05, YP, mirror=True)
 YLG = YP - 0.30                                     # load gate contacts below
-YVDD1 = 44.2                                        # load row VDD rail centre
-YU = 44.6                                           # replica row over the diodes, same n-well
+YVDD1 = YP + 1.2                                    # load row VDD rail centre
+YU = YP + 1.6                                       # replica row over the diodes, same n-well
 XTR = 4.65                                          # both tracks span +-XTR
 XG = 7.47                                           # outer diffusion ends of XD and XM6
 rows = {}
