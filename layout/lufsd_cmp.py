@@ -214,7 +214,7 @@ for xx in (xs1a, xs1b):
     v1(xx, YS1)
 vwire(METAL1, 0.0, YS2, YPR + 0.5)
 v1(0.0, YS2)
-YA, YBT = 42.3, 41.65                               # A and B tracks, 0.45 apart: the input
+YA, YBT = 42.3, 41.55                               # A and B tracks, 0.75 apart: the input
 # pair's A drains cross B's track, the load row's B drops cross A's, two each
 for xx in (xa_a, xa_b):
     vwire(METAL1, xx, YPR + 0.5, YA)
