@@ -266,18 +266,20 @@ YLG = YP - 0.30                                     # load gate contacts below
 YVDD1 = YP + 1.2                                    # load row VDD rail centre
 YU = YP + 1.6                                       # replica row over the diodes, same n-well
 XTR = 4.65                                          # both tracks span +-XTR
-XG = 7.47                                           # outer diffusion ends of XD and XM6
+LD = 0.6                                            # diode and replica finger length
+DPITCH = LD + 0.44                                  # their contact pitch
+XG = 4.65 + 3 * DPITCH                              # outer diffusion ends of XD and XM6
 rows = {}
 for s in (-1, 1):
     # diode (row YP) and its stage-2 replica (row YU) right above it, each three 0.18 um
     # fingers on one diffusion; left XD1, XM6 (A, X), right their mirror images XD2, XM7 (B, Y)
     fd, fm = [], []
     for k in range(3):
-        xl = s * (XG - k * XPITCH) - (1.24 if s > 0 else 0)     # finger k from the outer end
+        xl = s * (XG - k * DPITCH) - (DPITCH + 0.3 if s > 0 else 0)   # finger k from the outer end
         m = (k % 2 == 1) if s < 0 else (k % 2 == 0)
-        fd.append(mos("pmos", 0.18, 0.5, xl + 1.24 if m else xl, YP, mirror=m))
-        fm.append(mos("pmos", 0.18, 0.5, xl + 1.24 if m else xl, YU, mirror=m))
-    xc = [s * (XG - 0.15 - k * XPITCH) for k in range(4)]      # contacts, outer to inner
+        fd.append(mos("pmos", 0.18, LD, xl + DPITCH + 0.3 if m else xl, YP, mirror=m))
+        fm.append(mos("pmos", 0.18, LD, xl + DPITCH + 0.3 if m else xl, YU, mirror=m))
+    xc = [s * (XG - 0.15 - k * DPITCH) for k in range(4)]      # contacts, outer to inner
     # XD: VDD | N | VDD | N (N = A left, B right), gates on N by a poly bar below
     for f in fd:
         gcon(f, cx(f["gate"]), YLG)
