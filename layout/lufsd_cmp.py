@@ -252,13 +252,15 @@ for s in (-1, 1):
 # =========================== load row (n-well) ===========================================
 YP = 43.5                                           # 1.2 um above the tracks: a free channel
 # cross-coupled pair on the axis, ABBA on one diffusion of 0.18 um fingers sharing contacts at
-# a pitch of 0.94: VDD | dummy | A | XX1a | VDD | XX2a | B | XX2b | VDD | XX1b | A | dummy | VDD.
-# Each device has one finger either way of current flow, and its centroid on the axis.
-XPITCH = 0.94
+# a pitch of LX + 0.44: VDD | dummy | A | XX1a | VDD | XX2a | B | XX2b | VDD | XX1b | A | dummy |
+# VDD. Each device has one finger either way of current flow, and its centroid on the axis.
+LX = 0.5                                            # cross pair finger length
+XPITCH = LX + 0.44
+X0 = -(6 * XPITCH + 0.3) / 2                        # the diffusion's left end
 xx = {}
 for k, name in enumerate(("DUM1", "XX1a", "XX2a", "XX2b", "XX1b", "DUM2")):
-    xl = -2.97 + k * XPITCH                         # diffusion 1.24 wide, -2.97 to +2.97
-    xx[name] = mos("pmos", 0.18, 0.5, xl + 1.24 if k % 2 else xl, YP, mirror=k % 2 == 1)
+    xl = X0 + k * XPITCH
+    xx[name] = mos("pmos", 0.18, LX, xl + XPITCH + 0.3 if k % 2 else xl, YP, mirror=k % 2 == 1)
 # steering pair beside it, mirror images: XS1 S1 | Q | IH, XS2 IH | QB | S2
 xs1 = mos("pmos", 0.15, 0.13, -4.05, YP)
 xs2 = mos("pmos", 0.15, 0.13, 4.05, YP, mirror=True)
