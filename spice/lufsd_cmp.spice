@@ -23,8 +23,8 @@ XS1 S1 Q  IH VDD sg13_lv_pmos w=0.15u l=0.13u
 XS2 S2 QB IH VDD sg13_lv_pmos w=0.15u l=0.13u
 * --- loads, all in fingers of 0.18 um: diode 3 x 0.18/0.6, cross-coupled 2 x 0.18/0.5 (ABBA
 * --- on one diffusion). Ratio about 0.74 (0.72 to 0.76 over the corners): gain about
-* --- 1/(1 - 0.74) = 4, below a latch with mismatch. Equal finger widths keep the ratio (a
-* --- 0.36 um cross pair beside 0.5 um diodes gave 0.54 to 0.94 and ff_cold's t_d near 50 ns);
+* --- 1/(1 - 0.74) = 4, below a latch with mismatch. Equal finger widths keep the ratio (0.18 um
+* --- cross fingers beside 0.5 um diodes gave 0.54 to 0.94, ff_cold t_d near 50 ns);
 * --- l=0.6u lifts it from 2/3, whose lower gain took ff_hot's supply to 2.23 uA (crowbar in I1)
 XD1 A A VDD VDD sg13_lv_pmos w=0.54u l=0.6u ng=3
 XD2 B B VDD VDD sg13_lv_pmos w=0.54u l=0.6u ng=3

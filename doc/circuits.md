@@ -128,7 +128,7 @@ three fingers of 0.18/0.6 um, the cross-coupled device two of 0.18/0.5 um. The c
 r of cross to diode is about 0.74 (0.72 to 0.76 over the corners), below 1: no latch and no
 hysteresis of its own. The differential load conductance is gm_d*(1 - r), which boosts the
 drains' difference about 1/(1 - r) = 4 times at no extra current. Equal finger widths keep r
-over the corners (narrow fingers beside wide ones do not: 0.35 um cross fingers beside 0.5 um
+over the corners (narrow fingers beside wide ones do not: 0.18 um cross fingers beside 0.5 um
 diodes gave 0.54 to 0.94); the diodes' 0.6 um length lifts r from the 2/3 of the finger
 counts, since at 2/3 the lower gain left X longer near the first inverter's threshold and the
 supply at ff_hot rose to 2.23 uA (budget 2.0). The cross-coupled pair is drawn ABBA on one

@@ -332,6 +332,14 @@ each part.
   at the corners, 26 % beyond 50 at the least. Miller makes X to A cost 15-19 ns a fF against
   3.9 ns a fF to a rail. A decap with its gate on X was stronger, but LVS finds the extra
   device; no capacitance moves cmp_eps, and cmp_skew ignores a load on Q or QB.
+- **Release 0.5: two of the 30 mismatch samples lost their operating point** (row
+  cmp_eps_mismatch, samples 5 and 30 of `--at ftsweep=0`): gmin and source stepping failed and
+  ngspice fell back to a transient operating point, which the bench refuses. The comparator is
+  bistable by design (the steered I_H), so the DC solution has more than one root; on the same
+  sample headers release 0.4's cell solves by gmin stepping and this cell does not (an
+  operating point alone, by hand: source stepping then solves it; with all loads at
+  l = 0.5 um sample 5 solves and 30 does not). Open: a starting state for the comparator copies
+  in the bench (a nodeset with OUT low) would remove the guess; the bench is not this cell's.
 - **Release 0.5: the schematic cmp_x run stopped at tt** ("timestep too small", node ih, at
   7.24 us) with the loads at l = 0.5 um; the extracted runs and the adopted sizes ran through.
   benches/blocks/cmp_x.sp sets no chgtol (the kit notes' fix for such stops); a run by hand

@@ -123,8 +123,13 @@ the same as main's, in brackets):
 | mini-loop frequency at FT 8, MHz | 1.0443 (1.0709) | 1.0821 (1.1100) |
 | supply current i_vdd, uA (budget 2.0) | 1.553 (1.566) | 1.997 (1.996) |
 
-Over 30 mismatch samples at tt (the row cmp_eps_mismatch, `--at ftsweep=0`) epsilon reads
-MISMATCH_RANGE.
+Over 30 mismatch samples at tt (the row cmp_eps_mismatch: `signoff sim signoff/lufsd.toml cmp
+--corner tt --samples 30 --at ftsweep=0 -j 1`, commit 48cd009) epsilon reads 39.12 to 42.24 mV
+on 28 samples (release 0.4's CI run: 39.02 to 42.19 on 30). Samples 5 and 30 gave no value:
+their operating point needed ngspice's transient fallback (gmin and source stepping failed),
+which the bench refuses, so the row is not met (doc/design-notes.md, Layout). By hand, the
+same sample headers with release 0.4's extracted cell solve by gmin stepping; with this one
+gmin stepping fails on both.
 
 The extracted t_d is 4.5 to 7.8 ns longer than release 0.4's, while the schematic's moved by
 -0.3 to +1.9 ns: the wiring now costs 10 to 12 ns against 5.4 to 6.2. Measured on hand runs of
