@@ -338,8 +338,9 @@ each part.
   bistable by design (the steered I_H), so the DC solution has more than one root; on the same
   sample headers release 0.4's cell solves by gmin stepping and this cell does not (an
   operating point alone, by hand: source stepping then solves it; with all loads at
-  l = 0.5 um sample 5 solves and 30 does not). Open: a starting state for the comparator copies
-  in the bench (a nodeset with OUT low) would remove the guess; the bench is not this cell's.
+  l = 0.5 um sample 5 solves and 30 does not). Open: a nodeset on OUT, Q and QB of the bench's
+  two running copies (OUT low) let gmin stepping solve sample 30 by hand, not sample 5; the
+  bench is not this cell's, and no fix in the cell was found.
 - **Release 0.5: the schematic cmp_x run stopped at tt** ("timestep too small", node ih, at
   7.24 us) with the loads at l = 0.5 um; the extracted runs and the adopted sizes ran through.
   benches/blocks/cmp_x.sp sets no chgtol (the kit notes' fix for such stops); a run by hand
