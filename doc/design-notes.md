@@ -327,9 +327,10 @@ each part.
 - **Release 0.5: the planted layout fault** (H5). The dangling Metal3 stub on X is replaced by a
   routing slip: X also run along the A track, its own stage's input. Release 0.4's version ran
   under the A track; with the tracks swapped for equal crossings that lane lies beside B, and X
-  moves in phase with B, so coupling there feeds back rather than slows (not run). Fix: the load rows 0.5 um higher, leaving a
-  free lane above the A track; X run 11.9 um along it (X to A 1.87 fF) reads 62.8 to 70.0 ns
-  at the corners, 26 % beyond 50 at the least. Miller makes X to A cost 15-19 ns a fF against
+  moves in phase with B, so coupling there feeds back rather than slows (not run). Fix: the
+  load rows 0.5 um higher, leaving a free lane above the A track; X run across it, 8.9 um
+  beside the track (X to A 1.87 fF), reads 62.8 to 70.0 ns at the corners, 26 % beyond 50 at
+  the least. Miller makes X to A cost 15-19 ns a fF against
   3.9 ns a fF to a rail. A decap with its gate on X was stronger, but LVS finds the extra
   device; no capacitance moves cmp_eps, and cmp_skew ignores a load on Q or QB.
 - **Release 0.5: two of the 30 mismatch samples lost their operating point** (row

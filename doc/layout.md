@@ -152,8 +152,8 @@ with the longer t_d; the 27 C trim takes it.
 
 `signoff run signoff/lufsd_cmp.toml` also plants tests/faults/cmp_x_along_a.patch in a copy of
 the project (`build = "make layout"`): X, the second stage's output, is also taken down from
-the replica XM6 into the channel above the A track and run 11.9 um along it, 0.26 um from the
-track and 0.215 um from its vias. The channel is the one free horizontal Metal2 lane across
+the replica XM6 into the channel above the A track and run 11.9 um across the cell in it, 8.9 um
+of that beside the track, 0.26 um from it and 0.215 um from its vias. The channel is the one free horizontal Metal2 lane across
 the middle of the cell, and a designer who takes X the long way (down and across, to reach
 the right half) rather than straight up makes exactly this slip; DRC and LVS pass it.
 Extracted, X to A grows from 0.09 to 1.87 fF and X to the rails from 1.04 to 1.50 fF. The
