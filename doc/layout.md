@@ -109,7 +109,8 @@ parametrised); release 0.4's cell (commit 9c48635, the same as main's) in the la
 | skew delta, ps, same corners | -5.62 / -7.58 / -8.92 / -4.12 / -4.11 | -4.72 / -6.64 / -7.81 / -3.78 / -3.78 | -4.88 / -6.30 / -7.60 / -4.18 / -4.14 |
 
 Schematic: `signoff sim signoff/lufsd_cmp.toml cmp_x --corner C --schematic`; extracted:
-`signoff run signoff/lufsd_cmp.toml` (SIGNOFF PASS, fault cmp_x_along_a caught). Release
+`signoff run signoff/lufsd_cmp.toml` (SIGNOFF PASS, fault cmp_x_along_a caught; rerun on
+300a658 with the same figures). Release
 0.4's column is from that release's run of commit 9c48635.
 
 With the ftdac and fbdac (`signoff sim signoff/lufsd.toml cmp --corner C --samples 0`, both
