@@ -214,8 +214,7 @@ for xx in (xs1a, xs1b):
     v1(xx, YS1)
 vwire(METAL1, 0.0, YS2, YPR + 0.5)
 v1(0.0, YS2)
-YA, YBT = 42.3, 41.55                               # A and B tracks, 0.75 apart: the input
-# pair's A drains cross B's track, the load row's B drops cross A's, two each
+YA, YBT = 41.65, 42.3                               # A and B tracks, 0.45 apart
 for xx in (xa_a, xa_b):
     vwire(METAL1, xx, YPR + 0.5, YA)
     v1(xx, YA)
@@ -234,109 +233,76 @@ box(METAL2, -XE, YINP - 0.1, cx(m1b["gate"]) + 0.145, YINP + 0.1)
 pin(METAL2, METAL2_PIN, "INP", -XE, YINP - 0.1, -XE + 0.5, YINP + 0.1)
 box(METAL2, cx(m2a["gate"]) - 0.145, YINN - 0.1, XE, YINN + 0.1)
 pin(METAL2, METAL2_PIN, "INN", XE - 0.5, YINN - 0.1, XE, YINN + 0.1)
-# poly dummies beyond both ends, 0.08 from the diffusion, contact below (the A and B drops of
-# the load row's outer devices land above), to the side rails
-YPD = YPR - 0.30
+# poly dummies beyond both ends, 0.08 from the diffusion, contact on top, to the side rails
 for s, d in ((-1, m1a), (1, m1b)):
     xe = d["act"].left if s < 0 else d["act"].right
     xd = xe + s * 0.23
-    box(GATPOLY, xd - 0.15, YPD - 0.15, xd + 0.15, YPR + 1.18)
-    place(poly_cont, xd + s * 0.1, YPD)                # M1.b to S1's drop
-    box(METAL1, xd + s * 0.1, YPD - 0.08, s * XE, YPD + 0.08)
+    box(GATPOLY, xd - 0.15, YPR - 0.18, xd + 0.15, YPR + 1.45)
+    place(poly_cont, xd, YPR + 1.3)
+    box(METAL1, xd, YPR + 1.22, s * XE, YPR + 1.38)
 # substrate taps beside the pair
 pair_tap = pcell("ptap1", w="0.5u", l="1u")
 for s in (-1, 1):
     place(pair_tap, s * 5.4 - 0.25, YPR)
-    box(METAL1, s * 5.4 - 0.13, YPD - 0.08, s * 5.4 + 0.13, YPR + 0.9)
+    box(METAL1, s * 5.4 - 0.13, YPR + 0.1, s * 5.4 + 0.13, YPR + 1.38)
 
 # =========================== load row (n-well) ===========================================
-YP = 43.5                                           # 1.2 um above the tracks: a free channel
-# cross-coupled pair on the axis, ABBA on one diffusion of 0.18 um fingers sharing contacts at
-# a pitch of LX + 0.44: VDD | dummy | A | XX1a | VDD | XX2a | B | XX2b | VDD | XX1b | A | dummy |
-# VDD. Each device has one finger either way of current flow, and its centroid on the axis.
-LX = 0.5                                            # cross pair finger length
-XPITCH = LX + 0.44
-X0 = -(6 * XPITCH + 0.3) / 2                        # the diffusion's left end
+YP = 43.0
+DX = 0.30                                           # outer devices moved out by DX
+# cross-coupled pair on the axis, one diffusion VDD | dummy | A | XX1 | VDD | XX2 | B | dummy |
+# VDD: contacts shared at a pitch of 0.88 (W = 0.35 is one finger: halves of 0.175 are off the
+# PCell's 10 nm finger grid)
+XPITCH = 0.88
 xx = {}
-for k, name in enumerate(("DUM1", "XX1a", "XX2a", "XX2b", "XX1b", "DUM2")):
-    xl = X0 + k * XPITCH
-    xx[name] = mos("pmos", 0.18, LX, xl + XPITCH + 0.3 if k % 2 else xl, YP, mirror=k % 2 == 1)
+for k, name in enumerate(("DUM1", "XX1", "XX2", "DUM2")):
+    xl = -1.91 + k * XPITCH                         # diffusion 1.18 wide, -1.91 to +1.91
+    xx[name] = mos("pmos", 0.35, 0.5, xl + 1.18 if k % 2 else xl, YP, mirror=k % 2 == 1)
 # steering pair beside it, mirror images: XS1 S1 | Q | IH, XS2 IH | QB | S2
-xs1 = mos("pmos", 0.15, 0.13, -4.05, YP)
-xs2 = mos("pmos", 0.15, 0.13, 4.05, YP, mirror=True)
-YLG = YP - 0.30                                     # load gate contacts below
-YVDD1 = YP + 1.2                                    # load row VDD rail centre
-YU = YP + 1.6                                       # replica row over the diodes, same n-well
-XTR = 4.65                                          # both tracks span +-XTR
-LD = 0.6                                            # diode and replica finger length
-DPITCH = LD + 0.44                                  # their contact pitch
-XG = 4.65 + 3 * DPITCH                              # outer diffusion ends of XD and XM6
+xs1 = mos("pmos", 0.15, 0.13, -2.99, YP)
+xs2 = mos("pmos", 0.15, 0.13, 2.99, YP, mirror=True)
 rows = {}
 for s in (-1, 1):
-    # diode (row YP) and its stage-2 replica (row YU) right above it, each three 0.18 um
-    # fingers on one diffusion; left XD1, XM6 (A, X), right their mirror images XD2, XM7 (B, Y)
-    fd, fm = [], []
-    for k in range(3):
-        xl = s * (XG - k * DPITCH) - (DPITCH + 0.3 if s > 0 else 0)   # finger k from the outer end
-        m = (k % 2 == 1) if s < 0 else (k % 2 == 0)
-        fd.append(mos("pmos", 0.18, LD, xl + DPITCH + 0.3 if m else xl, YP, mirror=m))
-        fm.append(mos("pmos", 0.18, LD, xl + DPITCH + 0.3 if m else xl, YU, mirror=m))
-    xc = [s * (XG - 0.15 - k * DPITCH) for k in range(4)]      # contacts, outer to inner
-    # XD: VDD | N | VDD | N (N = A left, B right), gates on N by a poly bar below
-    for f in fd:
-        gcon(f, cx(f["gate"]), YLG)
-    g0 = cx(fd[0]["gate"])
-    box(METAL1, min(g0, xc[3]) - 0.13, YLG - 0.08, max(g0, xc[3]) + 0.13, YLG + 0.08)
-    for x_ in (xc[1], xc[3]):
-        vwire(METAL1, x_, YLG - 0.08, YP + 0.2)
-    for x_ in (xc[0], xc[2]):
-        vwire(METAL1, x_, YP + 0.2, YVDD1)
-    # drop of the own node at the inner contact: left A to the A track, right B to the B track
-    vwire(METAL1, xc[3], YA if s < 0 else YBT, YLG)
-    v1(xc[3], YA if s < 0 else YBT)
-    # XM6: X | VDD | X | VDD, sources down to the shared rail, drains joined on Metal2
-    for x_ in (xc[1], xc[3]):
-        vwire(METAL1, x_, YVDD1, YU + 0.2)
-    for x_ in (xc[0], xc[2]):
-        box(METAL1, x_ - 0.145, YU - 0.01, x_ + 0.145, YU + 0.31)  # M1.d
-        v1(x_, YU + 0.15)
-    box(METAL2, min(xc[0], xc[2]) - 0.1, YU + 0.05, max(xc[0], xc[2]) + 0.1, YU + 0.25)
-    # XM6's gates on N: one poly bar above (no metal of N over X), its contact at the inner
-    # end, Metal2 up from XD's inner drain
-    YUG = YU + 0.65
-    for f in fm:
-        g = f["gate"]
-        box(GATPOLY, g.left, g.top - 0.01, g.right, YUG + 0.15)
-    g0 = cx(fm[0]["gate"])
-    box(GATPOLY, min(g0, xc[3]) - 0.25, YUG - 0.15, max(g0, xc[3]) + 0.25, YUG + 0.15)
-    place(poly_cont, xc[3], YUG)
-    box(METAL1, xc[3] - 0.145, YUG - 0.16, xc[3] + 0.145, YUG + 0.16)   # M1.d
-    box(METAL1, xc[3] - 0.145, YP - 0.01, xc[3] + 0.145, YP + 0.31)     # M1.d
-    v1(xc[3], YP + 0.15)
-    v1(xc[3], YUG)
-    vwire(METAL2, xc[3], YP + 0.15, YUG, 0.1)
-    rows[s] = xc[0]                                 # X (left), Y (right): the outer drain,
-    # up beside the poly bar rather than across it
-# cross pair: A's drains (the ends) and XX2's gates (contacts below) down to the A track; B's
-# drain (the axis) down to the B track and up to XX1's gates, joined by poly above the diffusion
-c = [cx(xx["DUM1"]["c"][0])] + [cx(xx[n]["c"][1]) for n in ("DUM1", "XX1a", "XX2a", "XX2b", "XX1b", "DUM2")]
-for xc, xi in ((c[1], xa_a), (c[5], xa_b)):        # onto the input pair's A drain via
-    vwire(METAL1, xc, YA, YP + 0.2)
-    box(METAL1, min(xc, xi) - 0.08, YA - 0.105, max(xc, xi) + 0.08, YA + 0.105)
-for name in ("XX2a", "XX2b"):
+    # left half (XD1, XM6) drawn as the PCells, right half (XD2, XM7) mirrored
+    xd1 = mos("pmos", 0.5, 0.5, s * (4.08 + DX), YP, mirror=s > 0)     # XD1: VDD | A | A
+    xm6 = mos("pmos", 0.5, 0.5, s * (4.96 + DX), YP, mirror=s > 0)     # XM6: X | A | VDD
+    rows[s] = (xd1, xm6)
+YLG = YP - 0.30                                     # load gate contacts below
+YVDD1 = 44.15                                       # load row VDD rail centre
+XTR = 3.5                                           # both tracks span +-XTR
+for s in (-1, 1):
+    xd1, xm6 = rows[s]
+    def inner(d):                                   # the contact nearer the axis
+        return d["c"][1] if s < 0 else d["c"][0]
+
+    def outer(d):
+        return d["c"][0] if s < 0 else d["c"][1]
+
+    # own side's node (A left, B right): XM6 gate, XD gate, XD drain
+    g6, gd = cx(xm6["gate"]), cx(xd1["gate"])
+    gcon(xm6, g6, YLG)
+    gcon(xd1, gd, YLG)
+    xdd = cx(inner(xd1))                            # XD drain
+    box(METAL1, g6 + s * 0.13, YLG - 0.08, xdd - s * 0.08, YLG + 0.08)
+    vwire(METAL1, xdd, YLG - 0.08, YP + 0.2)
+    # drop of the own node: left A to the A track, right B to the B track
+    vwire(METAL1, xdd, YA if s < 0 else YBT, YLG)
+    v1(xdd, YA if s < 0 else YBT)
+    # VDD: shared XD/XM6 source up to the rail
+    vwire(METAL1, cx(outer(xd1)), YP + 0.2, YVDD1)
+    rows[s] = rows[s] + (cx(outer(xm6)),)           # X (left), Y (right)
+# cross pair: drains A (-0.88) and B (+0.88) down to their tracks, gates down to the other
+# node's track, VDD contacts up to the rail, dummy gates up to VDD
+xa_x, xb_x = cx(xx["XX1"]["c"][0]), cx(xx["XX2"]["c"][1])
+vwire(METAL1, xa_x, YA, YP + 0.2)
+v1(xa_x, YA)
+vwire(METAL1, xb_x, YBT, YP + 0.2)
+v1(xb_x, YBT)
+for name, yy in (("XX1", YBT), ("XX2", YA)):
     gx = cx(xx[name]["gate"])
     gcon(xx[name], gx, YLG)
-    vwire(METAL1, gx, YA, YLG)
-    v1(gx, YA)
-YXG = YP + 0.76                                     # XX1's poly bar and its contact
-for name in ("XX1a", "XX1b"):
-    g = xx[name]["gate"]
-    box(GATPOLY, g.left, g.top - 0.01, g.right, YXG + 0.1)
-box(GATPOLY, cx(xx["XX1a"]["gate"]), YXG - 0.1, cx(xx["XX1b"]["gate"]), YXG + 0.1)
-place(poly_cont, c[3], YXG)
-vwire(METAL1, c[3], YBT, YXG + 0.08)
-v1(c[3], YBT)
-for xc in (c[0], c[2], c[4], c[6]):                 # VDD up to the rail
+    vwire(METAL1, gx, yy, YLG)
+    v1(gx, yy)
+for xc in (cx(xx["DUM1"]["c"][0]), cx(xx["XX1"]["c"][1]), cx(xx["DUM2"]["c"][1])):
     vwire(METAL1, xc, YP + 0.2, YVDD1)
 YDG = YP + 0.65                                     # dummy gate contacts above the diffusion
 for name in ("DUM1", "DUM2"):
@@ -345,15 +311,13 @@ for name in ("DUM1", "DUM2"):
     vwire(METAL1, gx, YDG, YVDD1)
 box(METAL2, -XTR, YA - 0.1, XTR, YA + 0.1)
 box(METAL2, -XTR, YBT - 0.1, XTR, YBT + 0.1)
-XNT = XG + 0.89                                     # ntap centres, 0.39 beyond the diffusions
-box(METAL1, -XNT - 0.42, YVDD1 - 0.15, 9.3, YVDD1 + 0.15)
+box(METAL1, -6.4 - DX, YVDD1 - 0.15, 9.3, YVDD1 + 0.15)
 ntap = pcell("ntap1", w="1u", l="1u")
 for s in (-1, 1):
-    place(ntap, s * XNT - 0.5, YP - 0.05)
-    box(METAL1, s * XNT - 0.42, YP, s * XNT + 0.42, YVDD1)
-# n-well of both rows under 3 um tall (NBL.a, as the logic row's)
-box(NWELL, -XNT - 0.8, YP - 0.31, XNT + 0.8, YU + 0.65)
-box(PSD, -XG - 0.18, YP - 0.30, XG + 0.18, YU + 0.54)   # one pSD (pSD.b)
+    place(ntap, s * (5.85 + DX) - 0.5, YP - 0.05)
+    box(METAL1, s * (5.85 + DX) - 0.42, YP, s * (5.85 + DX) + 0.42, YVDD1)
+box(NWELL, -6.6 - DX, YP - 0.31, 6.6 + DX, YVDD1 + 0.6)
+box(PSD, -4.96 - DX - 0.18, YP - 0.30, 4.96 + DX + 0.18, YP + 0.80)   # one pSD (pSD.b)
 # steering pair: S1, S2 on mirror-equal Metal3 from their tracks; IH on Metal3 up from both
 xS1, xS2 = cx(xs1["c"][0]), cx(xs2["c"][1])
 xI1, xI2 = cx(xs1["c"][1]), cx(xs2["c"][0])
@@ -383,31 +347,32 @@ for xx_ in (gq, gqb):                       # M1.d
 
 # =========================== stage 2 =====================================================
 YS2R = 46.6
-xm9 = mos("nmos", 0.3, 0.5, rows[-1] - 0.15, YS2R)          # XM9: X | Y | VSS
-xmh = mos("nmos", 0.3, 0.5, rows[-1] - 0.15 - 0.88, YS2R)   # XMH: VSS | HLD | X
-xm8 = mos("nmos", 0.3, 0.5, rows[1] + 0.15, YS2R, mirror=True)  # XM8: VSS | Y | Y
+xm9 = mos("nmos", 0.3, 0.5, -4.96 - DX, YS2R)            # XM9: X | Y | VSS
+xmh = mos("nmos", 0.3, 0.5, -4.96 - DX - 0.88, YS2R)     # XMH: VSS | HLD | X
+xm8 = mos("nmos", 0.3, 0.5, 4.96 + DX, YS2R, mirror=True)  # XM8: VSS | Y | Y
 YG2 = YS2R - 0.30
 YVSS2 = 47.65
 gcon(xm9, cx(xm9["gate"]), YG2)
 gcon(xm8, cx(xm8["gate"]), YG2)
 gcon(xmh, cx(xmh["gate"]), YG2)
-xX, xY = rows[-1], rows[1]
+xX, xY = rows[-1][2], rows[1][2]
 box(METAL1, cx(xm9["gate"]) - 0.13, YG2 - 0.08, xY + 0.08, YG2 + 0.08)   # Y: gates, XM8 drain
 vwire(METAL1, xY, YG2 - 0.08, YS2R + 0.2)
 for c in (xmh["c"][0], xm9["c"][1], xm8["c"][0]):
     vwire(METAL1, cx(c), YS2R + 0.2, YVSS2)
-# X and Y up from the replica row on Metal2
+# X and Y up from the load row on Metal2
 box(METAL1, xX - 0.145, YS2R, xX + 0.145, YS2R + 0.32)   # M1.d
 for xx in (xX, xY):
+    v1(xx, YP + 0.25)
     v1(xx, YS2R + 0.15)
-    vwire(METAL2, xx, YU + 0.15, YS2R + 0.15, 0.1)
+    vwire(METAL2, xx, YP + 0.25, YS2R + 0.15, 0.1)
 # HLD to the left edge
 box(METAL1, -9.5, YG2 - 0.08, cx(xmh["gate"]) + 0.13, YG2 + 0.08)
 pin(METAL1, METAL1_PIN, "HLD", -9.5, YG2 - 0.08, -9.0, YG2 + 0.08)
 # VSS rail between stage 2 and the logic row, over a tap strip; to the side rail on Metal2
-tap2 = pcell("ptap1", w="17.5u", l="0.5u")
+tap2 = pcell("ptap1", w="16u", l="0.5u")
 place(tap2, -9.7, YVSS2 - 0.25)
-box(METAL1, -XE, YVSS2 - 0.25, 7.8, YVSS2 + 0.25)
+box(METAL1, -XE, YVSS2 - 0.25, 6.6, YVSS2 + 0.25)
 v1(-XE + 0.2, YSIDE - 0.15)
 v1(-XE + 0.2, YVSS2)
 vwire(METAL2, -XE + 0.2, YSIDE - 0.15, YVSS2, 0.145)

@@ -21,24 +21,21 @@ XR2 S2 T VSS rppd w=0.5u l=333u
 * --- tens of mV on S1, and OUT chattered at the loop's slowest slope (-200 mV, 4e4 V/s)
 XS1 S1 Q  IH VDD sg13_lv_pmos w=0.15u l=0.13u
 XS2 S2 QB IH VDD sg13_lv_pmos w=0.15u l=0.13u
-* --- loads, all in fingers of 0.18 um: diode 3 x 0.18/0.6, cross-coupled 2 x 0.18/0.5 (ABBA
-* --- on one diffusion). Ratio about 0.74 (0.72 to 0.76 over the corners): gain about
-* --- 1/(1 - 0.74) = 4, below a latch with mismatch. Equal finger widths keep the ratio (0.18 um
-* --- cross fingers beside 0.5 um diodes gave 0.54 to 0.94, ff_cold t_d near 50 ns);
-* --- l=0.6u lifts it from 2/3, whose lower gain took ff_hot's supply to 2.23 uA (crowbar in I1)
-XD1 A A VDD VDD sg13_lv_pmos w=0.54u l=0.6u ng=3
-XD2 B B VDD VDD sg13_lv_pmos w=0.54u l=0.6u ng=3
-XX1 A B VDD VDD sg13_lv_pmos w=0.36u l=0.5u ng=2
-XX2 B A VDD VDD sg13_lv_pmos w=0.36u l=0.5u ng=2
-* --- dummies at both ends of the cross pair's diffusion, gate and source on VDD: off. ABBA
-* --- puts XX1's drains at the ends, so both share A's diffusion
-XDM1 A VDD VDD VDD sg13_lv_pmos w=0.18u l=0.5u
-XDM2 A VDD VDD VDD sg13_lv_pmos w=0.18u l=0.5u
+* --- loads: diode 0.5/0.5 um, cross-coupled 0.35/0.5 um (ratio 0.7: gain about x3, stays
+* --- below 1 with mismatch and corners)
+XD1 A A VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+XD2 B B VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+XX1 A B VDD VDD sg13_lv_pmos w=0.35u l=0.5u
+XX2 B A VDD VDD sg13_lv_pmos w=0.35u l=0.5u
+* --- dummies of the cross pair, one at each end of its diffusion (layout), gate and source
+* --- on VDD: off, each adds the same junction and leakage to A and to B
+XDM1 A VDD VDD VDD sg13_lv_pmos w=0.35u l=0.5u
+XDM2 B VDD VDD VDD sg13_lv_pmos w=0.35u l=0.5u
 
-* --- stage 2: replicas of the diodes (same fingers and l: same current as each diode, ~0.21 uA);
-* --- NMOS mirror 0.3/0.5 um. X high when I(M6) > I(M9), i.e. I(M1) > I(M2)
-XM6 X A VDD VDD sg13_lv_pmos w=0.54u l=0.6u ng=3
-XM7 Y B VDD VDD sg13_lv_pmos w=0.54u l=0.6u ng=3
+* --- stage 2: replicas of the diodes (same W/L: same current as each diode, ~0.21 uA);
+* --- NMOS mirror 0.5/1 um. X high when I(M6) > I(M9), i.e. I(M1) > I(M2)
+XM6 X A VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+XM7 Y B VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 XM8 Y Y VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 XM9 X Y VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 * --- park: HLD high holds X low (Q, OUT low, QB high); l=0.5u: little leakage out of X

@@ -123,19 +123,12 @@ the two drain currents are equal where V(INP) - V(INN) = +I_H*R; with I_H into s
 at -I_H*R. The thresholds are +-eps, eps = I_H*R, independent of gm and of the tail
 current; I_H is a share of a PBE unit current, so eps moves only with rppd (+-10 %,
 +170 ppm/K) and the bias. The steering after each decision is the regenerative switch.
-Loads: PMOS diode plus a smaller cross-coupled PMOS, all in fingers of 0.18 um: the diode
-three fingers of 0.18/0.6 um, the cross-coupled device two of 0.18/0.5 um. The current ratio
-r of cross to diode is about 0.74 (0.72 to 0.76 over the corners), below 1: no latch and no
-hysteresis of its own. The differential load conductance is gm_d*(1 - r), which boosts the
-drains' difference about 1/(1 - r) = 4 times at no extra current. Equal finger widths keep r
-over the corners (narrow fingers beside wide ones do not: 0.18 um cross fingers beside 0.5 um
-diodes gave 0.54 to 0.94); the diodes' 0.6 um length lifts r from the 2/3 of the finger
-counts, since at 2/3 the lower gain left X longer near the first inverter's threshold and the
-supply at ff_hot rose to 2.23 uA (budget 2.0). The cross-coupled pair is drawn ABBA on one
-diffusion on the cell's axis with a dummy at each end (XDM1, XDM2, off: gate at VDD, drain
-on A), which the schematic carries for LVS (doc/layout.md).
-Stage 2: current comparator; X high when I(M1) > I(M2). XM6 and XM7 replicate the diodes
-(same fingers and length), so each carries its diode's current.
+Loads: PMOS diode plus a smaller cross-coupled PMOS (W ratio 0.7 < 1, no latch, no
+hysteresis of its own): the differential load conductance is gm_d*(1 - 0.7), which
+boosts the drains' difference about three times at no extra current. The two
+cross-coupled devices are drawn on one diffusion on the cell's axis with a dummy at each
+end (XDM1, XDM2, off: gate at VDD), which the schematic carries for LVS (doc/layout.md).
+Stage 2: current comparator; X high when I(M1) > I(M2).
 Chain: X -> three inverters -> N; N -> inverter -> NB and N -> transmission gate -> ND
 (same delay); Q, OUT from ND and QB from NB: Q, QB and OUT at equal depth from N.
 HLD high pulls X low; with EN low the bias lines are off (NBE at VSS, PBE at VDD), so the

@@ -303,49 +303,34 @@ each part.
   the comparator's X node reached 49.3 ns of cmp_td, not caught. The fault is a 0.5 um strap
   on X down the cell's left edge and along its bottom (X 1.19 to 6.96 fF): cmp_td 51.6-56.2 ns
   against 50 at every corner.
-- **Release 0.5: ABBA in 0.18 um fingers made the load ratio follow the corners** (review of
-  release 0.4, H5). Drawn first for the cross pair alone (XX1, XX2 two fingers of 0.18 um each,
-  W 0.35 to 0.36 um, one diffusion, equal crossings), it passed DRC and LVS, but extracted t_d
-  at ff_cold went from 31.0 to 48.0 ns against 50. Cause: a 0.18 um finger follows the corners
-  unlike the 0.5 um diode, so the cross device's current over the diode's spans 0.54 (ss_cold)
-  to 0.94 (ff_cold) instead of 0.68 to 0.78; near 1 stage 1 nears a latch and slows. Fix: all
-  loads in 0.18 um fingers, the diodes and their replicas XM6, XM7 three each.
-- **Release 0.5: eighteen 0.18 um load fingers did not fit the load row.** With the steering
-  pair and the n-well taps the row needs about 24 um; the cell is 20.5 um wide. Fix: the
-  replicas in a second row right above their diodes, in the same n-well (2.6 um tall, under the
-  3 um at which the deck generates an nBuLay); X and Y leave it straight up to stage 2.
-- **Release 0.5: a load ratio of 2/3 took the supply at ff_hot to 2.23 uA** (budget 2.0; 1.996
-  before). Equal fingers at equal length give r = 2/3 at every corner, but a gain of 3
-  instead of 4.3 at ff_hot leaves X longer near the first inverter's threshold, and its crowbar
-  current rose (i_dyn 0.41 to 0.63 uA). The cross pair at l = 0.4 um (r 0.71 to 0.78) gave
-  2.08 uA. Fix: diodes and replicas at l = 0.6 um, cross pair 0.5 um: r 0.72 to 0.76, 1.997 uA.
-- **Release 0.5: the extracted t_d grew by 4.5 to 7.8 ns** (35.4 to 39.9 ns; limit 50). Cause:
-  A and B carry 1.8 and 2.1 fF more wire (the second row, the tracks out to the diodes' drops)
-  and X sits between the replica's A gates (X-A 0.02 to 0.09 fF), and l = 0.6 um adds gate on
-  A and B (2.9 ns at tt). Tried: X up beside the replicas' gate bar (0.35 ns), the B track
-  0.75 um from A's (0.2 ns). Open: the shorter t_d of l = 0.5 um costs the supply budget.
-- **Release 0.5: the planted layout fault** (H5). The dangling Metal3 stub on X is replaced by a
-  routing slip: X also run along the A track, its own stage's input. Release 0.4's version ran
-  under the A track; with the tracks swapped for equal crossings that lane lies beside B, and X
-  moves in phase with B, so coupling there feeds back rather than slows (not run). Fix: the
-  load rows 0.5 um higher, leaving a free lane above the A track; X run across it, 8.9 um
-  beside the track (X to A 1.87 fF), reads 62.8 to 70.0 ns at the corners, 26 % beyond 50 at
-  the least. Miller makes X to A cost 15-19 ns a fF against
-  3.9 ns a fF to a rail. A decap with its gate on X was stronger, but LVS finds the extra
-  device; no capacitance moves cmp_eps, and cmp_skew ignores a load on Q or QB.
-- **Release 0.5: two of the 30 mismatch samples lost their operating point** (row
-  cmp_eps_mismatch, samples 5 and 30 of `--at ftsweep=0`): gmin and source stepping failed and
-  ngspice fell back to a transient operating point, which the bench refuses. The comparator is
-  bistable by design (the steered I_H), so the DC solution has more than one root; on the same
-  sample headers release 0.4's cell solves by gmin stepping and this cell does not (an
-  operating point alone, by hand: source stepping then solves it; with all loads at
-  l = 0.5 um sample 5 solves and 30 does not). Open: a nodeset on OUT, Q and QB of the bench's
-  two running copies (OUT low) let gmin stepping solve sample 30 by hand, not sample 5; the
-  bench is not this cell's, and no fix in the cell was found.
-- **Release 0.5: the schematic cmp_x run stopped at tt** ("timestep too small", node ih, at
-  7.24 us) with the loads at l = 0.5 um; the extracted runs and the adopted sizes ran through.
-  benches/blocks/cmp_x.sp sets no chgtol (the kit notes' fix for such stops); a run by hand
-  with chgtol=1e-17 gave 23.46 ns. Left to the bench's owner.
+- **Release 0.4 close: ABBA in 0.18 um fingers, first attempt, made the load ratio follow
+  the corners** (review of release 0.4, H5). The cross pair alone (XX1, XX2 two fingers of
+  0.18 um each, W 0.36 um, one diffusion, equal crossings) passed DRC and LVS, but the
+  extracted t_d at ff_cold went from 31.0 to 48.0 ns (limit 50). Cause: a 0.18 um finger
+  follows the corners unlike the 0.5 um diode, so the cross device's current over the
+  diode's spans 0.54 (ss_cold) to 0.94 (ff_cold) instead of 0.68 to 0.78; near 1 stage 1
+  nears a latch and slows. Not adopted.
+- **Second attempt: every load in 0.18 um fingers** (diodes XD1, XD2 and their replicas
+  XM6, XM7 three fingers of 0.18/0.6 um, the cross pair two of 0.18/0.5 um ABBA, the replicas
+  in a second row over the diodes because eighteen fingers do not fit the 20.5 um row). The
+  ratio then held at 0.72-0.76 over the corners (l = 0.5 um everywhere gave a flat 2/3 but
+  took the ff_hot supply to 2.23 uA against 2.0), DRC, LVS and the cell's rows passed, but:
+  the extracted t_d grew 4.5-7.8 ns (35.4-39.9 ns: the second row's wire on A and B, X
+  between the replicas' gates, the longer diodes), and two of the 30 mismatch samples of
+  row cmp_eps_mismatch (5 and 30) lost their operating point: gmin and source stepping
+  failed and ngspice fell back to a transient one, which the bench refuses. Any one of the
+  bench's three comparator copies taken out, the same point solves; abstol=1e-13 solved
+  sample 5 but not 30, and no option of gmin, source stepping, itl1, pivrel, KLU, reltol,
+  vntol or a nodeset on the outputs solved 30 (lead's runs on the helper's sample headers).
+  Release 0.4's cell solves both. Not adopted in this release: the cross pair stays one
+  finger each (signoff/pending, layout.cmp.abba); a third attempt should start the cmp
+  bench's copies from a supply ramp, or shorten the second row's wiring on A and B.
+- **The planted layout fault, this release** (H5): the dangling Metal3 stub on X is replaced
+  by a routing slip, X also run 8.6 um along under the A track (its own stage's input) at
+  minimum Metal2 spacing: X to A 0.02 to 1.68 fF, which the stage's gain multiplies (Miller:
+  15-17 ns a fF of X to A against 3.9 ns a fF of X to a rail), and cmp_td reads
+  55.5-63.6 ns against 50 (11-27 % beyond). A decap with its gate on X was stronger, but LVS
+  finds the extra device; a Metal3 strap of X over the A track added only 0.08 fF.
 
 ## Benches
 
