@@ -379,28 +379,18 @@ def dc_readout_section(logs: Logs, run: str) -> str:
     n = len(lmodel.DC_RATIO_STEPS) * lmodel.DC_WINDOWS_EACH
     return f"""## Read-out at a DC input
 
-At a DC input OUT is periodic, so the error each edge's sample makes repeats from period to
-period instead of averaging (review of release 0.4, H2). Whatever the input, each pulse's
-count errs by less than one sample and the window's span by less than one, so a window of N
-whole periods counted at S samples a clock errs by less than
-
-    Ts (N + D) / (N T - Ts),   Ts = 1 / (S f_clk), T the period, D the duty
-
-(lufsd.measure.count_error_bound): about f / (S f_clk), one sample a period, which a
-window of any length keeps where the period is a whole number of samples and no noise
-moves the edges. The loop's own noise spreads the edges' phases and brings the error down.
-The model at tt, zero input, the 27 C trim codes ({run}; parameters {files[0].name}: duty
-{duty:.5f}, period {ratio:.2f} clocks of 100 MHz), with the period moved over one clock in
-24ths about {round(ratio)} clocks and {lmodel.DC_WINDOWS_EACH} windows of each length at each
-({n} windows a row), gives (duty, counted minus exact):
+The counted duty's error at a DC input, where each edge's sample error repeats from period
+to period (the demodulator's "Resolution", above, gives the bound and why). The model at tt,
+zero input, the 27 C trim codes ({run}; parameters {files[0].name}: duty {duty:.5f}, period
+{ratio:.2f} clocks of 100 MHz), the period moved over one clock in 24ths about {round(ratio)}
+clocks, {lmodel.DC_WINDOWS_EACH} windows of each length at each ({n} windows a row); counted
+minus exact duty, the bound `lufsd.measure.count_error_bound` and the white formula
+f / (S f_clk sqrt(6 N)) beside it:
 
 {chr(10).join(rows)}
 
 `python3 -m lufsd.model PARAMS.json --vd 0 --dc-readout` prints the same table for your
-parameters. For the trim, whose +-1 mV is 2e-3 of duty and whose OS step is 1e-3: with
-1,000-period windows counted once a clock the worst is well inside it, and at four samples a
-clock (release 0.5) smaller still; the loop's own noise is the dither, and no period dither
-is built. Windows of 10 periods counted at 100 MHz are not for trimming.
+parameters.
 """
 
 

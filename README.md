@@ -156,6 +156,7 @@ The model by hand, on a parameter file the model bench wrote (its run folder hol
 ```
 python3 -m lufsd.model params_trim.json --vd 0.1                    # duty and frequency
 python3 -m lufsd.model params_trim.json --tone 0.125 2000 --power P_UW   # SNDR; with the power bench's uW, the figure of merit
+python3 -m lufsd.model params_trim.json --vd 0 --dc-readout         # the counted duty's error at a DC input
 ```
 
 Its noise is an estimate from `.noise` of the blocks, and every line it prints says so.
@@ -182,7 +183,7 @@ notes moved to doc/, were run again at tt with the same figures).
 | `spice/` | one block a file, sizes with their reasons; `lufsd.spice` is the top |
 | `layout/` | `lufsd_cmp.py`, `lufsd_fbdac.py`: klayout.db scripts of the drawn cells; `png.py`: their pictures |
 | `benches/blocks/` | block benches: V-I, integrator, comparator with ftdac and fbdac, bias, osdac (and its settling), fbdac; `cmp_x.sp` and `fbdac_x.sp` are the drawn cells' own row benches |
-| `benches/` | loop benches: `loop_bench.py` (dc: the five inputs in one paused transient; startup, power and ftskew: the plain decks `startup.sp`, `power.sp`, `ftskew.sp`), `trim_bench.py`, the test conditions `conditions.inc`; `ngspice_runner.py`, the one ngspice runner of every command bench (rerun rule, error parsing, figures), and `run_deck.py`, which runs a block deck through it |
+| `benches/` | loop benches: `loop_bench.py` (dc: the five inputs in one paused transient; startup, power and ftskew: the plain decks `startup.sp`, `power.sp`, `ftskew.sp`), `trim_bench.py`, the test conditions `conditions.inc`; `loop_tran.py`, the paused-and-resumed loop transient and its windows that the dc, trim and model benches share; `ngspice_runner.py`, the one ngspice runner of every command bench (rerun rule, error parsing, figures), and `run_deck.py`, which runs a block deck through it |
 | `benches/model/`, `benches/model_bench.py` | the model bench: block decks on the integrator nodes (`currents.sp`, `cap.sp`, `noise.sp`, `cmp.sp`, fixture `nodes.inc`) and the fit of the model's parameters |
 | `benches/demod_bench.py`, `benches/flow_bench.py` | the demodulator's bench (Icarus, OUT edge lists from the model) and its flow's bench |
 | `rtl/` | `lufsd_demod.sv`, the demodulator; `tb/lufsd_demod_tb.sv`, its testbench |
@@ -206,10 +207,14 @@ with every record) or `status = trimmed`. Give it your windows with `--periods N
 `--clock-mhz 100` where you count OUT with the demodulator, 0 for exact edge times): it then
 takes each step from codes far enough apart for the duty noise those windows imply, calls a
 step bad data only beyond four sigma of that noise, and prints `duty_noise`, the rms duty
-noise of one measurement it allowed for (review of release 0.3, G4). With 1,000-period
-windows counted at 100 MHz (1.4e-4 rms) every die of its test ends within +-1 mV; with
-10-period windows so counted (1.4e-3 rms) 86-90 % do, and none is left without codes
-(tests/test_trim.py, test_noisy_dies_keep_their_codes, 1,000 dies a case, fixed seeds).
+noise of one measurement it allowed for (review of release 0.3, G4), at the highest
+frequency measured and with the loop's own 1/f part (review of release 0.4, H2). With
+1,000-period windows counted at 100 MHz (1.5e-4 rms at 1.05 MHz) every die of its test ends
+within +-1 mV (the test's floor is 95 %); with 10-period windows so counted (1.4e-3 rms)
+86-90 % do, and none is left without codes (tests/test_trim.py,
+test_noisy_dies_keep_their_codes, 1,000 dies a case, fixed seeds). At a DC input the
+count's error can repeat from period to period instead of averaging: the datasheet's "Read-out
+at a DC input" bounds it for each window and sampling rate.
 Without `--periods` the records are taken as exact, as the trim bench gives them. The trim
 bench runs this procedure on every corner and mismatch sample, 1 to 4 measurements a die. Its windows hold 10 whole periods and
 start at least 8 us after EN, 14 us at 80 C and above (the offset DAC's settling,

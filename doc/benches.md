@@ -84,7 +84,7 @@ crossings ones) carry `chgtol=1e-17` alone. The loop's transients take a 10 ns m
 `.param tmax=10n` in startup.sp, ftskew.sp and power.sp. The block decks keep their own
 (cmp and the model's cmp deck 5 ns, cmp_x 1 ns, int 2 ns, bias and osdac_settle 5 ns).
 
-- `chgtol=1e-17` (release 0.5): the charge tolerance of the truncation-error control (default
+- `chgtol=1e-17` (release 0.4.1): the charge tolerance of the truncation-error control (default
   1e-14 C). It cures the "timestep too small" stops (design review of release 0.4, H1;
   doc/design-notes.md, "Benches"): the default is above the whole charge swing of every
   comparator node (0.6 to 6.5 fC), so the step control does not watch them and steps across
@@ -103,7 +103,7 @@ The bounded rerun stays in the runner as a guard; the `simulated:` line says whi
 gave the figures. No run with these options and steps has needed it (counts below); one that
 does is a defect to read, not a figure to take.
 
-### Charge tolerance against maximum step (release 0.5)
+### Charge tolerance against maximum step (release 0.4.1)
 
 The dc bench (`signoff sim signoff/lufsd.toml dc --corner C`, vcm 0.70 and 0.80 V) at three
 corners for chgtol 1e-15, 1e-16 and 1e-17 against a maximum step of 5, 10 and 20 ns (`TMAX`;
@@ -232,7 +232,7 @@ values the model bench passes it. Same netlists (commit 4844cb5), `--samples 0`,
   against 177 s, ss_cold 153 against 153 s, figures within 0.01 ns and 0.001 mV): its time
   goes into the comparator's decisions. It keeps 5 ns.
 
-### Reruns counted (release 0.5)
+### Reruns counted (release 0.4.1)
 
 "attempt 2" and "attempt 3" lines of every run made for this section and for doc/blocks.md,
 "Crossings" (a run is one transient or deck with the rerun rule; cmp_x and fbdac_x are decks
@@ -241,7 +241,7 @@ that signoff runs once, with no rerun, and none failed):
 | options | runs | attempt 2 | attempt 3 | stopped on all three |
 |---|---|---|---|---|
 | release 0.4's (no chgtol, 5 ns): dc at tt, ss_cold, ff_cold, ss_hot, ff_hot and the three other crossings; startup, ftskew, cmp, the model's cmp deck at tt and ss_cold; power at tt | 27 | 2 | 1 | 1 |
-| release 0.5's (chgtol=1e-17, 10 ns): dc, the step study's six, tt once more side by side, and the eight corners of doc/blocks.md; startup, ftskew (5 and 10 ns), cmp (5 and 10 ns), the model's cmp deck at tt and ss_cold; power at tt | 43 | 0 | 0 | 0 |
+| release 0.4.1's (chgtol=1e-17, 10 ns): dc, the step study's six, tt once more side by side, and the eight corners of doc/blocks.md; startup, ftskew (5 and 10 ns), cmp (5 and 10 ns), the model's cmp deck at tt and ss_cold; power at tt | 43 | 0 | 0 | 0 |
 | 1e-15 at 5, 10 and 20 ns (dc study) | 18 | 4 | 1 | 2 |
 | 1e-16 at 10 and 20 ns (dc study) | 12 | 2 | 1 | 0 |
 | 1e-17 at 20 ns (dc study) | 6 | 0 | 0 | 1 |

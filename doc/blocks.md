@@ -258,7 +258,7 @@ sampled run has no figure. The cmp bench's sampled runs were stopped unread.
 ### The loop's dc bench at the crossings and the corners
 
 The dc bench (the five inputs in one paused transient, each window 10 whole periods;
-doc/benches.md) with the options and step of release 0.5 (`chgtol=1e-17`, 10 ns maximum
+doc/benches.md) with the options and step of release 0.4.1 (`chgtol=1e-17`, 10 ns maximum
 step; doc/benches.md, "Solver options"), run one corner at a time on 2026-12-23 at commits
 af31ae3 and 7ea7969 (the netlists of commit 4844cb5; 295 kit devices with both drawn cells
 extracted), which differ in nothing the dc bench simulates (a comment in the runner, the plain

@@ -346,7 +346,7 @@ each part.
   so the truncation-error control does not watch them and takes a decision in one 2-5 ns
   step; PSP103 has no voltage limiting, Newton runs away (1e5 V, then NaN), and ngspice 45
   retries a rejected point from that last iterate, so every retry fails down to the least
-  step. Fix (release 0.5): `chgtol=1e-17` in every simulation of the loop and of the drawn
+  step. Fix (release 0.4.1): `chgtol=1e-17` in every simulation of the loop and of the drawn
   cells, and a 10 ns maximum step in the loop transients (1e-15 at every step, 1e-16 at 10
   and 20 ns and 1e-17 at 20 ns still stopped: doc/benches.md, "Solver options"). None of the
   43 runs made with it needed a rerun, the dc bench at the five corners and the crossings
@@ -362,7 +362,7 @@ each part.
   straight lines, so the truncation-error control takes long steps up to the threshold and
   crosses it late. Fix: 5 ns maximum step in every loop transient (0.7 % from the 2 ns
   figure, for 20 % more CPU than 20 ns; 2 ns costs 90 % more).
-  Release 0.5: with `chgtol=1e-17` the step control follows the comparator's decisions, and
+  Release 0.4.1: with `chgtol=1e-17` the step control follows the comparator's decisions, and
   20 ns reads the frequency within 0.02 % of 5 ns (dc bench, three corners); the loop's
   transients take 10 ns, which stopped in none of the runs (doc/benches.md, "Solver options").
 

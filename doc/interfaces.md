@@ -118,21 +118,36 @@ independently, and the duty read from the counts carries a white error of one-si
 - In a 10 kHz band at f = 1.05 MHz: sqrt(S · 10 kHz) = 5.9e-4 rms of duty, 49.5 dB below a
   −6 dBFS tone (0.177 rms of duty). The read-out, not the loop, then sets the SNDR. The
   model with OUT sampled by the 100 MHz clock (model bench, `sndr_readout_db`, project row
-  sndr_readout) gives 48.7 (ss_hot) to 51.6 dB (ff_cold), 50.4 dB at tt, against 61.7 to
-  62.9 dB at OUT itself, and the formula at each record's mean frequency within 0.5 dB of it
-  (`signoff sim signoff/lufsd.toml model --corner C -j 1` at each corner, commit 261f7e7;
-  the review of release 0.3 found 48.6 to 51.4 dB on the CI run's parameters). Release 0.4 states this; release 0.5
+  sndr_readout) gives «RO_RANGE», against «SNDR_RANGE» at OUT itself («RUN»). Release 0.5
   samples OUT four times a clock (both edges of `clk` and of a quadrature clock), which
   divides S by 16 (12 dB).
-- Over a window of N whole periods the duty errs by f / (f_clk · sqrt(6 N)) rms. A duty
-  resolution sigma needs N ≥ (f / (sigma · f_clk))² / 6 periods: at 1.05 MHz, 1e-4 needs
-  1,840 periods (1.75 ms), 1.4e-4 needs 1,000 (the trim's windows, about 1 ms), and a
-  10-period window errs by 1.4e-3, more than an OS code (0.001).
-- A clock locked to OUT does not average: each edge keeps its error, up to one cycle.
+- Over a window of N whole periods the white error is f / (f_clk · sqrt(6 N)) rms: at
+  1.05 MHz, 1.4e-4 over 1,000 periods (about 1 ms) and 1.4e-3 over 10, more than an OS
+  code (0.001). It averages so only where the edges' phases against the clock spread.
 
-The loop's own noise adds about 2.2e-4 rms of duty over 10 periods (the model at tt, its
-noise an estimate from .noise), averaging as white noise over longer windows (2.2e-5 over
-1,000 periods); the trim procedure takes both (lufsd.trim.window_noise).
+**At a DC input** OUT is periodic, so the error each edge's sample makes repeats from period
+to period instead of averaging (review of release 0.4, H2). Whatever the input, each
+pulse's count errs by less than one sample and the window's span by less than one, so a
+window of N whole periods counted at S samples a clock errs by less than
+
+    Ts (N + D) / (N T - Ts),   Ts = 1 / (S f_clk), T the period, D the duty
+
+(`lufsd.measure.count_error_bound`): about f / (S f_clk), one sample a period, 1.05e-2 of
+duty at 1.05 MHz and 100 MHz, 2.6e-3 at four samples a clock, whatever the window's length.
+A period that is a whole number of samples, with no noise to move the edges, comes near it
+(tests/test_model.py, test_dc_readout_at_a_whole_number_of_clocks: T = 97 clocks, duty 0.6,
+at one and four samples a clock). The loop's own noise spreads the phases: the model at tt,
+zero input, trim codes («RUN», `python3 -m lufsd.model params_trim.json --vd 0
+--dc-readout`, the period swept over one clock in 24ths) errs at most by «DC1000_1» over
+1,000 periods at one sample a clock and «DC1000_4» at four, and by «DC10_1» over 10 periods
+at one; the datasheet's "Read-out at a DC input" has the whole table. The trim's +-1 mV is
+2e-3 of duty: 1,000-period windows hold it at one sample a clock, four samples a clock leave
+a wide margin, and 10-period windows counted at 100 MHz do not; no period dither is built.
+
+The loop's own noise adds a white part of about 2.4e-4 rms of duty over 10 periods at
+1.07 MHz, falling as f / N, and a 1/f part of about 7e-5 that longer windows do not average
+(the model at tt, its noise an estimate from .noise); the trim procedure takes both and the
+count's white error at the highest frequency measured (lufsd.trim.window_noise).
 
 **Sizing.** 26-bit counts hold 67,108,863 cycles, more than the longest window: 65,535
 periods of the slowest limit cycle the block supports, 0.1 MHz (1000 cycles a period),
