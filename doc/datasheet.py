@@ -445,9 +445,10 @@ def write(build: Path, run: str) -> str:
         f"({min(sndr.values()):.1f} dB at {worst}) and the power bench's {power:.2f} uW at tt, "
         f"BW 10 kHz: {fom:.1f} dB (noise in the model is an estimate, below).",
         "",
-        "The loop frequency is read about 1 % high at the benches' 5 ns maximum step (0.948 "
-        "against 0.942 MHz at 2 ns; design review of release 0.1, lesser item): the frequency "
-        "figures above carry that error.",
+        "The loop's transients run at a 10 ns maximum step with chgtol=1e-17 (release 0.4.1): "
+        "their frequency and duty agree with a 5 ns step at the same chgtol within 0.022 % and "
+        "1.1e-5 at tt, ss_cold and ff_cold (doc/benches.md, \"Solver options\"); release 0.4's "
+        "options read the frequency 0.06-0.29 % high.",
         "",
         "## Curves",
         "",

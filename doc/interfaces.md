@@ -118,7 +118,7 @@ independently, and the duty read from the counts carries a white error of one-si
 - In a 10 kHz band at f = 1.05 MHz: sqrt(S · 10 kHz) = 5.9e-4 rms of duty, 49.5 dB below a
   −6 dBFS tone (0.177 rms of duty). The read-out, not the loop, then sets the SNDR. The
   model with OUT sampled by the 100 MHz clock (model bench, `sndr_readout_db`, project row
-  sndr_readout) gives «RO_RANGE», against «SNDR_RANGE» at OUT itself («RUN»). Release 0.5
+  sndr_readout) gives 47.8 (ss_hot) to 51.2 dB (ff_cold), 50.1 dB at tt, against 61.7 to 62.9 dB at OUT itself (the CI run of commit 1868062). Release 0.5
   samples OUT four times a clock (both edges of `clk` and of a quadrature clock), which
   divides S by 16 (12 dB).
 - Over a window of N whole periods the white error is f / (f_clk · sqrt(6 N)) rms: at
@@ -137,9 +137,9 @@ duty at 1.05 MHz and 100 MHz, 2.6e-3 at four samples a clock, whatever the windo
 A period that is a whole number of samples, with no noise to move the edges, comes near it
 (tests/test_model.py, test_dc_readout_at_a_whole_number_of_clocks: T = 97 clocks, duty 0.6,
 at one and four samples a clock). The loop's own noise spreads the phases: the model at tt,
-zero input, trim codes («RUN», `python3 -m lufsd.model params_trim.json --vd 0
---dc-readout`, the period swept over one clock in 24ths) errs at most by «DC1000_1» over
-1,000 periods at one sample a clock and «DC1000_4» at four, and by «DC10_1» over 10 periods
+zero input, trim codes (the CI run of commit 1868062, `python3 -m lufsd.model params_trim.json --vd 0
+--dc-readout`, the period swept over one clock in 24ths) errs at most by 3.5e-4 over
+1,000 periods at one sample a clock and 1.0e-4 at four, and by 3.3e-3 over 10 periods
 at one; the datasheet's "Read-out at a DC input" has the whole table. The trim's +-1 mV is
 2e-3 of duty: 1,000-period windows hold it at one sample a clock, four samples a clock leave
 a wide margin, and 10-period windows counted at 100 MHz do not; no period dither is built.
