@@ -346,7 +346,8 @@ for that noise, and calls a step bad data only beyond {trim.NOISE_SIGMAS:g} sigm
 no die is lost to a noisy step. Synthetic dies (tests/test_trim.py,
 test_noisy_dies_keep_their_codes, 1,000 dies each, fixed seeds) all get codes at every
 window; within +-1 mV of zero offset end 100 % at 1,000 counted periods (the test's floor
-is 95 %) and at 10 periods with exact edges, and 86-90 % at 10 counted periods: keep the
+is 95 %), 99.9-100 % at 10 periods with exact edges, and 86-89 % at 10 counted periods (the
+pytest run of the same CI run): keep the
 1,000-period windows. The simulated trim in the trim bench reads exact edge times of a
 noiseless transient over 10 whole periods, with no window given.
 

@@ -8,23 +8,28 @@ scale, the duty is (1 + v)/2 and the period 4 epsilon / (K (1 - v^2)). The rated
 +-200 mV at 0.70-0.80 V common mode; the target is 56 dB SNDR in 10 kHz for under 40 uW,
 with production trim of offset (OS[5:0], 0.5 mV a code) and frequency (FT[3:0]).
 
-This is release 0.4: the whole loop in hand-written transistors over the five corners
-(1.08-1.32 V, 0-105 C) and 30 fixed-seed mismatch samples, with the comparator and the
-feedback DAC drawn (klayout.db scripts), clean in DRC and LVS, and their extracted netlists
-in every loop bench; an event-driven model of the loop whose parameters come from block runs
-at each corner (`lufsd/model.py`), which gives the SNDR; the production trim procedure
-(`python3 -m lufsd.trim`), now with the measurement noise of the tester's windows; a
-SystemVerilog demodulator that counts OUT against a 100 MHz clock, with its bench and its
-OpenROAD flow on ihp-sg13g2 at a 5 % derate; four planted faults (two in circuits, one in the
-layout, one in the logic), each caught; and the datasheet,
-[`doc/datasheet.md`](doc/datasheet.md), generated from the sign-off run.
+This is release 0.4.1, which closes release 0.4: the whole loop in hand-written transistors
+over the five corners (1.08-1.32 V, 0-105 C) and 30 fixed-seed mismatch samples, with the
+comparator and the feedback DAC drawn (klayout.db scripts), clean in DRC and LVS, and their
+extracted netlists in every loop bench; an event-driven model of the loop whose parameters
+come from block runs at each corner (`lufsd/model.py`), which gives the SNDR; the production
+trim procedure (`python3 -m lufsd.trim`) with the measurement noise of the tester's windows;
+a SystemVerilog demodulator that counts OUT against a 100 MHz clock, with its bench and its
+OpenROAD flow on ihp-sg13g2 at a 5 % derate read back from the timing engine; four planted
+faults (two in circuits, one in the layout, one in the logic), each caught; and the
+datasheet, [`doc/datasheet.md`](doc/datasheet.md), generated from the sign-off run. Release
+0.4.1 cures ngspice's "timestep too small" stops at their cause (`chgtol=1e-17`: no run of
+its CI needed a rerun), bounds the counted read-out's error at a DC input, and prints CI's
+CPU time (review of release 0.4, H1 to H5; doc/review.md).
 
 Read this before you count OUT with the demodulator: the modulator gives 56 dB and more at
 every corner (row sndr), but counting OUT against a 100 MHz clock quantises both edges of
 every pulse, a white error of f0/(3 f_clk^2) in duty, and the counted read-out gives about
-50 dB in 10 kHz (47.9-51.1 dB over the corners in the CI run of commit 4ded0df; project row
-sndr_readout, a stretch row in this release, unmet;
-doc/interfaces.md, "Resolution"). Release 0.5 samples OUT four times a clock.
+50 dB in 10 kHz (47.8-51.2 dB over the corners in the CI run of commit 1868062; project row
+sndr_readout, a stretch row in this release, unmet; doc/interfaces.md, "Resolution"). At a
+DC input the count's error can repeat instead of averaging: use windows of 1,000 periods
+(3.5e-4 of duty at worst in that run's model at tt; the datasheet's "Read-out at a DC
+input"). Release 0.5 samples OUT four times a clock.
 
 ## Block diagram
 
@@ -106,20 +111,22 @@ Figures of the CI run of commit 1868062 (.ci/run on a clean clone, empty HOME, C
 
 More figures of the same CI run (the benches' command logs, build/signoff/*/spec):
 
-- read-out: the modulator gives 61.7 (ss_hot) to 63.0 dB (ff_cold) on the model (row sndr);
-  OUT counted against the demodulator's 100 MHz clock gives 47.9 to 51.1 dB (row
-  sndr_readout, stretch, unmet; doc/interfaces.md, "Resolution"). model_match 0.00010 to
-  0.00033.
+- read-out: the modulator gives 61.7 (ss_hot) to 62.9 dB (ff_cold) on the model (row sndr);
+  OUT counted against the demodulator's 100 MHz clock gives 47.8 to 51.2 dB (row
+  sndr_readout, stretch, unmet; doc/interfaces.md, "Resolution"). model_match 0.00007 to
+  0.00019.
 - CM loop: phase margin 76.6 (ff_cold) to 79.1 deg (ss_hot) by double injection
   (cm_phase_margin); full scale 250.4 / 250.5 mV at tt (vcm 0.70 / 0.80 V).
-- flow, 5 % derate: setup slack 1.576 ns (slow) and 1.830 ns (fast), hold 0.341 and 0.130 ns
-  at 100 MHz, no DRC violation.
-- cmp_skew on the extracted comparator now resolves the skew: -7.6 to -4.1 ps.
+- flow, 5 % derate read back as 0.9500 / 1.0500 at both corners: setup slack 1.576 ns
+  (slow) and 1.830 ns (fast), hold 0.341 and 0.130 ns at 100 MHz, no DRC violation.
+- skew: cmp_skew on the extracted comparator -7.6 to -4.2 ps; the loop's equivalent skew
+  (ft_skew) -0.010 to +0.115 ns, within that bench's own resolution of about 0.1 ns.
 - planted faults, each caught: startup_hold_late (startup_edge), vi_degeneration_rhigh
-  (sndr), demod_window_late (demod_failures), cmp_x_strap (lufsd_cmp's cmp_td).
-- ngspice's "timestep too small" stops, carried by the bounded rerun: 16 of 35 trim runs,
-  1 of 10 dc runs, 1 of 5 ftskew runs and two steps of the model bench; the cause is open
-  (signoff/pending, sim.stops; doc/design-notes.md, "Benches").
+  (full_scale; sndr at the release run), demod_window_late (demod_failures), cmp_x_along_a
+  (lufsd_cmp's cmp_td).
+- no run needed a rerun after a "timestep too small" stop (no `attempt 2` or `attempt 3` in
+  any log of the run; release 0.4's CI: 16 of 35 trim runs, 1 of 10 dc runs, 1 of 5 ftskew
+  runs and two model-bench steps).
 
 ## Tools this project needs
 
@@ -164,17 +171,19 @@ Its noise is an estimate from `.noise` of the blocks, and every line it prints s
 ## CI
 
 `.ci/run` installs what it uses, runs `make test` (pytest, the layout scripts, then
-`signoff run` of the loop and of each drawn cell), prints `signoff/pending` and its own wall
-time, and fails on SIGNOFF FAIL or ERROR of any of the three.
-On a clean clone of commit 4ded0df with an empty HOME, CI=true and a read-only copy of
-shared/ beside it, `.ci/run` took 3262 s (54 minutes) on this machine's 8 cores and exited 0:
-SIGNOFF PASS for the loop, lufsd_cmp and lufsd_fbdac. Of it, the loop's spec rows took
-1940 s and its three planted faults 1214 s. That is over the specification's 30-minute aim
-(release 0.3: 2356 s): the trim bench's 30 samples (about 16 minutes) and the model bench,
-which the new circuit fault reruns at all five corners, are where to cut next. A 2-core
-machine would need over 120 minutes (estimate). The commits after 4ded0df change only
-comments, documents and the datasheet (the block decks vi, fbdac and osdac, whose opening
-notes moved to doc/, were run again at tt with the same figures).
+`signoff run` of the loop and of each drawn cell), prints `signoff/pending`, its own wall
+time and its CPU time (its own and its children's), and fails on SIGNOFF FAIL or ERROR of
+any of the three.
+On a clean clone of commit 1868062 with an empty HOME, CI=true and a read-only copy of
+shared/ beside it, `.ci/run` took 2568 s (43 minutes) and 291 CPU-minutes on this machine's
+8 cores and exited 0: SIGNOFF PASS for the loop, lufsd_cmp and lufsd_fbdac. Of it, the
+loop's spec rows took 2163 s and its three planted faults 305 s (release 0.4: 1940 and
+1214 s). That is over the specification's 30 minutes and 200 CPU-minutes (release 0.4: 3262 s,
+and 375 CPU-minutes in the review's run): the trim bench took 137.5 CPU-minutes (35 runs),
+the dc and model benches about 29 each, and the stops' cure (`chgtol=1e-17`) costs about
+28 % more CPU in the dc bench (the step study, doc/benches.md). A 2-core machine would need about 146 minutes (estimate), over CI's 120
+(signoff/pending, ci.time). The commits after 1868062 change only documents, the datasheet
+and its generator, and the figures and runs that signoff/pending cites.
 
 ## What is where
 
@@ -211,7 +220,7 @@ noise of one measurement it allowed for (review of release 0.3, G4), at the high
 frequency measured and with the loop's own 1/f part (review of release 0.4, H2). With
 1,000-period windows counted at 100 MHz (1.5e-4 rms at 1.05 MHz) every die of its test ends
 within +-1 mV (the test's floor is 95 %); with 10-period windows so counted (1.4e-3 rms)
-86-90 % do, and none is left without codes (tests/test_trim.py,
+86-89 % do, and none is left without codes (tests/test_trim.py,
 test_noisy_dies_keep_their_codes, 1,000 dies a case, fixed seeds). At a DC input the
 count's error can repeat from period to period instead of averaging: the datasheet's "Read-out
 at a DC input" bounds it for each window and sampling rate.

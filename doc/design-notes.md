@@ -579,6 +579,19 @@ each part.
   diode and 1 um feed units, whose W offset is 0.03-0.4 % and common to both sides where it
   is not negligible, are m groups: 276 kit devices, DNL 0.077-0.351 LSB over the 30 samples
   (osdac bench at tt, 31/32 step sigma 0.177 nA).
+- **CI still over its budget (ci.time), second attempt.** Release 0.4's CI took 3262 s on 8
+  cores (375 CPU-minutes in the review's clean-clone run, 16 of 35 trim runs rerun). This
+  release: 89 kit devices as m groups (above), the loop transient shared and its windows
+  sized from the loop's settling (0.8 us after a change; trim 8-14 % less CPU side by side),
+  the rhigh fault caught on full_scale (two dc runs at tt, not the model bench at five
+  corners: the faults' wall time 1214 to 305 s), no rerun anywhere. CI run of 1868062: 2568 s
+  and 291 CPU-minutes. Cause of the remaining excess: the stops' cure, chgtol=1e-17, lets
+  the step control follow every comparator decision and costs about a quarter more a loop
+  transient (the step study's six dc runs: 824 CPU s with release 0.4's options, 1056 with
+  the chosen set, doc/benches.md); the trim bench alone took 137.5 CPU-minutes
+  (30 samples of three transients, each with an 8-14 us lead-in set by the offset DAC's
+  settling). Not fixed; a third attempt would pre-set the offset DAC's ladder at EN (the
+  lead-in is a quarter of each trim transient).
 - **The derate read back as 1.00 early** in the first cut of the flow's read-back: unsetting
   the derate to time the max path left the early derate unset while the min path was
   timed. Fix: both paths timed with the derate in force, then both without, then both
