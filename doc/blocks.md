@@ -97,6 +97,19 @@ solver options the cmp bench reads 1.960 uA there (held 1.589, crowbar 0.371; `s
 signoff/lufsd.toml cmp --corner ff_hot --samples 0` at commit 30d3cdb), within the 2.0 uA, and
 the pending row is removed; the other corners of this table were not run again.
 
+Release 0.4.1 (drawn comparator extracted, `chgtol=1e-17`; `signoff sim signoff/lufsd.toml cmp
+--samples 0 -j 3` at commit aa35589, 2026-12-23, every corner at its first attempt), tt /
+ss_hot / ss_cold / ff_hot / ff_cold: epsilon 40.87 / 45.96 / 43.84 / 38.78 / 37.61 mV; t_d
+27.7 / 29.7 / 26.9 / 30.1 / 28.2 ns; f at FT 8 1.070 / 0.958 / 1.007 / 1.108 / 1.150 MHz; steps
+5.47-5.83 / 5.49-5.85 / 5.52-5.87 / 5.29-5.68 / 5.39-5.78 %; span 0.645-1.455 / 0.644-1.458 /
+0.643-1.460 / 0.649-1.441 / 0.648-1.447 (the upper end under 1.45 at ff_hot and ff_cold:
+signoff/pending, budget.ftdac.span); delta -0.009 / +0.010 / +0.004 / +0.033 / -0.049 ns;
+supply at FT 8 oscillating 1.567 / 1.501 / 1.400 / 1.990 / 1.777 uA (crowbar at most 0.40 uA,
+ff_hot): within the 2.0 uA at every corner; least ftdac Vds 0.199 V (ss_hot). The same bench
+with release 0.4's options on the same netlists (commit bf8ba9a) read steps up to 6.14 % and
+delta -0.086 to +0.091 ns: the default chgtol read the frequencies and edges less accurately
+(doc/benches.md, "Solver options").
+
 Schematic against drawn (`signoff sim signoff/lufsd.toml cmp --corner tt --samples 0`, with and
 without `--schematic`, commit 1ea9762): epsilon 40.50 / 40.85 mV, t_d 22.0 / 27.2 ns, delta
 -0.026 / +0.042 ns, mini-loop f at FT 8 1.105 / 1.073 MHz, steps 5.29-5.98 / 5.04-5.92 %, span
