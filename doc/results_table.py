@@ -66,7 +66,9 @@ def table(build: Path, run: str) -> str:
         "each configuration's run. The comparator and the feedback DAC are simulated as "
         "drawn and extracted (Magic, capacitance), every other block as its schematic. A "
         "row at two input common modes shows vcm 0.70 / 0.80 V; a mismatch row shows the "
-        "30 samples at tt. Rows named lufsd_cmp or lufsd_fbdac are the drawn cells' own, "
+        "30 samples at tt. The start-up rows are the nominal corners at mid codes. With "
+        "mismatch, a die at ff_cold enabled at −200 mV can give its first edge later "
+        "than 5 us. Rows named lufsd_cmp or lufsd_fbdac are the drawn cells' own, "
         "on the extracted cell alone.",
         "",
         "| row | limit | " + " | ".join(CORNERS) + " | state |",
